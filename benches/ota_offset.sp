@@ -22,7 +22,7 @@ vlo lo 0 0
 .include "circuits/flands_int1.spice"
 .include "circuits/flands_int2.spice"
 xbias iref ibias1 ibias2 vdd 0 flands_bias
-xint1 vin vcm vrefp vrefn y1 y1 sum1 ibias1 hi lo lo hi
+xint1 vin vcm vrefp vrefn y2 y1 y1 sum1 ibias1 hi lo lo hi hi lo lo hi
 + hi lo lo hi lo hi lo hi
 + hi lo lo hi lo hi lo hi hi lo vdd 0 flands_int1
 xint2 y1 vcm vrefp vrefn y2 y2 sum2 ibias2 hi lo lo hi hi lo lo hi

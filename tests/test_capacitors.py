@@ -52,7 +52,8 @@ def test_kit_density_known_answer():
 def test_sampling_capacitors_at_low_corner():
     first = mim_units((ROOT / "circuits/flands_int1.spice").read_text())
     second = mim_units((ROOT / "circuits/flands_int2.spice").read_text())
-    cs1, cs2 = capacitance(first, "top"), capacitance(second, "top")
+    cs1 = capacitance(first, "bota") + capacitance(first, "botb")
+    cs2 = capacitance(second, "top")
     print(f"Cs1 = {cs1 * 1e12:.3f} pF, Cs2 = {cs2 * 1e12:.3f} pF at the low-capacitance corner")
     assert cs1 >= 1e-12
     assert cs2 >= 1e-12
@@ -61,7 +62,8 @@ def test_sampling_capacitors_at_low_corner():
 def test_capacitor_ratios():
     first = mim_units((ROOT / "circuits/flands_int1.spice").read_text())
     second = mim_units((ROOT / "circuits/flands_int2.spice").read_text())
-    assert capacitance(first, "fb") / capacitance(first, "top") == pytest.approx(4)
+    cs1 = capacitance(first, "bota") + capacitance(first, "botb")
+    assert capacitance(first, "fb") / cs1 == pytest.approx(4)
     assert capacitance(first, "bota") / capacitance(first, "botb") == pytest.approx(5 / 3)
     assert capacitance(second, "fb") / capacitance(second, "top") == pytest.approx(4)
     assert capacitance(second, "bota") == pytest.approx(capacitance(second, "botb"))
@@ -79,3 +81,19 @@ def test_garbled_capacitor_line_fails():
         mim_units("xc1 top bot sky130_fd_pr__cap_mim_m3_1 w=twelve l=12.2\n")
     with pytest.raises(ValueError):
         mim_units("* no capacitors here\n")
+
+
+def test_resonator_coefficient():
+    print("resonator: Cr / Ci1 against g = 8.1e-4, zeros near 0.58 of the band edge")
+    first = mim_units((ROOT / "circuits/flands_int1.spice").read_text())
+    for corner in ("low", "nom", "high"):
+        ratio = capacitance(first, "rbot", corner) / capacitance(first, "fb", corner)
+        assert 0.7 * 8.1e-4 < ratio < 1.3 * 8.1e-4, f"Cr / Ci1 = {ratio:.3g} at {corner}"
+
+
+def test_first_unit_is_larger():
+    first = mim_units((ROOT / "circuits/flands_int1.spice").read_text())
+    second = mim_units((ROOT / "circuits/flands_int2.spice").read_text())
+    unit1 = capacitance(first, "fb", "nom") / 32
+    unit2 = capacitance(second, "fb", "nom") / 16
+    assert unit1 / unit2 == pytest.approx(1.25, rel=0.01)
