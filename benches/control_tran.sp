@@ -37,6 +37,7 @@ xdut p1d p2d p2 q tsel1 tsel0 rst
 + d_vrefp d_vrefp_b d_vrefn d_vrefn_b rst_q rst_qb dout vdd vss flands_control
 
 * load group A (5 units) with two switches each, group B and the DAC half with one
+.include "circuits/flands_tg.spice"
 xa_vin_1 mid mid a_vin a_vin_b vdd vss flands_tg
 xa_vin_2 mid mid a_vin a_vin_b vdd vss flands_tg
 xa_vcm_1 mid mid a_vcm a_vcm_b vdd vss flands_tg

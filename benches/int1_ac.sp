@@ -25,8 +25,6 @@ vlo lo 0 0
 
 * bias and device under test
 xbias iref ibias1 ibias2 vdd 0 flands_bias
-.include "circuits/flands_int1.spice"
-.include "circuits/flands_int2.spice"
 xdut vin vcm vrefp vrefn y2 out fb sum ibias1 p1 p1b p2 p2b p1 p1b p2 p2b
 + p1 p1b lo hi p2 p2b lo hi
 + p1 p2 lo hi p2 p2b lo hi lo hi vdd 0 flands_int1

@@ -40,8 +40,6 @@ cdout dout 0 20f
 xbias iref ibias1 ibias2 vdd 0 flands_bias
 
 * device under test, loaded by int2 and the comparator
-.include "circuits/flands_int1.spice"
-.include "circuits/flands_int2.spice"
 xdut vin vcm vrefp vrefn y2 y1 y1 sum1 ibias1 p1 p1b p2 p2b p1d p1db p2d p2db
 + a_vin a_vin_b a_vcm a_vcm_b a_vrefp a_vrefp_b a_vrefn a_vrefn_b
 + b_vin b_vin_b b_vcm b_vcm_b b_vrefp b_vrefp_b b_vrefn b_vrefn_b rst_q rst_qb vdd 0 flands_int1

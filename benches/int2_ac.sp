@@ -26,7 +26,6 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * bias and device under test
-.include "circuits/flands_int2.spice"
 xbias iref ibias1 ibias2 vdd 0 flands_bias
 xdut y1 vcm vrefp vrefn out fb sum ibias2 p1 p1b p2 p2b p1 p1b p2 p2b
 + p2 p2b lo hi lo hi vdd 0 flands_int2

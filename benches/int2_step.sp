@@ -41,7 +41,6 @@ cdout dout 0 20f
 xbias iref ibias1 ibias2 vdd 0 flands_bias
 
 * device under test, loaded by the comparator
-.include "circuits/flands_int2.spice"
 xdut y1 vcm vrefp vrefn y2 y2 sum2 ibias2 p1 p1b p2 p2b p1d p1db p2d p2db
 + d_vrefp d_vrefp_b d_vrefn d_vrefn_b rst_q rst_qb vdd 0 flands_int2
 xcmp y2 vcm p1 q qb vdd 0 flands_comparator

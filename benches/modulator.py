@@ -29,8 +29,6 @@ def deck(header, netlist, vdd, cycles):
     return f"""* FLANDS modulator, {cycles} cycles
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT}/circuits/flands_int1.spice"
-.include "{ROOT}/circuits/flands_int2.spice"
 .include "{ROOT}/circuits/flands_modulator.spice"
 
 * supplies, references and input through their source impedances

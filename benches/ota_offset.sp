@@ -19,8 +19,6 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * both integrators in reset, int2 sampling y1 as in the modulator
-.include "circuits/flands_int1.spice"
-.include "circuits/flands_int2.spice"
 xbias iref ibias1 ibias2 vdd 0 flands_bias
 xint1 vin vcm vrefp vrefn y2 y1 y1 sum1 ibias1 hi lo lo hi hi lo lo hi
 + hi lo lo hi lo hi lo hi
