@@ -103,3 +103,28 @@ Second review
      - The offset limit was checked on ota1 alone, while the smaller ota2 was never measured.
      - ``ota_offset`` holds both integrators in reset and prints the second OTA's offset too.
      - ``offset_sigma`` and the project row ``ota2_offset_sigma`` (30 samples each)
+
+Review of the resonator change
+------------------------------
+
+The noise table was rebuilt from the first circuit's figures, and the plan took a resonator and a larger first integrator. The change was reviewed on its own, with a difference-equation model of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - moderate
+     - Scaling Cs1, Ci1 and ota1's current together raises Gm by 25 % while the hold load, mostly Cs2, grows 4 %. The hold loop's unity-gain frequency rises against fixed mirror poles, and ``int1_pm_hold`` falls to an estimated 42 to 44 deg.
+     - Cs1, Ci1 and Cr are scaled by 1.25 through a larger unit (13.64 um square), with ota1's current and sizes left alone.
+     - ``int1_pm_hold`` and ``int1_settling`` at every corner, on the schematic and on the extracted netlist
+   * - 17
+     - moderate
+     - One fixed-seed run of the loop scatters by about 0.5 dB with start phase and seed, more than either noise lever is worth.
+     - The 82 dB aim is judged on the mean noise power of at least eight seeds and start phases, outside CI. The CI row keeps its one seed.
+     - the quantization row of ``make noise``; the multi-seed SNDR run of the model (pending, key ``model``)
