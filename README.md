@@ -11,7 +11,7 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
 
 ## Design
 
-Both integrators are parasitic-insensitive with bottom-plate sampling. Integrator 1 samples vin on Cs1 (8 units of 0.3 pF) in φ1 and connects Cs1 to the DAC level in φ2 (a1 = Cs1/Ci1 = 1/4). Integrator 2 samples y1 on both halves of Cs2 (4 units) and in φ2 returns one half to the DAC level and the other to vcm (a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. Each integrator has its own symmetrical current-mirror OTA: an nfet_01v8_lvt pair, pfet_01v8 mirrors of ratio B and an nMOS output mirror.
+Both integrators are parasitic-insensitive with bottom-plate sampling. Integrator 1 samples vin on Cs1 (8 units of 0.37 pF) in φ1 and connects Cs1 to the DAC level in φ2 (a1 = Cs1/Ci1 = 1/4). Integrator 2 samples y1 on both halves of Cs2 (4 units of 0.3 pF) and in φ2 returns one half to the DAC level and the other to vcm (a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor Cr of 9.7 fF shares the top plate of Cs1. Its bottom plate sits at vcm in φ1 and at y2 in φ2, so each φ2 takes g·(y2 − vcm) out of y1 with g = Cr/Ci1 = 8.1·10⁻⁴, which moves the two noise-transfer zeros from DC to about 0.58 of the band edge. Integrator 1's unit capacitor is 1.25 times integrator 2's, because its sampled OTA thermal noise and its kT/C noise fall with the load and not with the OTA's current. Each integrator has its own symmetrical current-mirror OTA: an nfet_01v8_lvt pair, pfet_01v8 mirrors of ratio B and an nMOS output mirror.
 
 The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the plan's hand analysis; the model run that will show it is not built yet), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 98.6 mV (ota1) and 78.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (schematic, `signoff sim signoff/flands.toml int1_ac --corner ss_cold` and the same for int2_ac, 2026-12-25).
 
@@ -20,7 +20,7 @@ The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the
 | flands_ota1 | circuits/flands_ota1.spice | symmetrical OTA, B = 1, 40 µA tail |
 | flands_ota2 | circuits/flands_ota2.spice | symmetrical OTA, B = 2, 10 µA tail |
 | flands_tg | circuits/flands_tg.spice | transmission gate, nfet_01v8_lvt and pfet_01v8_lvt |
-| flands_int1 | circuits/flands_int1.spice | ota1, Cs1 = 8 units (groups of 5 and 3), Ci1 = 32 units, switches, reset |
+| flands_int1 | circuits/flands_int1.spice | ota1, Cs1 = 8 units of 0.37 pF (groups of 5 and 3), Ci1 = 32 units, resonator Cr, switches, reset |
 | flands_int2 | circuits/flands_int2.spice | ota2, Cs2 = 4 units, Ci2 = 16 units, 2 units of output load, switches, reset |
 | flands_comparator | circuits/flands_comparator.spice | StrongARM latch and NAND SR latch |
 | flands_clockgen | circuits/flands_clockgen.spice | non-overlapping two-phase clock with delayed bottom-plate phases |
