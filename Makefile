@@ -33,5 +33,15 @@ pilot:
 	  grep 'CPU-s' build/pilot_$$corner/spec/modulator/$$corner/command.log || status=1; \
 	done; exit $$status
 
+.PHONY: crossings dcrange
+
+# every block's shortest bench at the crossing corners, outside CI
+crossings:
+	$(PYTHON) crossings/run_crossings.py
+
+# the whole modulator at five DC inputs, ss_cold and ff_hot, 512 counted cycles
+dcrange:
+	$(PYTHON) crossings/dcrange.py
+
 clean:
 	rm -rf build

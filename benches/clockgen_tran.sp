@@ -17,6 +17,7 @@ cy2 y2 0 0.5p
 xdut clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss flands_clockgen
 
 * load the top-plate phases with the integrators' switches and the comparator
+.include "circuits/flands_tg.spice"
 xs1_1 mid mid p1 p1b vdd vss flands_tg
 xs1_2 mid mid p1 p1b vdd vss flands_tg
 xs1_3 mid mid p1 p1b vdd vss flands_tg

@@ -22,6 +22,7 @@ vmid mid_source 0 {vdd/2}
 rmid mid_source mid 200
 
 * clock generator with the top-plate switches on p1
+.include "circuits/flands_tg.spice"
 xclock clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss flands_clockgen
 xs1_1 mid mid p1 p1b vdd vss flands_tg
 xs1_2 mid mid p1 p1b vdd vss flands_tg

@@ -21,11 +21,26 @@ FULL_SCALE = 0.5
 SAMPLE_OFFSET = 300e-9
 
 
-def deck(header, netlist, vdd, cycles):
+def input_fraction():
+    text = os.environ.get("FLANDS_INPUT", str(INPUT_FRACTION))
+    try:
+        fraction = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"FLANDS_INPUT '{text}' is not a number") from None
+    if not -1 < fraction < 1:
+        raise measure.MeasureError(f"FLANDS_INPUT {fraction} lies outside the full scale (-1, 1)")
+    return fraction
+
+
+def ideal_ones(counted, fraction):
+    return round(counted * (1 + fraction) / 2)
+
+
+def deck(header, netlist, vdd, cycles, fraction=INPUT_FRACTION):
     start = PERIOD / 2
     release = start + RESET_CYCLES * PERIOD + PERIOD / 4
     stop = start + cycles * PERIOD
-    vin = vdd / 2 + INPUT_FRACTION * FULL_SCALE
+    vin = vdd / 2 + fraction * FULL_SCALE
     return f"""* FLANDS modulator, {cycles} cycles
 .include "{header}"
 .include "{netlist}"
@@ -87,11 +102,12 @@ def main():
     cycles = int(os.environ.get("FLANDS_CYCLES", RESET_CYCLES + SETTLE_CYCLES + COUNTED_CYCLES))
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, cycles)
+    fraction = input_fraction()
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, cycles, fraction)
     (folder / "modulator.sp").write_text(text)
 
     # run the transient
-    print(f"modulator: {cycles} cycles at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
+    print(f"modulator: {cycles} cycles at {os.environ.get('SIGNOFF_CORNER', '?')}, input {fraction:+.3f} of full scale", flush=True)
     done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "modulator.log").write_text(done.stdout + done.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -105,10 +121,11 @@ def main():
     first = PERIOD / 2 + (RESET_CYCLES + SETTLE_CYCLES) * PERIOD
     counted = cycles - RESET_CYCLES - SETTLE_CYCLES
     ones = measure.ones_count(bits[:, 0], bits[:, 1], first, PERIOD, counted, vdd, offset=SAMPLE_OFFSET)
-    ideal = round(counted * (1 + INPUT_FRACTION) / 2)
+    ideal = ideal_ones(counted, fraction)
     supply = read_columns(folder / "supply.txt", 1)
     current = mean_current(supply[:, 0], supply[:, 1], first, first + counted * PERIOD)
     print(f"ones = {ones}")
+    print(f"ones_ideal = {ideal}")
     print(f"ones_error = {measure.ones_error(ones, ideal)}")
     print(f"supply_ua = {current * 1e6:.2f}")
 

@@ -85,3 +85,23 @@ def test_read_columns_rejects_short_file(tmp_path):
     path.write_text("0 0\n1e-9 0\n")
     with pytest.raises(measure.MeasureError):
         modulator.read_columns(path, 1)
+
+
+def test_input_fraction_from_environment(monkeypatch):
+    print("modulator: FLANDS_INPUT sets the input and the ideal count")
+    monkeypatch.delenv("FLANDS_INPUT", raising=False)
+    assert modulator.input_fraction() == pytest.approx(0.25)
+    monkeypatch.setenv("FLANDS_INPUT", "-0.9")
+    fraction = modulator.input_fraction()
+    assert fraction == pytest.approx(-0.9)
+    assert "vin_src vin_s 0 0.45" in modulator.deck("header.spice", "cells.spice", 1.8, 16, fraction)
+    assert modulator.ideal_ones(512, fraction) == 26
+    assert modulator.ideal_ones(512, -fraction) == 486
+    assert modulator.ideal_ones(256, 0.25) == 160
+
+
+def test_input_fraction_garbled_fails(monkeypatch):
+    for text in ["half", "1.0", "-1.5", ""]:
+        monkeypatch.setenv("FLANDS_INPUT", text)
+        with pytest.raises(measure.MeasureError):
+            modulator.input_fraction()

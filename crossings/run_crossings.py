@@ -1,0 +1,148 @@
+"""FLANDS crossing runs."""
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "crossings/flands_crossings.toml"
+LIMIT_FILES = ["signoff/flands.limits.toml", "signoff/flands.toml"]
+CROSSINGS = ["ss_cold", "ff_hot_1v6", "ff_cold_1v98", "ss_cold_rc_low", "ff_cold_rc_high"]
+BENCHES = ["int1_ac", "int2_ac", "int1_step", "int2_step", "comparator_tran", "clockgen_tran", "control_tran", "modulator"]
+PILOT_CYCLES = 16
+
+
+def load_rows(paths):
+    rows = []
+    for path in paths:
+        with open(ROOT / path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    if not rows:
+        raise ValueError(f"no [[spec]] rows in {', '.join(paths)}")
+    return [row for row in rows if "samples" not in row]
+
+
+def parse_summary(text, bench, corner):
+    found = re.findall(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (.*)$", text)
+    if len(found) != 1:
+        raise ValueError(f"expected one summary line for {bench} at {corner}, found {len(found)}")
+    figures = {}
+    for item in found[0].split(", "):
+        match = re.fullmatch(r"([a-z][a-z0-9_]*)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)", item.strip())
+        if not match:
+            raise ValueError(f"{bench} at {corner}: unread figure '{item}' in '{found[0]}'")
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def judge(value, row):
+    if "min" in row and value < row["min"]:
+        return False
+    if "max" in row and value > row["max"]:
+        return False
+    return True
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+
+
+def figure_rows(bench, figures, rows, corner):
+    lines = []
+    for name, value in figures.items():
+        serving = [row for row in rows if row["figure"] == f"{bench}.{name}"]
+        if not serving:
+            lines.append((bench, name, value, "no row", "", ""))
+            continue
+        for row in serving:
+            status = "met" if judge(value, row) else "not met"
+            if row.get("stretch"):
+                status += " (stretch)"
+            if "corners" in row and corner not in row["corners"]:
+                status += f" (row judged at {', '.join(row['corners'])} only)"
+            if bench == "modulator" and name == "ones_error":
+                status += f" ({PILOT_CYCLES - 4} counted cycles; the row counts 256)"
+            lines.append((bench, name, value, row["name"], limit_text(row), status))
+    missing = [row["name"] for row in rows if row["figure"].startswith(f"{bench}.") and row["figure"].split(".", 1)[1] not in figures
+               and row["figure"] != "modulator.ones_gap"]
+    for name in missing:
+        lines.append((bench, "-", math.nan, name, "", "not printed"))
+    return lines
+
+
+def run(bench, corner, out):
+    folder = out / f"{bench}_{corner}"
+    environment = dict(os.environ, FLANDS_CYCLES=str(PILOT_CYCLES)) if bench == "modulator" else dict(os.environ)
+    environment.pop("FLANDS_INPUT", None)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
+    print(f"crossings: start {bench} at {corner}", flush=True)
+    started = time.time()
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (out / f"{bench}_{corner}.log").write_text(text)
+    result = {"bench": bench, "corner": corner, "status": done.returncode, "wall_s": time.time() - started}
+    try:
+        result["figures"] = parse_summary(text, bench, corner)
+    except ValueError as error:
+        result["failure"] = str(error)
+    if bench == "modulator":
+        cpu = re.findall(r"ngspice used (\d+) CPU-s", (folder / "spec" / "modulator" / corner / "command.log").read_text()
+                         if (folder / "spec" / "modulator" / corner / "command.log").exists() else "")
+        result["cpu_s"] = float(cpu[0]) if len(cpu) == 1 else math.nan
+    elif done.returncode != 0 and "failure" not in result:
+        result["failure"] = f"signoff sim exited {done.returncode}"
+    print(f"crossings: done {bench} at {corner} after {result['wall_s']:.0f} s: {result.get('failure', 'read')}", flush=True)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("--corners", default=",".join(CROSSINGS))
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    arguments = parser.parse_args()
+    if not 1 <= arguments.jobs <= 3:
+        raise SystemExit("crossings: use 1 to 3 jobs")
+    out = ROOT / arguments.out
+    out.mkdir(parents=True, exist_ok=True)
+    rows = load_rows(LIMIT_FILES)
+
+    # every bench at every crossing
+    runs = [(bench, corner) for corner in arguments.corners.split(",") for bench in arguments.benches.split(",")]
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        results = list(pool.map(lambda item: run(*item, out), runs))
+
+    # figures against the rows
+    failed = 0
+    lines = ["| Crossing | Bench | Figure | Value | Row | Limit | Status |", "|---|---|---|---|---|---|---|"]
+    for result in results:
+        if "failure" in result:
+            failed += 1
+            lines.append(f"| {result['corner']} | {result['bench']} | | | | | run failed: {result['failure']} |")
+            continue
+        for bench, name, value, row, limit, status in figure_rows(result["bench"], result["figures"], rows, result["corner"]):
+            failed += status.startswith("not")
+            lines.append(f"| {result['corner']} | {bench} | {name} | {value:g} | {row} | {limit} | {status} |")
+        if "cpu_s" in result:
+            lines.append(f"| {result['corner']} | {result['bench']} | cpu_s | {result['cpu_s']:g} | no row | | |")
+    table = "\n".join(lines)
+    (out / "table.md").write_text(table + "\n")
+    print(table)
+    print(f"crossings: {len(results)} runs, {failed} failed runs or figures not met")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
