@@ -18,6 +18,12 @@ sizing: build/sizing/sizes.json
 build/sizing/sizes.json: build/tables/.done tools/sizing.py
 	$(PYTHON) tools/sizing.py build/tables build/sizing
 
+.PHONY: noise
+
+# noise estimate at ss_cold and ss_hot, outside CI
+noise: build/tables/.done
+	$(PYTHON) tools/sizing.py noise build/tables build/noise
+
 test: sizing
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done

@@ -842,8 +842,12 @@ def netlist_differences(path, name, sizes):
 
 
 def main(argv):
+    if len(argv) > 1 and argv[1] == "noise":
+        import noise
+        return noise.main(argv[1:])
     if len(argv) != 3:
-        print("usage: sizing.py TABLES_FOLDER OUT_FOLDER", file=sys.stderr)
+        print("usage: sizing.py TABLES_FOLDER OUT_FOLDER\n"
+              "       sizing.py noise TABLES_FOLDER OUT_FOLDER", file=sys.stderr)
         return 2
     source, out = argv[1], argv[2]
     started = time.time()
