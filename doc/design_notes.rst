@@ -92,3 +92,30 @@ Pilot stopped after its first corner
 ------------------------------------
 
 ``make pilot`` ran ss_cold and then stopped, because ``signoff sim`` exits 1 while the row ``model_agreement`` has no figure, and make ends a recipe at the first failing line. The pilot now runs both corners, prints each corner's ngspice CPU time, and returns the worst exit status at the end; ``make modulator`` prints its CPU time before returning the status.
+
+Noise estimate short of 82 dB at ss_hot
+---------------------------------------
+
+The noise table of ``make noise`` (2026-12-25; schematic ``.noise`` and AC runs with the difference-equation loop, nothing extracted) must reach 82 dB at both slow corners. Three attempts were recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold
+     - ss_hot
+     - Outcome
+   * - Resonator, and Cs1, Ci1 and Cr scaled by 1.25 through a 13.64 um unit, ota1 unchanged
+     - 83.05 dB
+     - 81.86 dB (81.98 dB with the schematic's estimated wire loads)
+     - taken
+   * - Also ota1's M3 to M8 at 1.5 times the gate area (scaled copies, ``.noise``)
+     - 83.25 dB
+     - 82.06 dB
+     - rejected: the hold loop's pole ratio falls from 1.99 to 1.50 and its estimated margin by 6 deg, while ``int1_ac`` already measures about 6 deg under the estimate, so ``int1_pm_hold`` would fall under 45 deg
+   * - Also the pair, M1 to M8 at 1.5 times
+     - 83.50 dB
+     - 82.45 dB
+     - rejected: the same, and the pair's input capacitance rises to 271 fF
+
+The best figure kept is 81.86 dB at ss_hot, 0.14 dB under the aim and 1.86 dB over the specification's 80 dB. The cause is ota1's sampled thermal noise (8.50 uV) and 1/f noise (7.40 uV), which no lever moves by more than a few tenths of a decibel without costing the hold loop's margin. The distortion row is the plan's 3 uV budget, not a measurement, and the mean of sixteen seeded runs has a standard error of 0.16 dB. The model's multi-seed SNDR run will judge the design.
