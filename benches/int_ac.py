@@ -1,9 +1,11 @@
 """Gain, phase margins and saturation margin of an integrator AC bench."""
 import os
 import pathlib
+import re
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import measure
 
 LEVELS = ("0", "0.35", "-0.35")
@@ -19,15 +21,46 @@ def loop(folder, phase, level):
     return gain, margin, unity
 
 
+def instance_cell(text, instance, where):
+    """Subcircuit name of an instance line (with its + continuations) in a netlist."""
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == instance:
+            return tokens[-1]
+    raise SystemExit(f"int_ac: no instance {instance} in {where}")
+
+
+def ota_counts(deck_text):
+    """(devices, fingers) of the device under test's OTA, from the schematic netlists in circuits/."""
+    circuits = ROOT / "circuits"
+    integrator = instance_cell(deck_text, "xdut", "run.sp")
+    ota = instance_cell((circuits / f"{integrator}.spice").read_text(), "xota", f"circuits/{integrator}.spice")
+    devices = fingers = 0
+    for line in re.sub(r"\n\+", " ", (circuits / f"{ota}.spice").read_text()).splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x") and re.search(r"sky130_fd_pr__[np]fet", line):
+            found = re.search(r"\bnf=(\d+)\b", line)
+            devices += 1
+            fingers += int(found.group(1)) if found else 1
+    if devices == 0:
+        raise SystemExit(f"int_ac: no transistor in circuits/{ota}.spice")
+    return devices, fingers
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     log = (folder / "run.log").read_text()
 
-    # saturation margin over every operating point
+    # saturation margin over every operating point: the schematic lists each OTA device once, the extracted
+    # layout each finger
+    counts = ota_counts((folder / "run.sp").read_text())
+    print(f"OTA of {counts[0]} devices in {counts[1]} fingers")
     parts = measure.sections(log)
     if len(parts) != 2 * len(LEVELS):
         raise SystemExit(f"int_ac: found {len(parts)} operating points in run.log, expected {2 * len(LEVELS)}")
-    margins = [measure.saturation_margin(measure.read_devices(text), "m.xdut.", expected=10)[0] for text in parts.values()]
+    margins = [measure.saturation_margin(measure.read_devices(text), "m.xdut.", expected=counts)[0]
+               for text in parts.values()]
 
     # gain and phase margin at each output level
     gains, margins_phi2, margins_phi1 = [], [], []

@@ -102,7 +102,14 @@ def read_devices(text):
 
 
 def saturation_margin(devices, prefix, expected=10, share=0.01):
-    """Least |vds| - |vdsat| in volts over the devices under prefix that carry more than share of their largest |id|."""
+    """Least |vds| - |vdsat| in volts over the devices under prefix that carry more than share of their largest |id|.
+
+    expected is the count of such devices, or a collection of the counts allowed (a drawn block's extracted
+    netlist lists each finger of a device apart).
+    """
+    allowed = sorted({int(count) for count in expected}) if isinstance(expected, (list, tuple, set)) else [int(expected)]
+    if not allowed or min(allowed) < 1:
+        raise MeasureError(f"expected count {expected} must be one or more positive whole numbers")
     if not 0 < share < 1:
         raise MeasureError(f"share {share} must lie between 0 and 1")
     candidates = [device for device in devices if device["name"].startswith(prefix)]
@@ -116,9 +123,10 @@ def saturation_margin(devices, prefix, expected=10, share=0.01):
     if largest == 0:
         raise MeasureError(f"no device under '{prefix}' carries current")
     chosen = [device for device in candidates if abs(device["id"]) > share * largest]
-    if len(chosen) != expected:
+    if len(chosen) not in allowed:
         names = ", ".join(device["name"] for device in chosen)
-        raise MeasureError(f"{len(chosen)} devices under '{prefix}' carry current, expected {expected}: {names}")
+        counts = " or ".join(str(count) for count in allowed)
+        raise MeasureError(f"{len(chosen)} devices under '{prefix}' carry current, expected {counts}: {names}")
     margin = min(abs(device["vds"]) - abs(device["vdsat"]) for device in chosen)
     return margin, chosen
 

@@ -81,13 +81,4 @@ xst_sum2 top sum p2 p2b vdd vss flands_tg
 
 * reset across Ci1
 xsrst sum fb rst_q rst_qb vdd vss flands_tg
-
-* estimated wire loads: MIM bottom plates to substrate, about 6 fF a unit, and routing
-c_bota bota vss 36f
-c_botb botb vss 23f
-c_top top vss 17f
-c_rbot rbot vss 2f
-c_sum sum vss 12f
-c_fb fb vss 195f
-c_out out vss 22f
 .ends flands_int1

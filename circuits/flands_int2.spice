@@ -52,12 +52,4 @@ xst_sum top sum p2 p2b vdd vss flands_tg
 
 * reset across Ci2
 xsrst sum fb rst_q rst_qb vdd vss flands_tg
-
-* estimated wire loads: MIM bottom plates to substrate, about 5 fF a unit, and routing
-c_bota bota vss 15f
-c_botb botb vss 15f
-c_top top vss 10f
-c_sum sum vss 8f
-c_fb fb vss 80f
-c_out out vss 15f
 .ends flands_int2

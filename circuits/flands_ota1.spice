@@ -15,9 +15,4 @@ xm8 out d5 vss vss sky130_fd_pr__nfet_01v8_lvt w=11.3 l=3 nf=2 ad=1.6385 as=3.27
 * L = 2 um holds the tail within 6% of 40 uA at its low VDS
 xm9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=2 nf=1 ad=1.3195 as=1.3195 pd=9.68 ps=9.68
 xm10 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=36.4 l=2 nf=8 ad=5.278 as=6.5975 pd=38.72 ps=48.4
-* estimated wire loads
-c_tail tail vss 2f
-c_d1 d1 vss 3f
-c_d2 d2 vss 3f
-c_d5 d5 vss 3f
 .ends flands_ota1

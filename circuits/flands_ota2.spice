@@ -14,9 +14,4 @@ xm8 out d5 vss vss sky130_fd_pr__nfet_01v8 w=8.3 l=2 nf=2 ad=1.2035 as=2.407 pd=
 * bias diode on 2.5 uA and a 4-finger tail for 10 uA; gm/ID 16 keeps the tail 90 mV out of triode at ss_cold
 xm9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xm10 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=4 ad=0.812 as=1.218 pd=6.76 ps=10.14
-* estimated wire loads
-c_tail tail vss 2f
-c_d1 d1 vss 3f
-c_d2 d2 vss 3f
-c_d5 d5 vss 3f
 .ends flands_ota2

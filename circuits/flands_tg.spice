@@ -4,7 +4,4 @@
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pFET carries the upper reference; lvt minimum length
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* estimated wire loads
-c_a a vss 1f
-c_b b vss 1f
 .ends flands_tg

@@ -142,6 +142,51 @@ def test_margin_command_takes_least_over_sections():
     assert "sat_margin_mv = -123.1" in result.stdout.splitlines()
 
 
+def extracted_sections():
+    return measure.sections((CASES / "listing_int1_extracted.log").read_text())
+
+
+def test_extracted_listing_counts_each_finger_and_drops_switches_and_dummies():
+    for name, part in extracted_sections().items():
+        devices = measure.read_devices(part)
+        under = [device for device in devices if device["name"].startswith("m.xdut.")]
+        assert len(under) == 135
+        margin, chosen = measure.saturation_margin(devices, "m.xdut.", expected=(10, 93))
+        print(f"{name}: {margin * 1e3:.3f} mV over {len(chosen)} of {len(under)} devices")
+        assert len(chosen) == 93
+
+        # the tail finger x174 is drawn with vss as its drain, so ngspice prints a negative vds
+        assert margin == pytest.approx(0.20704 - 0.102122, abs=1e-9)
+        worst = min(chosen, key=lambda device: abs(device["vds"]) - abs(device["vdsat"]))
+        assert worst["name"] == "m.xdut.x174.msky130_f"
+        assert all(abs(device["id"]) > 1e-6 for device in chosen)
+        assert not any(device["name"] == "m.xdut.x159.msky130_f" for device in chosen)
+
+
+def test_extracted_listing_needs_a_count_it_can_explain():
+    devices = measure.read_devices(extracted_sections()["op p2 0"])
+    with pytest.raises(MeasureError, match="93 devices .* expected 10:"):
+        measure.saturation_margin(devices, "m.xdut.", expected=10)
+    with pytest.raises(MeasureError, match="expected 10 or 92"):
+        measure.saturation_margin(devices, "m.xdut.", expected=(92, 10))
+    with pytest.raises(MeasureError, match="positive whole"):
+        measure.saturation_margin(devices, "m.xdut.", expected=())
+    with pytest.raises(MeasureError, match="positive whole"):
+        measure.saturation_margin(devices, "m.xdut.", expected=(0, 93))
+
+
+def test_ota_counts_come_from_the_schematic():
+    import int_ac
+
+    deck = "* bench\nxbias iref ibias1 ibias2 vdd 0 flands_bias\nxdut vin vcm\n+ vdd 0 flands_int1\n"
+    assert int_ac.ota_counts(deck) == (10, 93)
+    assert int_ac.ota_counts(deck.replace("flands_int1", "flands_int2")) == (10, 25)
+    with pytest.raises(SystemExit, match="no instance xdut"):
+        int_ac.ota_counts("* bench\nxload a b flands_int2\n")
+    with pytest.raises(FileNotFoundError):
+        int_ac.ota_counts(deck.replace("flands_int1", "flands_missing"))
+
+
 def test_margin_command_fails_on_bad_input(tmp_path):
     garbled = tmp_path / "garbled.log"
     garbled.write_text(real_log().replace("0.609076              0.607177", "0.609076"))
