@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sizing test signoff modulator pilot clean
+.PHONY: all tables sizing test signoff modulator pilot clean layout
 
 all: tables sizing
 
@@ -48,6 +48,10 @@ crossings:
 # the whole modulator at five DC inputs, ss_cold and ff_hot, 512 counted cycles
 dcrange:
 	$(PYTHON) crossings/dcrange.py
+
+# both integrator layouts; PYTHON_EXE is a Python with the klayout module
+layout:
+	$${PYTHON_EXE:-python3} layout/flands_layout.py build/layout
 
 clean:
 	rm -rf build
