@@ -559,16 +559,33 @@ def build(name, layout):
     return cell
 
 
+def render(gds, png):
+    """A picture of a layout in the kit's layer colours."""
+    import os
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 700, 860)
+    print(f"drew {png}")
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    pictures = Path(sys.argv[3]) if len(sys.argv) > 3 and sys.argv[2] == "--png" else None
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("flands_int1", "flands_int2"):
         layout = db.Layout()
         layout.dbu = 0.001
-        cell = build(name, layout)
+        build(name, layout)
         path = folder / f"{name}.gds"
         layout.write(str(path))
         print(f"{name}: wrote {path}")
+        if pictures:
+            render(path, pictures / f"layout_{name.split('_')[1]}.png")
 
 
 if __name__ == "__main__":
