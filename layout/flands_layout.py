@@ -64,6 +64,10 @@ INT2_SWITCHES = [
     ("st_sum", "top", "sum", "p2", "p2b"), ("srst", "sum", "fb", "rst_q", "rst_qb"),
 ]
 
+# Switch-block wiring, so that the resonator and the inputs run nowhere near the summing node and top plate
+SWITCH_TRACKS = ["sum", "fb", "top", "vcm", "bota", "botb", "in", "vin", "vrefp", "vrefn", "rbot", "res"]
+SWITCH_COLUMNS = ["res", "rbot", "in", "vin", "vrefn", "vrefp", "botb", "bota", "vcm", "vss", "top", "fb", "sum", "vdd"]
+
 # Capacitor arrays, bottom row first: i = Ci, a and b = the two Cs groups, r = Cr, l = output load, . = empty
 INT1_ARRAY = [".iiiiiii.", "iiiabaiii", "iiibraiii", "iiiabaiii", ".iiiiiii."]
 INT2_ARRAY = ["liiiil", "iiabii", "iibaii", ".iiii."]
@@ -161,6 +165,7 @@ def row_nets(islands):
                     strips.append(net)
             if device != "dummy" and gate not in gates:
                 gates.append(gate)
+    strips.sort(key=lambda net: SWITCH_TRACKS.index(net) if net in SWITCH_TRACKS else -1)
     return strips, gates
 
 
@@ -481,8 +486,8 @@ def build(name, layout):
                                          {"p": "vdd", "n": "vss"})
     ota_columns["vcm"] = ota_columns.pop("inp")
     ota_columns["sum"] = ota_columns.pop("inn")
-    switch_nets = ["vdd", "vss"] + sorted({net for entry in switches if entry for net in entry[1:3]},
-                                          key=lambda net: (net not in inputs, net))
+    used = {net for entry in switches if entry for net in entry[1:3]} | {"vdd", "vss"}
+    switch_nets = [net for net in SWITCH_COLUMNS if net in used]
     escape_right = max(x for _, x, _ in escapes)
     switch_x = max(ota_box[2] + 2.0, escape_right + 2.0)
     switch_columns, switch_box, pads = draw_block(drawing, switch_x, channel_bottom - 1.5, switch_groups(switches),
