@@ -119,3 +119,61 @@ The noise table of ``make noise`` (2026-12-25; schematic ``.noise`` and AC runs 
      - rejected: the same, and the pair's input capacitance rises to 271 fF
 
 The best figure kept is 81.86 dB at ss_hot, 0.14 dB under the aim and 1.86 dB over the specification's 80 dB. The cause is ota1's sampled thermal noise (8.50 uV) and 1/f noise (7.40 uV), which no lever moves by more than a few tenths of a decibel without costing the hold loop's margin. The distortion row is the plan's 3 uV budget, not a measurement, and the mean of sixteen seeded runs has a standard error of 0.16 dB. The model's multi-seed SNDR run will judge the design.
+
+Tap-ring contacts at the corners
+--------------------------------
+
+The first layout of ``flands_int1`` broke licon.2 and ct.2 in both decks (14 places in KLayout's): the contacts of a ring's horizontal and vertical sides overlapped at the corners. The vertical sides now start their contacts 1 um from each corner. Run: ``signoff run signoff/flands_int1.toml --only drc,lvs``, 2026-12-25.
+
+Third-metal notch at the array escapes
+--------------------------------------
+
+m3.2 and met3.2 failed at the summing-node escape under the capacitor array, where a 0.4 um drop met the 0.5 um pads of its via stack and left a 0.05 um notch. The drops from the array are now as wide as the pads.
+
+Latch-up distance in the four-row nMOS group
+--------------------------------------------
+
+Magic's LU.2 (n-diffusion within 15 um of a p-tap) failed in 16 places in ota1's nMOS group, whose four rows sat inside one ring. A tap strip now runs between every two rows of a group, joined to the ring at both ends.
+
+Saturation margin on the extracted netlist
+------------------------------------------
+
+``int_ac.py`` demanded exactly the OTA's ten devices and stopped on the extracted ``flands_int1`` with 93, one for each finger (``signoff sim signoff/flands_int1.toml int1_ac --corner ss_cold``, 2026-12-25). It now also accepts the finger total that it reads from the OTA's schematic netlist (93 for ota1, 25 for ota2), and nothing else; the switches and the shorted dummies carry no current and stay out. The extracted margin is 104.2 mV at ss_cold.
+
+Bias and load cells in the drawn configurations
+-----------------------------------------------
+
+Listing ``flands_bias`` and the load integrator as cells without a layout made ``int1_pm`` read "met on the schematic" and fail. The configurations of the drawn integrators now give the bias, the load integrator and the comparator (with the kit's gate netlists) as SPICE includes, so that the row judges the drawn block alone.
+
+Resonator wiring beside the summing node
+----------------------------------------
+
+The first extraction of ``flands_int1`` coupled the resonator's bottom plate to the summing node by 4.3 fF and y2's input to the sampling top plate by 4.1 fF, both through neighbouring tracks and columns in the switch block. Both charges reach the summing node in phi2, as Cr's does, so they would have added about 8 fF to the resonator's 10 fF. The switch block now orders its tracks and columns so that ``res`` and ``rbot`` run far from ``sum`` and ``top``; both couplings are now under 1.5 fF (``signoff run signoff/flands_int1.toml --only drc,lvs,pex``, 2026-12-25).
+
+Open: settling margin lost on extraction
+----------------------------------------
+
+The extracted integrators settle 4 to 5 times worse than their schematics, though both rows still hold. The step is slew-limited at ss_cold, and the extraction adds load on the OTA's output in phi2: the MIM units' plate-edge capacitance (608 fF from fb to sum, 146 fF from the Cs bottom plates to their top plate, each about 5 % of its array, so the coefficients keep their ratios) and 119 fF from the Ci bottom plates to the substrate. Removing any one of these from the extracted netlist gives back only part of the margin (0.087, 0.069 and 0.079 %). The wiring inside the OTA costs nothing measurable.
+
+.. list-table:: Settling error, 200 ns into phi2 (``settle_error_pct``)
+   :header-rows: 1
+
+   * - Block
+     - Schematic, ss_cold
+     - Extracted, ss_cold
+     - Extracted, ss_hot
+   * - flands_int1
+     - 0.0208 %
+     - 0.0900 %
+     - 0.0514 %
+   * - flands_int2
+     - 0.0152 %
+     - 0.0804 %
+     - 0.0724 %
+
+Schematic: ``signoff sim signoff/flands.toml BENCH --corner ss_cold --samples 0`` with the wire loads removed; extracted: the same on a copy of that configuration with both integrators' layout keys, 2026-12-25. The specification's limit is 0.1 %. More tail current in ota1 and ota2 would buy the margin back.
+
+Hold margin needs the drawn output load
+---------------------------------------
+
+Without its estimated wire loads, the schematic of ``flands_int1`` gives ``pm_hold_deg`` of 43.4 deg at ss_cold, under the specification's 45 deg: the 195 fF on fb and 22 fF on out had been loading the hold loop. The extracted block gives 50.1 deg there, with 119 fF from fb to the substrate and its wiring. The integrators' rows are only meaningful on the drawn blocks from now on.
