@@ -171,7 +171,7 @@ The extracted integrators settle 4 to 5 times worse than their schematics, thoug
      - 0.0804 %
      - 0.0724 %
 
-Schematic: ``signoff sim signoff/flands.toml BENCH --corner ss_cold --samples 0`` with the wire loads removed; extracted: the same on a copy of that configuration with both integrators' layout keys, 2026-12-25. The specification's limit is 0.1 %. More tail current in ota1 and ota2 would buy the margin back.
+Schematic: ``signoff sim signoff/flands.toml BENCH --corner ss_cold --samples 0`` with the wire loads removed; extracted: the same on a copy of that configuration with both integrators' layout keys, 2026-12-25. The specification's limit is 0.1 %. The lever is the OTAs' slew current; no device size was changed.
 
 Hold margin needs the drawn output load
 ---------------------------------------
