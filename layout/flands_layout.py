@@ -204,7 +204,7 @@ def draw_row(drawing, x0, y0, islands, kind, width, length, gate_tracks):
             drawing.via("m1", cx, sd_y[net])
 
         # gates: poly with a contact pad above the diffusion
-        for k, (device, left, gate, right_net) in enumerate(island):
+        for k, (device, _, gate, _) in enumerate(island):
             gx = x + k * pitch + GAP + length / 2
             drawing.box("poly", gx - length / 2, y0 - 0.13, gx + length / 2, pad_y)
             half = max(length, 0.33) / 2
@@ -425,7 +425,7 @@ def build(name, layout):
     escapes = []       # (net, x, layer of the drop)
     middle = (rows - 1) / 2
     for (r, c), code in slots.items():
-        top_net, bottom_net = PLATES[code]
+        bottom_net = PLATES[code][1]
         cx, cy = center[(r, c)]
         size = RESONATOR if code == "r" else side
         if code in "abr":
