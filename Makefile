@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all tables sizing test signoff modulator pilot clean layout
 
-all: tables sizing
+all: tables sizing layout
 
 tables: build/tables/.done
 
@@ -24,7 +24,7 @@ build/sizing/sizes.json: build/tables/.done tools/sizing.py
 noise: build/tables/.done
 	$(PYTHON) tools/sizing.py noise build/tables build/noise
 
-test: sizing
+test: sizing layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 

@@ -44,8 +44,7 @@ def test_netlist_carries_the_script_sizes(name):
         area = tables.junction(size["w"], size["nf"])
         for key in ("ad", "as", "pd", "ps"):
             assert device[key] == pytest.approx(area[key], abs=1e-4)
-    for net, value in sizing.WIRE.items():
-        assert netlist["capacitors"][net] == pytest.approx(value, rel=1e-9)
+    assert netlist["capacitors"] == {}, "a drawn OTA's netlist carries no estimated wire loads"
 
 
 @pytest.mark.parametrize("name", sorted(sizing.OTAS))

@@ -41,7 +41,8 @@ CAP_SCALE = {"high": 1.0, "nom": 0.883, "low": 0.774}
 # VT matching constants of the kit (sw_mm_vth0_*), V um: sigma(VT) = A / sqrt(W L)
 MATCHING = {"nfet_01v8_lvt": 5.456e-3, "nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
 
-# Estimated wire loads on the internal nets, as written in the netlists
+# Estimated wire loads on the internal nets, for this script's own estimates and simulations
+# The drawn OTAs carry no such lines: their extracted wiring replaces them.
 WIRE = {"tail": 2e-15, "d1": 3e-15, "d2": 3e-15, "d5": 3e-15}
 
 # Input capacitance of the inverting input as a share of M1's gate capacitance: half of Cgs
