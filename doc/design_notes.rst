@@ -177,3 +177,8 @@ Hold margin needs the drawn output load
 ---------------------------------------
 
 Without its estimated wire loads, the schematic of ``flands_int1`` gives ``pm_hold_deg`` of 43.4 deg at ss_cold, under the specification's 45 deg: the 195 fF on fb and 22 fF on out had been loading the hold loop. The extracted block gives 50.1 deg there, with 119 fF from fb to the substrate and its wiring. The integrators' rows are only meaningful on the drawn blocks from now on.
+
+Clock and comparator benches lost the switch cell
+-------------------------------------------------
+
+Once the integrators became cells with their OTA and switch files, ``flands_tg`` was no cell of its own, and ``clockgen_tran`` and ``comparator_tran``, which load the phases with it, stopped with "unknown subckt" at every corner. Both decks now include ``circuits/flands_tg.spice``, as ``control_tran`` does. Both then ran at all five crossing corners with every row met, for example ``clock_gap`` 14.87 ns and ``comparator_delay`` 5.30 ns at ss_cold (schematic, ``python3 crossings/run_crossings.py -j 2``, 2026-12-25).
