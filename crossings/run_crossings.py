@@ -81,6 +81,22 @@ def figure_rows(bench, figures, rows, corner):
     return lines
 
 
+def collect(bench, corner, out, status=0):
+    folder = out / f"{bench}_{corner}"
+    result = {"bench": bench, "corner": corner, "status": status}
+    try:
+        result["figures"] = parse_summary((out / f"{bench}_{corner}.log").read_text(), bench, corner)
+    except (OSError, ValueError) as error:
+        result["failure"] = str(error)
+    if bench == "modulator":
+        command_log = folder / "spec" / "modulator" / corner / "command.log"
+        cpu = re.findall(r"ngspice used (\d+) CPU-s", command_log.read_text() if command_log.exists() else "")
+        result["cpu_s"] = float(cpu[0]) if len(cpu) == 1 else math.nan
+    elif status != 0 and "failure" not in result:
+        result["failure"] = f"signoff sim exited {status}"
+    return result
+
+
 def run(bench, corner, out):
     folder = out / f"{bench}_{corner}"
     environment = dict(os.environ, FLANDS_CYCLES=str(PILOT_CYCLES)) if bench == "modulator" else dict(os.environ)
@@ -89,21 +105,38 @@ def run(bench, corner, out):
     print(f"crossings: start {bench} at {corner}", flush=True)
     started = time.time()
     done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (out / f"{bench}_{corner}.log").write_text(text)
-    result = {"bench": bench, "corner": corner, "status": done.returncode, "wall_s": time.time() - started}
-    try:
-        result["figures"] = parse_summary(text, bench, corner)
-    except ValueError as error:
-        result["failure"] = str(error)
-    if bench == "modulator":
-        cpu = re.findall(r"ngspice used (\d+) CPU-s", (folder / "spec" / "modulator" / corner / "command.log").read_text()
-                         if (folder / "spec" / "modulator" / corner / "command.log").exists() else "")
-        result["cpu_s"] = float(cpu[0]) if len(cpu) == 1 else math.nan
-    elif done.returncode != 0 and "failure" not in result:
-        result["failure"] = f"signoff sim exited {done.returncode}"
-    print(f"crossings: done {bench} at {corner} after {result['wall_s']:.0f} s: {result.get('failure', 'read')}", flush=True)
+    (out / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
+    result = collect(bench, corner, out, done.returncode)
+    print(f"crossings: done {bench} at {corner} after {time.time() - started:.0f} s: {result.get('failure', 'read')}", flush=True)
     return result
+
+
+def pivot(results, rows, corners):
+    table = {}
+    for result in results:
+        if "failure" in result:
+            key = (result["bench"], "run", "", "")
+            table.setdefault(key, {})[result["corner"]] = ("failed", "not met")
+            continue
+        for bench, name, value, row, limit, status in figure_rows(result["bench"], result["figures"], rows, result["corner"]):
+            table.setdefault((bench, name, row, limit), {})[result["corner"]] = (f"{value:g}", status)
+    header = ["Bench", "Figure", "Row", "Limit"] + corners + ["Status"]
+    lines = []
+    for (bench, name, row, limit), values in table.items():
+        missed = [corner for corner in corners if corner in values and values[corner][1].startswith("not")]
+        absent = [corner for corner in corners if corner not in values]
+        if row == "no row":
+            status = ""
+        elif missed:
+            status = "not met at " + ", ".join(missed)
+        else:
+            status = "met" + (f" (not run at {', '.join(absent)})" if absent else "")
+        lines.append([bench, name, row if row != "no row" else "", limit] + [values.get(corner, ("", ""))[0] for corner in corners] + [status])
+    widths = [max(len(header[column]), *(len(line[column]) for line in lines)) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    text = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
+    text += [" ".join((cell or "—").ljust(width) for cell, width in zip(line, widths)) for line in lines]
+    return "\n".join(text + [rule]) + "\n"
 
 
 def main():
@@ -112,6 +145,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--corners", default=",".join(CROSSINGS))
     parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--report", action="store_true", help="read the runs already in the out folder")
     arguments = parser.parse_args()
     if not 1 <= arguments.jobs <= 3:
         raise SystemExit("crossings: use 1 to 3 jobs")
@@ -120,9 +154,13 @@ def main():
     rows = load_rows(LIMIT_FILES)
 
     # every bench at every crossing
-    runs = [(bench, corner) for corner in arguments.corners.split(",") for bench in arguments.benches.split(",")]
-    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda item: run(*item, out), runs))
+    corners = arguments.corners.split(",")
+    runs = [(bench, corner) for corner in corners for bench in arguments.benches.split(",")]
+    if arguments.report:
+        results = [collect(bench, corner, out) for bench, corner in runs]
+    else:
+        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+            results = list(pool.map(lambda item: run(*item, out), runs))
 
     # figures against the rows
     failed = 0
@@ -139,6 +177,7 @@ def main():
             lines.append(f"| {result['corner']} | {result['bench']} | cpu_s | {result['cpu_s']:g} | no row | | |")
     table = "\n".join(lines)
     (out / "table.md").write_text(table + "\n")
+    (out / "table.rst").write_text(pivot(results, rows, corners))
     print(table)
     print(f"crossings: {len(results)} runs, {failed} failed runs or figures not met")
     sys.exit(1 if failed else 0)

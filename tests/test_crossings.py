@@ -88,3 +88,18 @@ def test_swings_short_file_fails(tmp_path):
 def test_collect_missing_run_fails(tmp_path):
     result = dcrange.collect("ss_cold", -0.9, tmp_path)
     assert "failure" in result
+
+
+def test_pivot_marks_a_miss_at_its_crossing():
+    print("crossings: pivot table of two crossings")
+    rows = [{"name": "clock_gap", "figure": "clockgen_tran.gap_ns", "min": 5, "unit": "ns"}]
+    results = [{"bench": "clockgen_tran", "corner": "ss_cold", "figures": {"gap_ns": 6.0}},
+               {"bench": "clockgen_tran", "corner": "ff_hot_1v6", "figures": {"gap_ns": 4.0}}]
+    text = run_crossings.pivot(results, rows, ["ss_cold", "ff_hot_1v6"])
+    assert "not met at ff_hot_1v6" in text and "not met at ss_cold" not in text
+    results[1] = {"bench": "clockgen_tran", "corner": "ff_hot_1v6", "failure": "ngspice error"}
+    assert "not met at ff_hot_1v6" in run_crossings.pivot(results, rows, ["ss_cold", "ff_hot_1v6"])
+
+
+def test_collect_missing_log_fails(tmp_path):
+    assert "failure" in run_crossings.collect("clockgen_tran", "ss_cold", tmp_path)
