@@ -17,7 +17,8 @@ INPUTS = [-0.9, 0.9, -0.5, 0.5, 0.0]
 CYCLES = 516
 COUNTED = CYCLES - 4
 PERIOD = 1 / 1.024e6
-START = PERIOD / 2 + 4 * PERIOD
+END_OFFSET = 15e-9
+LATE = 104
 FIGURES = ["ones", "ones_ideal", "ones_error", "supply_ua"]
 
 
@@ -44,14 +45,14 @@ def ideal_count(counted, fraction):
     return round(counted * (1 + fraction) / 2)
 
 
-def swings(states, vdd, start):
+def swings(states, vdd, first, cycles):
     data = np.loadtxt(states, ndmin=2)
     if data.shape[0] < 10 or data.shape[1] != 4:
         raise ValueError(f"{states}: expected 4 columns of at least 10 rows, got {data.shape}")
-    counted = data[:, 0] >= start
-    if counted.sum() < 10:
-        raise ValueError(f"{states}: too few samples after {start * 1e6:.2f} us")
-    return [float(np.max(np.abs(data[counted, column] - vdd / 2))) for column in (1, 3)]
+    ends = PERIOD / 2 + np.arange(first + 1, cycles + 1) * PERIOD - END_OFFSET
+    if ends.size == 0 or ends[-1] > data[-1, 0]:
+        raise ValueError(f"{states}: ends at {data[-1, 0] * 1e6:.2f} us, before cycle {cycles}")
+    return [float(np.max(np.abs(np.interp(ends, data[:, column - 1], data[:, column]) - vdd / 2))) for column in (1, 3)]
 
 
 def collect(corner, fraction, out):
@@ -60,7 +61,8 @@ def collect(corner, fraction, out):
     try:
         result.update(read_figures((folder / "command.log").read_text()))
         vdd = float(re.search(r"(?m)^vdd vdd 0 ([0-9.]+)$", (folder / "modulator.sp").read_text()).group(1))
-        result["y1_mv"], result["y2_mv"] = (1000 * swing for swing in swings(folder / "states.txt", vdd, START))
+        result["y1_mv"], result["y2_mv"] = (1000 * swing for swing in swings(folder / "states.txt", vdd, 4, CYCLES))
+        result["y1_late_mv"], result["y2_late_mv"] = (1000 * swing for swing in swings(folder / "states.txt", vdd, LATE, CYCLES))
     except (OSError, ValueError, AttributeError) as error:
         result["failure"] = f"{folder}: {error}"
         return result
@@ -107,16 +109,17 @@ def main():
 
     # count against ideal
     failed = 0
-    lines = ["| Corner | Input (of full scale) | Ones | Ideal | Error | Peak y1 (mV) | Peak y2 (mV) | Supply (µA) | CPU (s) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Input (of full scale) | Ones | Ideal | Error | Peak y1 (mV) | Peak y2 (mV) | Late y1 (mV) | Late y2 (mV) | Supply (µA) | CPU (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in sorted(results, key=lambda item: (item["corner"], item["input"])):
         if "failure" in result:
             failed += 1
-            lines.append(f"| {result['corner']} | {result['input']:+.2f} | failed: {result['failure']} | | | | | | |")
+            lines.append(f"| {result['corner']} | {result['input']:+.2f} | failed: {result['failure']} | | | | | | | | |")
             continue
         lines.append(
             f"| {result['corner']} | {result['input']:+.2f} | {result['ones']:.0f} | {result['ones_ideal']:.0f} "
             f"| {result['ones'] - result['ones_ideal']:+.0f} | {result['y1_mv']:.0f} | {result['y2_mv']:.0f} "
+            f"| {result['y1_late_mv']:.0f} | {result['y2_late_mv']:.0f} "
             f"| {result['supply_ua']:.2f} | {result['cpu_s']:.0f} |"
         )
     table = "\n".join(lines)

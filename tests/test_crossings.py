@@ -65,24 +65,32 @@ def test_dcrange_ideal_both_signs():
     assert dcrange.folder_name("ss_cold", -0.5) != dcrange.folder_name("ss_cold", 0.5)
 
 
-def test_swings_known_answer(tmp_path):
-    print("dcrange: peak swings of two known waves after the start")
-    time = np.linspace(0, 10e-6, 1001)
-    first = 0.8 + 0.3 * np.sin(2 * np.pi * 1e6 * time)
-    second = 0.8 - 0.1 * np.sin(2 * np.pi * 1e6 * time)
-    second[time < 2e-6] = 1.6
+def staircase(tmp_path, cycles=200):
+    period = dcrange.PERIOD
+    time = np.arange(0, period / 2 + cycles * period + 1e-12, 10e-9)
+    cycle = np.floor((time - period / 2) / period)
+    first = 0.8 + np.where(cycle == 50, 0.3, 0.1)
+    second = 0.8 - np.where(cycle == 2, 0.2, 0.05)
     path = tmp_path / "states.txt"
     np.savetxt(path, np.column_stack([time, first, time, second]))
-    peak_first, peak_second = dcrange.swings(path, 1.6, 2e-6)
-    assert peak_first == pytest.approx(0.3, rel=0.01)
-    assert peak_second == pytest.approx(0.1, rel=0.01)
+    return path
+
+
+def test_swings_known_answer(tmp_path):
+    print("dcrange: settled swings of two staircases")
+    path = staircase(tmp_path)
+    assert dcrange.swings(path, 1.6, 4, 200) == pytest.approx([0.3, 0.05], rel=0.01)
+    assert dcrange.swings(path, 1.6, 100, 200) == pytest.approx([0.1, 0.05], rel=0.01)
+    assert dcrange.swings(path, 1.6, 0, 200)[1] == pytest.approx(0.2, rel=0.01)
 
 
 def test_swings_short_file_fails(tmp_path):
     path = tmp_path / "states.txt"
     path.write_text("0 0.8 0 0.8\n")
     with pytest.raises(ValueError):
-        dcrange.swings(path, 1.6, 0)
+        dcrange.swings(path, 1.6, 4, 200)
+    with pytest.raises(ValueError):
+        dcrange.swings(staircase(tmp_path, 100), 1.6, 4, 200)
 
 
 def test_collect_missing_run_fails(tmp_path):
