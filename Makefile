@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sizing test signoff modulator pilot clean layout
+.PHONY: all tables sizing test signoff modulator pilot clean layout extracted
 
-all: tables sizing layout
+all: tables sizing extracted
 
 tables: build/tables/.done
 
@@ -24,7 +24,7 @@ build/sizing/sizes.json: build/tables/.done tools/sizing.py
 noise: build/tables/.done
 	$(PYTHON) tools/sizing.py noise build/tables build/noise
 
-test: sizing layout
+test: sizing extracted
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
@@ -52,6 +52,14 @@ dcrange:
 # both integrator layouts; PYTHON_EXE is a Python with the klayout module
 layout:
 	$${PYTHON_EXE:-python3} layout/flands_layout.py build/layout
+
+# Magic's extraction of both integrators, each device's fingers merged into one instance
+# The whole-modulator transient spends a quarter less time in BSIM4 and the solver this way.
+extracted: layout
+	for cell in flands_int1 flands_int2; do \
+	  signoff extract signoff/$$cell.toml || exit 1; \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 clean:
 	rm -rf build
