@@ -91,6 +91,7 @@ def main():
     parser.add_argument("--out", default="build/dcrange")
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--runs", help="some runs only, as CORNER:INPUT with commas between them")
     parser.add_argument("--report", action="store_true", help="read the runs already in the out folder")
     arguments = parser.parse_args()
     if not 1 <= arguments.jobs <= 3:
@@ -101,6 +102,8 @@ def main():
 
     # run three at a time
     runs = [(corner, fraction) for fraction in INPUTS for corner in corners]
+    if arguments.runs:
+        runs = [(item.split(":")[0], float(item.split(":")[1])) for item in arguments.runs.split(",")]
     if arguments.report:
         results = [collect(corner, fraction, out) for corner, fraction in runs]
     else:
