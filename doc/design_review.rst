@@ -49,7 +49,7 @@ Plan review
      - serious
      - Named VDSAT probes fail on an extracted netlist, a plain minimum picks up dummies, and an op at vcm alone never tests the swing.
      - The AC benches break the loop between out and fb, close it at DC through 1 GH with a shift to vcm and vcm +/- 0.35 V, and read the saturation margin from ngspice's device listing over the devices that carry current.
-     - ``int1_ac`` and ``int2_ac`` at every corner; ``tests/test_measure.py``
+     - ``int1_ac`` and ``int2_ac`` at every corner, on the extracted integrators; ``tests/test_measure.py``, with a listing cut from the extracted ``flands_int1``
    * - 8
      - moderate
      - With a2 = 1/2 and b2 = 1/4 the second integrator swings beyond the OTA's range at 0.9 of full scale.
