@@ -187,3 +187,8 @@ Extracted modulator transient half as slow again
 ------------------------------------------------
 
 The 16-cycle modulator pilot at tt took 197 s with Magic's extraction of both integrators against 133 s on the schematic (``rusage all`` in copies of the pilot's deck, three runs side by side, 2026-12-25). Both runs took the same 46,000 Newton iterations over 8,400 accepted timepoints, so the cost lay in each iteration: matrix load 140 s against 99 s and factorisation 29 s against 15 s. Magic gives every finger its own instance (135 MOSFETs in ``flands_int1`` instead of 40), and the 267 coupling capacitors add 600 equations. ``tools/merge_fingers.py`` now merges the parallel fingers of each device into one instance with ``nf`` and the summed junctions, and keeps every capacitor. The same pilot then took 147 s, 10 % over the schematic, and ``int1_ac`` moved by 0.4 deg of hold margin (49.73 against 50.14 deg at ss_cold). The drawn configurations still simulate Magic's own netlist.
+
+Whole-modulator bench past its 30 minutes
+-----------------------------------------
+
+With the extracted integrators the 260-cycle ``modulator`` run at tt timed out at the bench's 30 minutes, twice, while three DC-range runs shared the machine. A copy of the configuration with a longer limit (``signoff sim build/scratch_long.toml modulator --corner tt --samples 0``, 2026-12-25) finished in 2092 CPU-s with 159 ones. Side by side, the extracted pilot with merged fingers costs 10 % more than the schematic's (see above), so most of the growth from the 952 s recorded earlier is the machine's load: the previous design's own 16-cycle pilot took 107 s here against 54 to 64 s when it was first recorded. The bench now allows 75 minutes, about twice the measured run.
