@@ -1,19 +1,90 @@
 # FLANDS
 
-FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout.
+FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout. Both integrators are drawn, and their rows are judged on their extracted layouts.
 
 ```
- vin ──►[tsel mux]──►(+)─► z⁻¹/(1−z⁻¹) ─y1─►(+)─► z⁻¹/(1−z⁻¹) ─y2─►[ StrongARM + SR ]──► dout
-  vcm, vrefp, vrefn     −▲ a1 = 1/4            −▲ a2 = 1/4, b2 = 1/8      strobe = p1     │
-                         └─────── DAC: vrefp if bit, else vrefn ◄───────────────────────────┘
+ vin ──►[tsel mux]──►(+)─► z⁻¹/(1−z⁻¹) ─y1─►(+)─► z⁻¹/(1−z⁻¹) ─y2─┬─►[ StrongARM + SR ]──► dout
+  vcm, vrefp, vrefn   −▲ ▲− a1 = 1/4          −▲ a2 = 1/4, b2 = 1/8 │      strobe = p1       │
+                       │ └── g = 8.1·10⁻⁴ (resonator Cr) ◄──────────┘                         │
+                       └─────── DAC: vrefp if bit, else vrefn ◄───────────────────────────────┘
  clk ──► clock generator ──► p1 p1d p2 p2d (+ inverses)      iref ──► bias ──► ibias1, ibias2
 ```
+
+## Results
+
+Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Each figure was printed by the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`): four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
+
+| Row | Limit | Worst figure | At | Source | Bench |
+|---|---|---|---|---|---|
+| int1_gain | ≥ 40 dB | 45.05 dB | ss_hot | extracted | int1_ac |
+| int2_gain | ≥ 40 dB | 41.50 dB | ss_hot | extracted | int2_ac |
+| int1_pm | ≥ 55° | 76.9° | ff_hot | extracted | int1_ac |
+| int2_pm | ≥ 55° | 77.3° | ff_hot | extracted | int2_ac |
+| int1_pm_hold | ≥ 45° | 48.4° | ff_hot | extracted | int1_ac |
+| int2_pm_hold | ≥ 45° | 51.6° | ff_hot | extracted | int2_ac |
+| int1_settling | ≤ 0.1 % | 0.080 % | ss_cold | extracted | int1_step |
+| int2_settling | ≤ 0.1 % | 0.073 % | ff_hot | extracted | int2_step |
+| int1_mc_saturation | ≥ 0 mV | 99.2 mV | ss_cold, sample 8 | extracted | int1_ac, 30 samples |
+| int2_mc_saturation | ≥ 0 mV | 82.5 mV | ss_cold, sample 26 | extracted | int2_ac, 30 samples |
+| int1_mc_gain | ≥ 40 dB | 45.64 dB | ss_cold, sample 20 | extracted | int1_ac, 30 samples |
+| int2_mc_gain | ≥ 40 dB | 42.37 dB | ss_cold, sample 8 | extracted | int2_ac, 30 samples |
+| int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 77.7 mV | ss_cold, 1.55 V, sample 8 | extracted | int1_ac, 30 samples |
+| int2_mc_saturation_1v55 | ≥ 0 mV (stretch) | 61.6 mV | ss_cold, 1.55 V, sample 26 | extracted | int2_ac, 30 samples |
+| int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 45.36 dB | ss_cold, 1.55 V, sample 14 | extracted | int1_ac, 30 samples |
+| int2_mc_gain_1v55 | ≥ 40 dB (stretch) | 42.06 dB | ss_cold, 1.55 V, sample 8 | extracted | int2_ac, 30 samples |
+| offset_sigma | ≤ 4 mV | 1.44 mV | tt | extracted | ota_offset, 30 samples |
+| function_tt | ≤ 5 counts from 160 | 1 (159 ones) | tt | extracted integrators | modulator |
+| ones_count | ≤ 5 counts from 160 | 1 (159 ones) | tt and ff_hot | extracted integrators | modulator |
+| supply_current | ≤ 300 µA | 125.8 µA (128.1 µA at ff_hot) | tt | extracted integrators | modulator |
+| model_agreement | ≤ 4 counts | not measured: no model yet | | | modulator |
+| sndr | ≥ 80 dB | not measured: no model yet (noise estimate 81.86 dB at ss_hot, below) | | | model |
+| sndr_stretch | ≥ 86 dB (stretch) | not measured: no model yet | | | model |
+| logic_bench | 0 failures | not built yet | | | logic |
+| logic_reset | 0 unknown outputs | not built yet | | | logic |
+| flow_setup_slack | ≥ 0 ns | not built yet | | | flow |
+| flow_hold_slack | ≥ 0 ns | not built yet | | | flow |
+| flow_violations | 0 | not built yet | | | flow |
+
+The project adds these rows to `signoff/flands.toml`:
+
+| Row | Limit | Worst figure | At | Source | Bench |
+|---|---|---|---|---|---|
+| ota2_offset_sigma | ≤ 4 mV | 2.74 mV | tt | extracted | ota_offset, 30 samples |
+| clock_gap | ≥ 5 ns | 9.25 ns | ff_hot | schematic | clockgen_tran |
+| clock_lead | ≥ 1 ns | 3.17 ns | ff_hot | schematic | clockgen_tran |
+| control_function | 0 failures | 0 of 391 samples | all | schematic | control_tran |
+| control_overlap | ≤ 0 ns | −9.2 ns | ff_hot | schematic | control_tran |
+| comparator_errors | 0 | 0 | all | schematic | comparator_tran |
+| comparator_delay | ≤ 20 ns | 5.79 ns | ss_hot | schematic | comparator_tran |
+
+Each drawn integrator also has its own configuration, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, whose one row (the integrating-phase phase margin at every corner, on Magic's own extraction) gives 76.9° and 77.3° worst at ff_hot. Both end `SIGNOFF PASS`.
+
+The settling rows keep 20 to 27 % of their limit after extraction, against about 65 % on the schematic, because extraction adds about 5 % to each capacitor array and 119 fF from Ci1's bottom plate to the substrate (see `doc/design_notes.rst`).
+
+Two planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.2 to 39.3 dB), and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
+
+Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Layout
+
+One klayout.db script, `layout/flands_layout.py`, draws both integrators whole (OTA, switches and capacitor array), and `make layout` writes them to `build/layout/`. Each OTA has a common-centroid input pair, interdigitated mirrors with dummies whose gate, source and drain are tied, a p+ ring round the nMOS and an n-well with an n+ ring round the pMOS. In the first integrator's capacitor array the 32 units of Ci1 surround groups A and B of Cs1, with Cr in the middle. In the second, the 16 units of Ci2 surround the two halves of Cs2 and its two output-load units. Every port is labelled on metal in the top cell.
+
+| Block | Size | Devices (LVS) | Wiring capacitance | DRC (KLayout and Magic) | LVS |
+|---|---|---|---|---|---|
+| flands_int1 | 143.0 × 175.4 µm | 81 | 1820 fF | no violation | match |
+| flands_int2 | 104.0 × 135.6 µm | 48 | 861 fF | no violation | match |
+
+These are from `signoff run signoff/flands_int1.toml` and `signoff run signoff/flands_int2.toml` (2026-12-25), which end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
+
+![First integrator layout](doc/layout_int1.png)
+
+![Second integrator layout](doc/layout_int2.png)
 
 ## Design
 
 Both integrators are parasitic-insensitive with bottom-plate sampling. Integrator 1 samples vin on Cs1 (8 units of 0.37 pF) in φ1 and connects Cs1 to the DAC level in φ2 (a1 = Cs1/Ci1 = 1/4). Integrator 2 samples y1 on both halves of Cs2 (4 units of 0.3 pF) and in φ2 returns one half to the DAC level and the other to vcm (a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor Cr of 9.7 fF shares the top plate of Cs1. Its bottom plate sits at vcm in φ1 and at y2 in φ2, so each φ2 takes g·(y2 − vcm) out of y1 with g = Cr/Ci1 = 8.1·10⁻⁴, which moves the two noise-transfer zeros from DC to about 0.58 of the band edge. Integrator 1's unit capacitor is 1.25 times integrator 2's, because its sampled OTA thermal noise and its kT/C noise fall with the load and not with the OTA's current. Each integrator has its own symmetrical current-mirror OTA: an nfet_01v8_lvt pair, pfet_01v8 mirrors of ratio B and an nMOS output mirror.
 
-The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the plan's hand analysis; the model run that will show it is not built yet), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 98.6 mV (ota1) and 78.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (schematic, `signoff sim signoff/flands.toml int1_ac --corner ss_cold` and the same for int2_ac, 2026-12-25).
+The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the plan's hand analysis; the model run that will show it is not built yet), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 99.2 mV (ota1) and 82.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (extracted, the CI run of 2026-12-25).
 
 | Block | File | Contents |
 |---|---|---|
@@ -27,6 +98,10 @@ The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the
 | flands_control | circuits/flands_control.spice | tsel and rst registers, switch enables, dout buffer |
 | flands_bias | circuits/flands_bias.spice | pFET mirror from iref to each OTA |
 | flands_modulator | circuits/flands_modulator.spice | the top level |
+
+![Integrator outputs and bits, first 64 cycles at tt](doc/modulator_tt.png)
+
+The first 64 cycles of the whole modulator at tt with the input at +0.25 of full scale (extracted integrators, from the modulator bench of the CI run of 2026-12-25, drawn by `python3 tools/plot_modulator.py build/signoff/flands/spec/modulator/tt doc/modulator_tt.png`). The first cycles are in reset; y1 then stays within about ±0.25 V of vcm and y2 within about ±0.1 V.
 
 ## Ports
 
@@ -42,68 +117,9 @@ The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the
 | dout | out | the bit, valid from 50 ns after clk rises until the next rising edge (30.7 ns worst, at ss_hot: schematic, `comparator_tran` with a 50 fF load, figure dout_ns, which no row holds yet) |
 | vdd, vss | supply | 1.6 to 1.98 V |
 
-## Results
-
-Every row of the specification's limits file is listed, then the project's own rows. Figures are from the schematic (transistors, with junction areas and estimated wire loads); nothing is drawn or extracted yet, and no figure comes from the model, which is not built yet. Each figure was printed on 2026-12-25 by `signoff sim signoff/flands.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --samples 0`; the mismatch rows by `signoff sim signoff/flands.toml BENCH --corner ss_cold` (30 samples, at 1.6 V and 1.55 V), and the offset rows by `signoff sim signoff/flands.toml ota_offset --corner tt,ss_cold,ss_hot,ff_hot` (30 samples at each corner). The CI run prints them all again.
-
-| Row | Limit | Worst figure | At | Source | Bench |
-|---|---|---|---|---|---|
-| int1_gain | ≥ 40 dB | 45.05 dB | ss_hot | schematic | int1_ac |
-| int2_gain | ≥ 40 dB | 41.50 dB | ss_hot | schematic | int2_ac |
-| int1_pm | ≥ 55° | 73.8° | ff_hot | schematic | int1_ac |
-| int2_pm | ≥ 55° | 80.3° | ff_hot | schematic | int2_ac |
-| int1_pm_hold | ≥ 45° | 49.5° | ss_cold | schematic | int1_ac |
-| int2_pm_hold | ≥ 45° | 57.4° | ff_hot | schematic | int2_ac |
-| int1_settling | ≤ 0.1 % | 0.0011 % | ss_cold | schematic | int1_step |
-| int2_settling | ≤ 0.1 % | 0.020 % | ss_cold | schematic | int2_step |
-| int1_mc_saturation | ≥ 0 mV | 98.6 mV | ss_cold, sample 11 | schematic | int1_ac, 30 samples |
-| int2_mc_saturation | ≥ 0 mV | 78.5 mV | ss_cold, sample 28 | schematic | int2_ac, 30 samples |
-| int1_mc_gain | ≥ 40 dB | 45.64 dB | ss_cold, sample 5 | schematic | int1_ac, 30 samples |
-| int2_mc_gain | ≥ 40 dB | 42.36 dB | ss_cold, sample 9 | schematic | int2_ac, 30 samples |
-| int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 77.1 mV | ss_cold, 1.55 V, sample 2 | schematic | int1_ac, 30 samples |
-| int2_mc_saturation_1v55 | ≥ 0 mV (stretch) | 57.6 mV | ss_cold, 1.55 V, sample 28 | schematic | int2_ac, 30 samples |
-| int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 45.36 dB | ss_cold, 1.55 V, sample 5 | schematic | int1_ac, 30 samples |
-| int2_mc_gain_1v55 | ≥ 40 dB (stretch) | 42.05 dB | ss_cold, 1.55 V, sample 9 | schematic | int2_ac, 30 samples |
-| offset_sigma | ≤ 4 mV | 1.55 mV (1.49 mV at tt, the corner CI judges) | ss_cold | schematic | ota_offset, 30 samples |
-| function_tt | ≤ 5 counts from 160 | 0 (160 ones) | tt | schematic | modulator |
-| ones_count | ≤ 5 counts from 160 | 1 (159 ones) | ff_hot | schematic | modulator |
-| supply_current | ≤ 300 µA | 125.8 µA (128.1 µA at ff_hot) | tt | schematic | modulator |
-| model_agreement | ≤ 4 counts | not measured: no model yet | | | modulator |
-| sndr | ≥ 80 dB | not measured: no model yet | | | model |
-| sndr_stretch | ≥ 86 dB (stretch) | not measured: no model yet | | | model |
-| logic_bench | 0 failures | not built yet | | | logic |
-| logic_reset | 0 unknown outputs | not built yet | | | logic |
-| flow_setup_slack | ≥ 0 ns | not built yet | | | flow |
-| flow_hold_slack | ≥ 0 ns | not built yet | | | flow |
-| flow_violations | 0 | not built yet | | | flow |
-
-The project adds these rows to `signoff/flands.toml`:
-
-| Row | Limit | Worst figure | At | Source | Bench |
-|---|---|---|---|---|---|
-| ota2_offset_sigma | ≤ 4 mV | 3.36 mV (3.28 mV at tt, the corner CI judges) | ss_cold | schematic | ota_offset, 30 samples |
-| clock_gap | ≥ 5 ns | 9.25 ns | ff_hot | schematic | clockgen_tran |
-| clock_lead | ≥ 1 ns | 3.17 ns | ff_hot | schematic | clockgen_tran |
-| control_function | 0 failures | 0 of 391 samples | all | schematic | control_tran |
-| control_overlap | ≤ 0 ns | −9.2 ns | ff_hot | schematic | control_tran |
-| comparator_errors | 0 | 0 | all | schematic | comparator_tran |
-| comparator_delay | ≤ 20 ns | 5.79 ns | ss_hot | schematic | comparator_tran |
-
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
-
-![Integrator outputs and bits, first 64 cycles at tt](doc/modulator_tt.png)
-
-The first 64 cycles of the whole modulator at tt with the input at +0.25 of full scale (schematic, from `signoff sim signoff/flands.toml modulator --corner tt --samples 0 --out build/mod_tt` on 2026-12-25, drawn by `python3 tools/plot_modulator.py build/mod_tt/spec/modulator/tt doc/modulator_tt.png`). The first cycles are in reset; both outputs then stay within about ±0.25 V of vcm.
-
 ## Running
 
-You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, GNU make, and the sign-off command `signoff`, which this project uses as it is installed and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
-
-Run the whole modulator at typical (260 cycles, about 16 minutes, printing its ones count, supply current and CPU time). Until the model exists, the command ends with exit status 1, because it also judges the row model_agreement, which needs the model's ones count:
-
-```
-make modulator
-```
+You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, a Python with the klayout module in `$PYTHON_EXE` (CI installs the klayout package where it is missing), GNU make, and the sign-off command `signoff`, which this project uses as it is installed and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the tests, then `signoff run` on each configuration in `signoff/`:
 
@@ -111,15 +127,44 @@ Run the tests, then `signoff run` on each configuration in `signoff/`:
 make test
 ```
 
-`make tables` sweeps the device tables into `build/tables`, and `make sizing` prints the OTA sizing report into `build/sizing/report.txt`; `make test` builds both first. `make pilot` runs the 16-cycle pilot of the whole circuit at ss_cold and ff_hot.
+`make test` first builds the device tables (`make tables`), the OTA sizing report (`make sizing`, in `build/sizing/report.txt`), both layouts (`make layout`) and their merged extractions (`make extracted`). The longer runs are make targets of their own, outside CI:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make modulator` | the whole modulator at tt, 260 cycles; ends with exit status 1 until the model prints `ones_gap` | this page, run times |
+| `make pilot` | the 16-cycle pilot at ss_cold and ff_hot | this page, run times |
+| `make noise` | the noise estimate at ss_cold and ss_hot, in `build/noise/report.txt` | this page, noise estimate |
+| `make crossings` | each block's shortest bench at the crossing corners of `crossings/flands_crossings.toml` | `doc/crossings.rst` |
+| `make dcrange` | the whole modulator at DC inputs across the range, 512 counted cycles | `doc/crossings.rst` |
+
+## Noise estimate
+
+`make noise` adds the in-band noise at −6 dBFS (0.177 V rms) at both slow corners: quantization from a difference-equation run of the loop with the resonator, averaged as noise power over sixteen seeded start phases; kT/C of Cs1; ota1's sampled thermal noise from its `.noise` white floor with the integrating loop's β and load from an AC run of flands_int1; ota1's 1/f noise from 46.9 Hz (the lowest bin that the SNDR measurement counts) to 4 kHz; int2 and the comparator shaped by the loop; and the plan's 3 µV distortion budget. The figures are estimates from the schematic (`make tables && make noise`, 2026-12-25), not a measurement.
+
+| Share | ss_cold | ss_hot |
+|---|---|---|
+| quantization | 6.60 µV | 6.60 µV |
+| kT/C of Cs1 | 3.82 µV | 4.74 µV |
+| ota1 thermal | 6.74 µV | 8.50 µV |
+| ota1 1/f | 6.41 µV | 7.40 µV |
+| int2 and comparator | 1.13 µV | 1.33 µV |
+| distortion (budget) | 3.00 µV | 3.00 µV |
+| total | 12.45 µV, 83.05 dB | 14.27 µV, 81.86 dB |
+
+The aim of 82 dB is met at ss_cold and missed by 0.14 dB at ss_hot, after three recorded attempts (`doc/design_notes.rst`). The specification's row of 80 dB is judged on the model, which is not built yet.
+
+## Crossings and DC range
+
+`doc/crossings.rst` gives every figure of each block's shortest bench at five crossings of process, supply, temperature and passives, and the whole modulator's ones count over 512 cycles at DC inputs of ±0.9 of full scale at ss_cold and ff_hot. These ran on the schematic, with the integrators' estimated wire loads, before the integrators were drawn. Every row holds at every crossing, and each DC count lies within one count of ideal.
 
 ## Run times
 
-The whole-circuit transient is the longest run. A 16-cycle pilot set the modulator bench's 30 minutes: scaled to 260 cycles it gives about 15 to 17 minutes a corner, and the bench allows about twice that. Times are ngspice's CPU seconds, one thread a run, as printed by `benches/modulator.py` on 2026-12-25.
+The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner. Times are ngspice's CPU seconds, one thread a run, as printed by `benches/modulator.py` on 2026-12-25, on a machine running several other simulations at once, which slows each run.
 
-| Run | Cycles | ss_cold | ff_hot | tt | ss_hot |
+| Run | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `make pilot` | 16 | 54 s | 64 s | | |
-| `signoff sim signoff/flands.toml modulator --corner C --samples 0` | 260 | 967 s | 877 s | 952 s | 919 s |
+| 16-cycle pilot, merged extraction (`FLANDS_CYCLES=16 signoff sim signoff/flands.toml modulator --corner tt --samples 0`) | 16 | 155 s | | | |
+| `signoff sim` copy of the configuration with a longer limit | 260 | 2092 s | | | |
+| the modulator bench in the CI run | 260 | 2583 s | 2594 s | 2445 s | 2513 s |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1175 s on 2026-12-25, of which `signoff run signoff/flands.toml` judged its rows in 1087 s and ended `SIGNOFF OPEN`, every failure being on the pending list.
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, with two DC-range runs of the whole modulator beside it) took 3082 s on 2026-12-25. `signoff run signoff/flands.toml` ended `SIGNOFF OPEN`, every failure being on the pending list, and both drawn configurations ended `SIGNOFF PASS`. This is over the 30 minutes aimed at, because the four whole-modulator runs take about 42 minutes each.
