@@ -113,7 +113,16 @@ ff_hot  -0.90 25   26    -1    450          527          371          247       
 ff_hot  +0.90 485  486   -1    391          275          369          229          127.91      3723   
 ======= ===== ==== ===== ===== ============ ============ ============ ============ =========== =======
 
-Every count is within one of ideal at both ends of the range and both corners; no run overloaded.
+The same runs at mid-rail (0 of full scale) were made on the drawn integrators (Magic's extraction with merged fingers, as ``crossings/flands_crossings.toml`` now lists them), 2026-12-25, by ``python3 crossings/dcrange.py --runs ss_cold:0,ff_hot:0 -j 2 --out build/dcrange_drawn``.
+
+======= ===== ==== ===== ===== ============ ============ ============ ============ =========== =======
+Corner  Input Ones Ideal Error y1 peak (mV) y2 peak (mV) y1 late (mV) y2 late (mV) Supply (uA) CPU (s)
+======= ===== ==== ===== ===== ============ ============ ============ ============ =========== =======
+ss_cold +0.00 256  256   +0    199          78           199          78           122.17      4418   
+ff_hot  +0.00 255  256   -1    204          82           198          79           128.16      4368   
+======= ===== ==== ===== ===== ============ ============ ============ ============ =========== =======
+
+Every count is within one of ideal at both ends and the middle of the range, at both corners; no run overloaded.
 
 At -0.9 the start from reset drives both integrators far from vcm at both corners. At ss_cold the loop leaves reset with the integrators at vcm and its first two decisions ones, against an input that wants almost none: y1 steps to -0.46 V, and y2 winds down to -0.55 V over the next 20 cycles before the loop settles, near cycle 40 (ff_hot: 0.45 V and 0.53 V). Both are beyond the +/-0.35 V output range that the OTAs are sized for at 1.6 V, yet the counts are within one of ideal. From cycle 104 on, every run keeps y1 within 0.38 V and y2 within 0.25 V of vcm, inside the plan's +/-0.40 V and +/-0.33 V at 0.9 of full scale. Within a cycle, y1 goes further for a few nanoseconds while it slews after a DAC step (up to 0.73 V from vcm at -0.9, ss_cold); the table gives the settled values at the end of each cycle.
 
@@ -123,5 +132,5 @@ What was run and what was not
 -----------------------------
 
 - Every bench at all five crossings: run, every row met.
-- DC range: the four runs at +/-0.9 of full scale, at ss_cold and ff_hot, each counted over 512 cycles. The runs at -0.5, 0 and +0.5 were not run at either corner (six runs, about six CPU-hours). The first attempts at ss_cold +0.9 and ff_hot -0.9 ran out of signoff's limit of 90 minutes, which counts wall time, after they had been held for 40 minutes while the crossings ran; both were run again from the start.
+- DC range: the four runs at +/-0.9 of full scale, at ss_cold and ff_hot, on the schematic, and the two runs at 0 of full scale on the drawn integrators, each counted over 512 cycles. The runs at -0.5 and +0.5 were not run at either corner (four runs, about five CPU-hours). The first attempts at ss_cold +0.9 and ff_hot -0.9 ran out of signoff's limit of 90 minutes, which counts wall time, after they had been held for 40 minutes while the crossings ran; both were run again from the start.
 - Not run at the crossings: ``ota_offset`` and the mismatch rows (30 samples each), which the signed-off corners cover.

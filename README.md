@@ -155,7 +155,7 @@ The aim of 82 dB is met at ss_cold and missed by 0.14 dB at ss_hot, after three 
 
 ## Crossings and DC range
 
-`doc/crossings.rst` gives every figure of each block's shortest bench at five crossings of process, supply, temperature and passives, and the whole modulator's ones count over 512 cycles at DC inputs of ±0.9 of full scale at ss_cold and ff_hot. These ran on the schematic, with the integrators' estimated wire loads, before the integrators were drawn. Every row holds at every crossing, and each DC count lies within one count of ideal.
+`doc/crossings.rst` gives every figure of each block's shortest bench at five crossings of process, supply, temperature and passives, and the whole modulator's ones count over 512 cycles at DC inputs of ±0.9 of full scale at ss_cold and ff_hot. These ran on the schematic, with the integrators' estimated wire loads, before the integrators were drawn. The DC runs at mid-rail ran on the drawn integrators. Every row holds at every crossing, and each DC count lies within one count of ideal. The runs at ±0.5 of full scale were not run.
 
 ## Run times
 
