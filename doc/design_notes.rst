@@ -183,10 +183,10 @@ Clock and comparator benches lost the switch cell
 
 Once the integrators became cells with their OTA and switch files, ``flands_tg`` was no cell of its own, and ``clockgen_tran`` and ``comparator_tran``, which load the phases with it, stopped with "unknown subckt" at every corner. Both decks now include ``circuits/flands_tg.spice``, as ``control_tran`` does. Both then ran at all five crossing corners with every row met, for example ``clock_gap`` 14.87 ns and ``comparator_delay`` 5.30 ns at ss_cold (schematic, ``python3 crossings/run_crossings.py -j 2``, 2026-12-25).
 
-Extracted modulator transient half as slow again
-------------------------------------------------
+Extracted modulator transient 1.5 times slower
+----------------------------------------------
 
-The 16-cycle modulator pilot at tt took 197 s with Magic's extraction of both integrators against 133 s on the schematic (``rusage all`` in copies of the pilot's deck, three runs side by side, 2026-12-25). Both runs took the same 46,000 Newton iterations over 8,400 accepted timepoints, so the cost lay in each iteration: matrix load 140 s against 99 s and factorisation 29 s against 15 s. Magic gives every finger its own instance (135 MOSFETs in ``flands_int1`` instead of 40), and the 267 coupling capacitors add 600 equations. ``tools/merge_fingers.py`` now merges the parallel fingers of each device into one instance with ``nf`` and the summed junctions, and keeps every capacitor. The same pilot then took 147 s, 10 % over the schematic, and ``int1_ac`` moved by 0.4 deg of hold margin (49.73 against 50.14 deg at ss_cold). The drawn configurations still simulate Magic's own netlist.
+The 16-cycle modulator pilot at tt took 197 s with Magic's extraction of both integrators against 133 s on the schematic (``rusage all`` in copies of the pilot's deck, three runs side by side, 2026-12-25). Both runs took the same 46,000 Newton iterations over 8,400 accepted timepoints, so the cost lay in each iteration: matrix load 140 s against 99 s and factorisation 29 s against 15 s. Magic gives every finger its own instance (135 MOSFETs in ``flands_int1`` instead of 40), each with its own internal nodes, which add 600 equations (2921 against 2321), and the 447 wiring capacitors add matrix entries (2254 fill-ins against 1870). ``tools/merge_fingers.py`` now merges the parallel fingers of each device into one instance with ``nf`` and the summed junctions, and keeps every capacitor. The same pilot then took 147 s, 10 % over the schematic, with 2351 equations, and ``int1_ac`` moved by 0.4 deg of hold margin (49.73 against 50.14 deg at ss_cold). The drawn configurations still simulate Magic's own netlist.
 
 Whole-modulator bench past its 30 minutes
 -----------------------------------------

@@ -163,7 +163,7 @@ The whole-circuit transient is the longest run. With the extracted integrators i
 
 | Run | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| 16-cycle pilot, merged extraction (`FLANDS_CYCLES=16 signoff sim signoff/flands.toml modulator --corner tt --samples 0`) | 16 | 155 s | | | |
+| 16-cycle pilot, merged extraction (`FLANDS_CYCLES=16 signoff sim` on a copy of the configuration as it now stands, `--corner tt --samples 0`) | 16 | 155 s | | | |
 | `signoff sim` copy of the configuration with a longer limit | 260 | 2092 s | | | |
 | the modulator bench in the CI run | 260 | 2583 s | 2594 s | 2445 s | 2513 s |
 
