@@ -80,17 +80,17 @@ Bit position Cycle         Content
 Timing
 ------
 
-Cycle numbers are those of the table above (not to scale)::
+Cycle numbers are those of the table above, not to scale, for a die that passes::
 
-   cycle      0       8            1048         2088         3128    3162
-              |       |            |            |            |       |
-   test     __/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____
-   rst      __/~~~~~~~\_____________________________________________________________
-   tsel     00| 01                 | 10         | 11         | 00
-   counting           |16|~~1024~~~|16|~~1024~~~|16|~~1024~~~|
-   sdo_valid ________________________________________________/~~~~~~~\______________
-   done     _________________________________________________________/~~~~~~~~\____
-   pass     _________________________________________________________/~~pass~~\____
+   cycle        0       8            1048         2088         3128    3162
+                |       |            |            |            |       |
+   test      __/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____
+   rst       ___/~~~~~~~\_________________________________________________________
+   tsel      00 | 01                 | 10         | 11         | 00
+   counting             |16|~~~1024~~|16|~~~1024~~|16|~~~1024~~|
+   sdo_valid __________________________________________________/~~~~~~~\__________
+   done      __________________________________________________________/~~~~~~\___
+   pass      __________________________________________________________/~~~~~~\___
 
 Results
 -------
