@@ -1,0 +1,75 @@
+// FLANDS model testbench
+`timescale 1ns / 1ps
+
+module flands_model_tb;
+
+  localparam real PERIOD = 976.5625;
+  localparam real SAMPLE_OFFSET = 300.0;
+  localparam real FULL_SCALE = 0.5;
+  localparam real PI = 3.141592653589793;
+
+  logic clk = 1'b0, rst = 1'b1, tsel1 = 1'b0, tsel0 = 1'b0;
+  real vin = 0.9;
+  logic dout;
+
+  flands_model model (.clk(clk), .rst(rst), .tsel1(tsel1), .tsel0(tsel0), .vin(vin), .dout(dout));
+
+  integer reset_cycles, settle_cycles, counted, tone_bin, samples, ones, handle;
+  real fraction, amplitude, phase;
+  string bits_path;
+
+  function automatic real input_at(input integer index);
+    if (amplitude != 0.0)
+      input_at = model.vdd / 2.0 + amplitude * FULL_SCALE * $sin(2.0 * PI * tone_bin * index / samples + phase);
+    else
+      input_at = model.vdd / 2.0 + fraction * FULL_SCALE;
+  endfunction
+
+  // one clock: rising edge, sample dout 300 ns later, falling edge
+  task automatic cycle(input integer index, input bit count);
+    vin = input_at(index);
+    clk = 1'b1;
+    #(SAMPLE_OFFSET);
+    if (count) begin
+      ones += dout;
+      if (handle != 0) $fwrite(handle, "%0d\n", dout);
+    end
+    #(PERIOD / 2.0 - SAMPLE_OFFSET);
+    clk = 1'b0;
+    #(PERIOD / 2.0);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("reset_cycles=%d", reset_cycles)) reset_cycles = 2;
+    if (!$value$plusargs("settle_cycles=%d", settle_cycles)) settle_cycles = 2;
+    if (!$value$plusargs("counted=%d", counted)) counted = 256;
+    if (!$value$plusargs("input=%f", fraction)) fraction = 0.25;
+    if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
+    if (!$value$plusargs("tone_bin=%d", tone_bin)) tone_bin = 67;
+    if (!$value$plusargs("samples=%d", samples)) samples = counted;
+    if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
+    handle = 0;
+    if ($value$plusargs("bits=%s", bits_path)) begin
+      handle = $fopen(bits_path, "w");
+      if (handle == 0) $fatal(1, "flands_model_tb: cannot open %s", bits_path);
+    end
+    ones = 0;
+
+    // phi2 first, reset released a quarter period into the phi1 after the reset cycles
+    #(PERIOD / 2.0);
+    for (int k = -reset_cycles - settle_cycles; k < counted; k++) begin
+      if (k == -settle_cycles) fork
+        begin #(PERIOD / 4.0); rst = 1'b0; end
+      join_none
+      cycle(k, k >= 0);
+    end
+
+    if (handle != 0) $fclose(handle);
+    $display("ones = %0d", ones);
+    $display("cycles = %0d", counted);
+    $display("y1_peak = %.6f", model.y1_peak);
+    $display("y2_peak = %.6f", model.y2_peak);
+    $finish;
+  end
+
+endmodule
