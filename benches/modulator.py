@@ -10,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure
+import model
+import model_parameters
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.024e6
@@ -127,7 +129,21 @@ def main():
     print(f"ones = {ones}")
     print(f"ones_ideal = {ideal}")
     print(f"ones_error = {measure.ones_error(ones, ideal)}")
-    print(f"supply_ua = {current * 1e6:.2f}")
+    print(f"supply_ua = {current * 1e6:.2f}", flush=True)
+
+    # the model over the same cycles, with this corner's parameters
+    try:
+        path, _ = model.corner_parameters(folder, lambda text: print(text, flush=True))
+        compiled = model.compile_model(folder)
+        figures = model.run_model(compiled, path, reset_cycles=RESET_CYCLES, settle_cycles=SETTLE_CYCLES,
+                                  counted=counted, input=fraction)
+    except (model_parameters.ParameterError, model.ModelError, OSError) as error:
+        raise SystemExit(f"modulator: model failed: {error}")
+    if int(figures["cycles"]) != counted:
+        raise SystemExit(f"modulator: model counted {figures['cycles']:.0f} cycles, expected {counted}")
+    model_ones = int(figures["ones"])
+    print(f"ones_model = {model_ones}")
+    print(f"ones_gap = {abs(model_ones - ones)}")
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@ module flands_model (
   real int1_offset = 0.0;
   real int1_slew = 1e12;
   real int1_tau = 1e-15;
+  real int1_slew_ratio = 1.0;
   real int1_thermal = 0.0;
   real int1_flicker = 0.0;
 
@@ -45,6 +46,7 @@ module flands_model (
   real int2_offset = 0.0;
   real int2_slew = 1e12;
   real int2_tau = 1e-15;
+  real int2_slew_ratio = 1.0;
   real int2_thermal = 0.0;
   real int2_flicker = 0.0;
 
@@ -90,8 +92,10 @@ module flands_model (
   endfunction
 
   // Slew over the excursion, then settle exponentially; returns the residual still to go.
-  function automatic real residual(input real excursion, input real slew, input real tau);
-    real linear, slewing;
+  // The output first jumps with the summing node, so the OTA slews ratio times the net change.
+  function automatic real residual(input real change, input real ratio, input real slew, input real tau);
+    real linear, slewing, excursion;
+    excursion = ratio * change;
     linear = slew * tau;
     if (magnitude(excursion) <= linear)
       residual = excursion * $exp(-phase_time / tau);
@@ -146,6 +150,7 @@ module flands_model (
       else if (name == "int1_offset") int1_offset = value;
       else if (name == "int1_slew") int1_slew = value;
       else if (name == "int1_tau") int1_tau = value;
+      else if (name == "int1_slew_ratio") int1_slew_ratio = value;
       else if (name == "int1_thermal") int1_thermal = value;
       else if (name == "int1_flicker") int1_flicker = value;
       else if (name == "int2_ci") int2_ci = value;
@@ -159,6 +164,7 @@ module flands_model (
       else if (name == "int2_offset") int2_offset = value;
       else if (name == "int2_slew") int2_slew = value;
       else if (name == "int2_tau") int2_tau = value;
+      else if (name == "int2_slew_ratio") int2_slew_ratio = value;
       else if (name == "int2_thermal") int2_thermal = value;
       else if (name == "int2_flicker") int2_flicker = value;
       else if (name == "comparator_offset") comparator_offset = value;
@@ -219,7 +225,7 @@ module flands_model (
     // int1 holds y1 against Cs2 pulled from its phi2 levels, and settles again in phi1
     output_load = int2_cs_dac + int2_cs_vcm + int1_ci * int1_cp / (int1_ci + int1_cp + 1e-30);
     dip = (int2_cs_dac * (y1 - level) + int2_cs_vcm * y1) / output_load;
-    sampled_first = y1 - residual(dip, int1_slew, int1_tau)
+    sampled_first = y1 - residual(dip, 1.0, int1_slew, int1_tau)
                     + $sqrt(thermal_temperature / (int2_cs_dac + int2_cs_vcm)) * `FLANDS_GAUSSIAN(seed_sample2);
     resonator_charge = $sqrt(thermal_temperature * int1_cr) * `FLANDS_GAUSSIAN(seed_resonator);
 
@@ -249,7 +255,7 @@ module flands_model (
       for (int k = 0; k < 4; k++)
         target2 = y2 + ((int2_cs_dac + int2_cs_vcm) * sampled_first - int2_cs_dac * level) / int2_ci
                   + sum_ratio2 * (error2(target2) + noise_sum2) - hold_ratio2 * x2 + noise_charge2;
-      late2 = residual(target2 - y2, int2_slew, int2_tau);
+      late2 = residual(target2 - y2, int2_slew_ratio, int2_slew, int2_tau);
       settled2 = target2 - late2;
       x2 = error2(target2) + noise_sum2 - late2 / sum_ratio2;
 
@@ -260,7 +266,7 @@ module flands_model (
       for (int k = 0; k < 4; k++)
         target1 = y1 + (int1_cs * (sampled_input - level) - int1_cr * settled2 + resonator_charge) / int1_ci
                   + sum_ratio1 * (error1(target1) + noise_sum1) - hold_ratio1 * x1 + noise_charge1;
-      late1 = residual(target1 - y1, int1_slew, int1_tau);
+      late1 = residual(target1 - y1, int1_slew_ratio, int1_slew, int1_tau);
       settled1 = target1 - late1;
       x1 = error1(target1) + noise_sum1 - late1 / sum_ratio1;
 

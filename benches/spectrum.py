@@ -1,0 +1,70 @@
+"""SNDR of a modulator bitstream."""
+import math
+
+import numpy as np
+
+SAMPLES = 65536
+TONE_BIN = 67
+BAND_BINS = (3, 256)
+# Blackman's main lobe spans three bins each side of the tone
+TONE_HALF_WIDTH = 3
+# A tone on its bin leaves the main lobe symmetric; 0.02 bins is about a 1e-5 frequency error.
+CENTROID_TOLERANCE = 0.02
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def power_spectrum(signal):
+    """One-sided power per bin of a Blackman-windowed record, in the signal's units squared."""
+    data = np.asarray(signal, float)
+    if data.ndim != 1 or data.size != SAMPLES:
+        raise SpectrumError(f"expected {SAMPLES} samples, found {data.size}")
+    if not np.all(np.isfinite(data)):
+        raise SpectrumError("samples not finite")
+    window = np.blackman(SAMPLES)
+    spectrum = np.fft.rfft((data - data.mean()) * window)
+    return 2 * np.abs(spectrum) ** 2 / (SAMPLES * np.sum(window ** 2))
+
+
+def tone_and_noise(signal, tone_bin=TONE_BIN):
+    """Tone power and in-band noise and distortion power, bins 3 to 256 less the tone's lobe."""
+    low, high = BAND_BINS
+    if not low + TONE_HALF_WIDTH <= tone_bin <= high - TONE_HALF_WIDTH:
+        raise SpectrumError(f"tone bin {tone_bin} outside the band")
+    power = power_spectrum(signal)
+    lobe = np.arange(tone_bin - TONE_HALF_WIDTH, tone_bin + TONE_HALF_WIDTH + 1)
+    peak = low + int(np.argmax(power[low:high + 1]))
+    if peak != tone_bin:
+        raise SpectrumError(f"largest in-band bin is {peak}, not the tone bin {tone_bin}")
+    centroid = float(np.sum(lobe * power[lobe]) / np.sum(power[lobe]))
+    if abs(centroid - tone_bin) > CENTROID_TOLERANCE:
+        raise SpectrumError(f"tone lies at bin {centroid:.3f}, off its bin {tone_bin}")
+    band = np.zeros(power.size, dtype=bool)
+    band[low:high + 1] = True
+    band[lobe] = False
+    return float(power[lobe].sum()), float(power[band].sum())
+
+
+def sndr_db(bits, tone_bin=TONE_BIN):
+    """SNDR in dB of a 0/1 bitstream, full scale at +/-1."""
+    values = np.asarray(bits)
+    if values.size and not np.all((values == 0) | (values == 1)):
+        raise SpectrumError("bits must be 0 or 1")
+    tone, noise = tone_and_noise(2.0 * values - 1.0, tone_bin)
+    if noise <= 0:
+        raise SpectrumError("no in-band noise")
+    return 10 * math.log10(tone / noise)
+
+
+def read_bits(path, count=SAMPLES):
+    """Bits of a file with one 0 or 1 a line."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split()
+    except OSError as error:
+        raise SpectrumError(f"cannot read bits: {error}") from None
+    if len(lines) != count or any(line not in ("0", "1") for line in lines):
+        raise SpectrumError(f"{path}: expected {count} lines of 0 or 1, found {len(lines)}")
+    return np.array([int(line) for line in lines])
