@@ -1,0 +1,8 @@
+# Timing repair after the tree
+
+set ::clock_tree_built 1
+source $::env(FLANDS_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
