@@ -45,27 +45,27 @@ Settings
 
 ``flow/config.mk`` and ``flow/constraint.sdc`` hold the settings.
 
-============================ ===============================================================================
-Setting                      Value
-============================ ===============================================================================
-floorplan                    30 % core utilisation, square, 4 µm core margin; placement density 0.60
-clock                        ``clk``, 976.5625 ns (1.024 MHz); uncertainty 0.2 ns setup, 0.05 ns hold
-derate                       ``set_timing_derate`` 0.95 early and 1.05 late, on cells and nets
-corners                      slow: ss, 1.60 V, -40 C; fast: ff, 1.95 V, -40 C (``CORNERS = slow fast``)
-repair margins               0.1 ns for hold and for setup
-``dout``                     arrives up to 50 ns after the rising edge of ``clk``, at the earliest at the edge
-``test``, ``reset_n``        arrive up to 100 ns after the falling edge, at the earliest at the rising edge
-``rst``, ``tsel1``, ``tsel0`` needed 100 ns before the falling edge, at which the modulator registers them
-``sdo``, ``sdo_valid``,      needed 195.3 ns (a fifth of the period) before the next rising edge
-``done``, ``pass``
-drivers and loads            ``sky130_fd_sc_hd__buf_2`` on every input, 10 fF on every output
-============================ ===============================================================================
+========================================== =================================================================================
+Setting                                    Value
+========================================== =================================================================================
+floorplan                                  30 % core utilisation, square, 4 µm core margin; placement density 0.60
+clock                                      ``clk``, 976.5625 ns (1.024 MHz); uncertainty 0.2 ns setup, 0.05 ns hold
+derate                                     ``set_timing_derate`` 0.95 early and 1.05 late, on cells and nets
+corners                                    slow: ss, 1.60 V, -40 C; fast: ff, 1.95 V, -40 C (``CORNERS = slow fast``)
+repair margins                             0.1 ns for hold and for setup
+``dout``                                   arrives up to 50 ns after the rising edge of ``clk``, at the earliest at the edge
+``test``, ``reset_n``                      arrive up to 100 ns after the falling edge, at the earliest at the rising edge
+``rst``, ``tsel1``, ``tsel0``              needed 100 ns before the falling edge, at which the modulator registers them
+``sdo``, ``sdo_valid``, ``done``, ``pass`` needed 195.3 ns (a fifth of the period) before the next rising edge
+drivers and loads                          ``sky130_fd_sc_hd__buf_2`` on every input, 10 fF on every output
+========================================== =================================================================================
 
 The slow corner is cold: on the routed controller of the run below, its longest register-to-register path
 takes 8.91 ns with the ss view at -40 C and 8.31 ns with the one at 100 C, both at 1.60 V. The fast corner is
 cold too (hold slack 0.234 ns against 0.252 ns at 100 C, one corner loaded at a time). The kit has no fast
-view at 1.98 V, so the fast corner is the one at 1.95 V. The port delays count from the registers' mean clock arrival once the
-clock tree is built: the flow skips its own timing repair after the tree, and ``flow/post_cts.tcl`` reads the
+view at 1.98 V, so the fast corner is the one at 1.95 V.
+
+The port delays count from the registers' mean clock arrival once the clock tree is built: the flow skips its own timing repair after the tree, and ``flow/post_cts.tcl`` reads the
 constraints again with the tree in place and repairs setup and hold then. ``flow/corner_slack.tcl`` runs after
 the flow's final report, on the routed design with the flow's own extracted parasitics, and writes the worst
 setup and hold slack at each corner.
