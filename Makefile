@@ -39,6 +39,12 @@ pilot:
 	  grep 'CPU-s' build/pilot_$$corner/spec/modulator/$$corner/command.log || status=1; \
 	done; exit $$status
 
+.PHONY: sndr
+
+# model SNDR: eight seeds at both slow corners, the level sweep and 0.9 of full scale, outside CI
+sndr:
+	$(PYTHON) tools/sndr.py build/sndr
+
 .PHONY: crossings dcrange
 
 # every block's shortest bench at the crossing corners, outside CI

@@ -101,21 +101,19 @@ ideal model), a die with 25 mV of offset at the first integrator (``benches/logi
 screen interrupted by ``test`` falling for 3 cycles in the middle of the +0.25 window, and a reset test that
 counts unknown outputs on every clock edge. It prints ``failures`` and ``unknown_outputs``.
 
-The run ``python3 benches/logic.py /tmp/tc_logic2`` (2026-12-25, model) gave these figures for the good die
-before it stopped:
+The run ``python3 benches/logic.py build/logic`` (2026-12-25, model) gave these figures, with
+``failures = 0`` and ``unknown_outputs = 0``:
 
-============================== ========= =========
-Figure                         Result    Expected
-============================== ========= =========
-mid-rail count                 512       496 to 528
-+0.25 count                    640       624 to 656
--0.25 count                    385       368 to 400
-pass                           1         1
-cycles from ``test`` to done   3,162     3,162
-clocks with ``sdo_valid`` high 34        34
-============================== ========= =========
+============================== ========== ========== ========== ==========
+Figure                         Good die   Offset die Retest     Expected
+============================== ========== ========== ========== ==========
+mid-rail count                 512        538        512        496 to 528
++0.25 count                    640        666        640        624 to 656
+-0.25 count                    385        410        384        368 to 400
+pass                           1          0          1          by window
+cycles from ``test`` to done   3,162      3,162      3,162      3,162
+clocks with ``sdo_valid`` high 34         34         34         34
+============================== ========== ========== ========== ==========
 
-Each shifted count equalled the bench's own count of ``dout`` over the same cycles. The same run stopped
-at the offset die and printed no figure, because the model does not read its parameter file in Icarus
-Verilog 13 (the simulator reports an error on the ``case`` over the parameter's name), so the bench has
-no ``failures`` or ``unknown_outputs`` figure from the project's model yet.
+Each shifted count equalled the bench's own count of ``dout`` over the same cycles. The offset die's
+25 mV moves every count by 26, so its mid-rail and +0.25 counts leave their windows and it fails.

@@ -1,0 +1,186 @@
+"""FLANDS SNDR runs on the model, outside CI."""
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import model_parameters  # noqa: E402
+import spectrum  # noqa: E402
+
+CORNERS = ("ss_cold", "ss_hot")
+SEEDS = 8
+LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -6, -3, -2, -1, 0)
+HIGH_LEVEL = 0.9
+AIM_DB = 82.0
+LIMIT_DB = 80.0
+WORKERS = 3
+
+
+def corner_parameters(corner, out):
+    """Parameters that the model bench writes at a corner, from its own signoff run."""
+    folder = out / corner
+    path = folder / "spec" / "model" / corner / "model_parameters.txt"
+    print(f"sndr: model bench at {corner} (block benches and one seed), into {folder}", flush=True)
+    done = subprocess.run(["signoff", "sim", "signoff/flands.toml", "model", "--corner", corner,
+                           "--samples", "0", "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    (out / f"{corner}_signoff.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not path.is_file():
+        raise SystemExit(f"sndr: the model bench failed at {corner}, see {out / (corner + '_signoff.log')}")
+    model_parameters.read(path)
+    return path
+
+
+def one_run(compiled, parameters, folder, name, amplitude, seed, phase, check_tone=True):
+    """Tone and noise power, SNDR and peak swings of one 65,536-cycle run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    bits_path = folder / f"{name}.txt"
+    figures = model.run_model(compiled, parameters, counted=spectrum.SAMPLES, samples=spectrum.SAMPLES,
+                              settle_cycles=model.SETTLE_CYCLES, amplitude=amplitude,
+                              tone_bin=spectrum.TONE_BIN, phase=phase, flands_seed=seed, bits=bits_path)
+    bits = spectrum.read_bits(bits_path)
+    signal = 2.0 * bits - 1.0
+    if check_tone:
+        tone, noise = spectrum.tone_and_noise(signal)
+    else:
+        power = spectrum.power_spectrum(signal)
+        low, high = spectrum.BAND_BINS
+        lobe = np.arange(spectrum.TONE_BIN - spectrum.TONE_HALF_WIDTH, spectrum.TONE_BIN + spectrum.TONE_HALF_WIDTH + 1)
+        band = np.zeros(power.size, dtype=bool)
+        band[low:high + 1] = True
+        band[lobe] = False
+        tone, noise = float(power[lobe].sum()), float(power[band].sum())
+    return {"tone": tone, "noise": noise, "sndr": 10 * math.log10(tone / noise), "bits": bits,
+            "y1": figures["y1_peak"], "y2": figures["y2_peak"]}
+
+
+def seeds_table(pool, compiled, parameters, out, corner):
+    """SNDR at -6 dBFS over SEEDS seeds and start phases, and that of the mean noise power."""
+    generator = np.random.default_rng(20261225)
+    phases = 2 * np.pi * (np.arange(SEEDS) + generator.uniform(0, 1, SEEDS)) / SEEDS
+    jobs = [pool.submit(one_run, compiled, parameters, out / corner / "seeds", f"seed{seed}", 0.5, seed, phase)
+            for seed, phase in zip(range(1, SEEDS + 1), phases)]
+    runs = [job.result() for job in jobs]
+    for seed, (phase, run) in enumerate(zip(phases, runs), 1):
+        print(f"  {corner} seed {seed} phase {phase:.3f} rad: SNDR {run['sndr']:.2f} dB", flush=True)
+    mean = 10 * math.log10(np.mean([r["tone"] for r in runs]) / np.mean([r["noise"] for r in runs]))
+    each = [r["sndr"] for r in runs]
+    print(f"  {corner}: mean noise power over {SEEDS} seeds gives {mean:.2f} dB (single runs "
+          f"{min(each):.2f} to {max(each):.2f} dB); aim {AIM_DB:g} dB, limit {LIMIT_DB:g} dB", flush=True)
+    return {"mean": mean, "each": each, "first": runs[0]}
+
+
+def level_table(pool, compiled, parameters, out, corner):
+    """SNDR and peak swings against input level, seed 1."""
+    amplitudes = [10 ** (level / 20) for level in LEVELS_DBFS] + [HIGH_LEVEL]
+    jobs = [pool.submit(one_run, compiled, parameters, out / corner / "levels", f"level{index}", amplitude, 1,
+                        0.0, False) for index, amplitude in enumerate(amplitudes)]
+    rows = []
+    for amplitude, job in zip(amplitudes, jobs):
+        run = job.result()
+        level = 20 * math.log10(amplitude)
+        rows.append((level, amplitude, run["sndr"], run["y1"], run["y2"]))
+        print(f"  {corner} {level:7.2f} dBFS ({amplitude:.3f} of full scale): SNDR {run['sndr']:7.2f} dB, "
+              f"peak y1 {run['y1']:.3f} V, y2 {run['y2']:.3f} V", flush=True)
+    return rows
+
+
+def plots(results, out, docs):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # spectrum at -6 dBFS, ss_hot seed 1
+    bits = results["ss_hot"]["seeds"]["first"]["bits"]
+    power = spectrum.power_spectrum(2.0 * bits - 1.0)
+    frequency = np.arange(power.size) * 1.024e6 / spectrum.SAMPLES
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / 0.5 + 1e-30), linewidth=0.6)
+    axis.axvline(4e3, color="gray", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("power (dBFS per bin)")
+    axis.set_title(f"Model at ss_hot, -6 dBFS: SNDR {results['ss_hot']['seeds']['each'][0]:.1f} dB in 4 kHz")
+    axis.set_ylim(-160, 5)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(docs / "datasheet_spectrum.png")
+    plt.close(figure)
+
+    # SNDR against level
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        rows = [row for row in results[corner]["levels"] if row[1] <= 1.0]
+        axis.plot([r[0] for r in rows], [r[2] for r in rows], marker="o", markersize=3, label=corner)
+    axis.axhline(LIMIT_DB, color="gray", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR in 4 kHz (dB)")
+    axis.set_title("Model, seed 1, tone on bin 67 of 65,536")
+    axis.legend()
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(docs / "datasheet_sndr_level.png")
+    plt.close(figure)
+
+    # peak swings against level
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        rows = sorted(results[corner]["levels"], key=lambda row: row[1])
+        rows = [row for row in rows if row[1] >= 0.01]
+        axis.plot([r[1] for r in rows], [r[3] for r in rows], marker="o", markersize=3, label=f"y1 {corner}")
+        axis.plot([r[1] for r in rows], [r[4] for r in rows], marker="s", markersize=3, label=f"y2 {corner}")
+    axis.axhline(0.35, color="gray", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("input amplitude (fraction of full scale)")
+    axis.set_ylabel("peak swing from vcm (V)")
+    axis.set_title("Model: integrator peak swings")
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(docs / "datasheet_swings.png")
+    plt.close(figure)
+    print(f"sndr: plots written to {docs}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", type=pathlib.Path)
+    parser.add_argument("--docs", type=pathlib.Path, default=ROOT / "doc")
+    arguments = parser.parse_args(argv)
+    out = arguments.out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    try:
+        compiled = model.compile_model(out)
+        results = {}
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            for corner in CORNERS:
+                parameters = corner_parameters(corner, out)
+                print(f"sndr: {corner}, {SEEDS} seeds and start phases at -6 dBFS", flush=True)
+                seeds = seeds_table(pool, compiled, parameters, out, corner)
+                print(f"sndr: {corner}, input level from {LEVELS_DBFS[0]} dBFS to full scale and "
+                      f"{HIGH_LEVEL:g} of full scale", flush=True)
+                levels = level_table(pool, compiled, parameters, out, corner)
+                results[corner] = {"seeds": seeds, "levels": levels}
+        plots(results, out, arguments.docs)
+    except (model.ModelError, spectrum.SpectrumError, model_parameters.ParameterError, OSError) as error:
+        print(f"sndr: {error}", file=sys.stderr)
+        return 1
+    print("sndr: summary", flush=True)
+    for corner in CORNERS:
+        high = [row for row in results[corner]["levels"] if row[1] == HIGH_LEVEL][0]
+        print(f"  {corner}: mean of {SEEDS} seeds {results[corner]['seeds']['mean']:.2f} dB at -6 dBFS; "
+              f"at {HIGH_LEVEL:g} of full scale SNDR {high[2]:.2f} dB, peak y1 {high[3]:.3f} V, "
+              f"y2 {high[4]:.3f} V", flush=True)
+    print(f"sndr: {time.strftime('%Y-%m-%d')}, {time.time() - started:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
