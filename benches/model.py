@@ -69,6 +69,25 @@ def sndr_run(compiled, parameters, folder, amplitude=AMPLITUDE, seed=SEED, phase
     return spectrum.sndr_db(bits, tone_bin), figures
 
 
+QUIET = {"int1_thermal": 0.0, "int1_flicker": 0.0, "int2_thermal": 0.0, "int2_flicker": 0.0,
+         "comparator_noise": 0.0}
+
+
+def distortion_run(compiled, parameters, folder):
+    """In-band harmonic distortion (V rms at the input) at -6 dBFS, with every noise source off."""
+    values = model_parameters.read(parameters)
+    values.update(QUIET)
+    quiet = pathlib.Path(folder) / "model_parameters_quiet.txt"
+    model_parameters.write(quiet, values)
+    with open(quiet, "a") as handle:
+        handle.write("kt_c 0\n")
+    run_model(compiled, quiet, counted=spectrum.SAMPLES, samples=spectrum.SAMPLES, settle_cycles=SETTLE_CYCLES,
+              amplitude=AMPLITUDE, tone_bin=spectrum.TONE_BIN, phase=PHASE, flands_seed=SEED,
+              bits=pathlib.Path(folder) / "bits_quiet.txt")
+    bits = spectrum.read_bits(pathlib.Path(folder) / "bits_quiet.txt")
+    return spectrum.distortion_rms(2.0 * bits - 1.0, full_scale=0.5)
+
+
 def corner_parameters(folder, log=print):
     """Parameters at the bench's corner, written to model_parameters.txt in the folder."""
     header = os.environ["SIGNOFF_HEADER"]
@@ -93,6 +112,8 @@ def main():
         print(f"model: {spectrum.SAMPLES} cycles at -6 dBFS, tone on bin {spectrum.TONE_BIN}, seed {SEED}",
               flush=True)
         sndr, figures = sndr_run(compiled, path, folder)
+        print("model: the same run with every noise source off, for its harmonics", flush=True)
+        distortion = distortion_run(compiled, path, folder)
     except (model_parameters.ParameterError, spectrum.SpectrumError, ModelError, OSError) as error:
         raise SystemExit(f"model: {error}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -100,6 +121,7 @@ def main():
           f"{time.time() - started:.0f} s, children {used.ru_utime + used.ru_stime:.0f} CPU-s", flush=True)
     if not math.isfinite(sndr):
         raise SystemExit("model: SNDR not finite")
+    print(f"distortion_uv = {distortion * 1e6:.2f}")
     print(f"sndr_db = {sndr:.2f}")
 
 

@@ -58,6 +58,25 @@ def sndr_db(bits, tone_bin=TONE_BIN):
     return 10 * math.log10(tone / noise)
 
 
+def distortion_rms(signal, tone_bin=TONE_BIN, full_scale=1.0, floor_bins=20):
+    """Rms of the in-band harmonics of the tone, each lobe less the noise floor beside it.
+
+    The floor is the median bin power over floor_bins bins each side of the lobe, times the lobe's
+    width; a harmonic under its floor counts as zero.
+    """
+    power = power_spectrum(signal) * full_scale ** 2
+    total = 0.0
+    order = 2
+    while order * tone_bin + TONE_HALF_WIDTH <= BAND_BINS[1]:
+        centre = order * tone_bin
+        lobe = slice(centre - TONE_HALF_WIDTH, centre + TONE_HALF_WIDTH + 1)
+        beside = np.r_[power[centre - TONE_HALF_WIDTH - floor_bins:centre - TONE_HALF_WIDTH],
+                       power[centre + TONE_HALF_WIDTH + 1:centre + TONE_HALF_WIDTH + 1 + floor_bins]]
+        total += max(power[lobe].sum() - (2 * TONE_HALF_WIDTH + 1) * np.median(beside), 0.0)
+        order += 1
+    return math.sqrt(total)
+
+
 def read_bits(path, count=SAMPLES):
     """Bits of a file with one 0 or 1 a line."""
     try:

@@ -74,6 +74,28 @@ def test_short_or_garbled_records_fail(tmp_path):
         spectrum.read_bits(tmp_path / "missing.txt")
 
 
+def test_distortion_recovers_harmonics_above_their_floor():
+    generator = np.random.default_rng(10)
+    # The noise in a harmonic's lobe adds to it as an amplitude, so it is kept well under it here.
+    white = generator.normal(0, 3e-5, N)
+    second, third = 20e-6, 10e-6
+    signal = tone(67) + tone(134, second) + tone(201, third) + white
+    measured = spectrum.distortion_rms(signal)
+    expected = math.sqrt((second ** 2 + third ** 2) / 2)
+    print(f"harmonics: {measured * 1e6:.2f} uV rms, expected {expected * 1e6:.2f} uV")
+    assert measured == pytest.approx(expected, rel=0.15)
+    doubled = spectrum.distortion_rms(tone(67) + tone(134, 2 * second) + tone(201, 2 * third) + white)
+    assert doubled == pytest.approx(2 * measured, rel=0.15)
+    assert spectrum.distortion_rms(tone(67) + white) < 0.2 * expected
+    assert spectrum.distortion_rms(signal, full_scale=0.5) == pytest.approx(0.5 * measured)
+
+
+def test_distortion_counts_only_harmonics_in_band():
+    # on bin 100 the third harmonic falls at bin 300, outside the band
+    signal = tone(100) + tone(200, 20e-6) + tone(300, 1e-3)
+    assert spectrum.distortion_rms(signal, tone_bin=100) == pytest.approx(20e-6 / math.sqrt(2), rel=0.05)
+
+
 # parameter fits
 
 def test_error_polynomial_recovers_a_cubic():

@@ -23,6 +23,7 @@ HIGH_LEVEL = 0.9
 AIM_DB = 82.0
 LIMIT_DB = 80.0
 WORKERS = 3
+DISTORTION_BUDGET = 3e-6
 
 
 def corner_parameters(corner, out):
@@ -60,6 +61,51 @@ def one_run(compiled, parameters, folder, name, amplitude, seed, phase, check_to
         tone, noise = float(power[lobe].sum()), float(power[band].sum())
     return {"tone": tone, "noise": noise, "sndr": 10 * math.log10(tone / noise), "bits": bits,
             "y1": figures["y1_peak"], "y2": figures["y2_peak"]}
+
+
+def incremental_gain_db(parameters, level, scale=1.0):
+    """ota1's incremental gain in dB at an output level, from the fitted summing-node error."""
+    slope = (parameters["int1_error1"] + 2 * scale * parameters["int1_error2"] * level
+             + 3 * scale * parameters["int1_error3"] * level ** 2)
+    return -20 * math.log10(abs(slope))
+
+
+def distortion_limit(pool, compiled, parameters, out, corner):
+    """The scale on ota1's nonlinear error terms at which the harmonics reach the 3 uV budget.
+
+    The model runs with every noise source off and the quadratic and cubic terms of int1's
+    summing-node error scaled by 1, 4 and 8; the harmonics grow in proportion, and the scale
+    that gives 3 uV follows from the larger two, whose harmonics stand well above the
+    quantization noise in their bins.
+    """
+    values = model_parameters.read(parameters)
+    values.update(model.QUIET)
+    scales = (1.0, 4.0, 8.0)
+    jobs = []
+    for scale in scales:
+        scaled = dict(values, int1_error2=scale * values["int1_error2"], int1_error3=scale * values["int1_error3"])
+        path = out / corner / f"quiet_{scale:g}.txt"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        model_parameters.write(path, scaled)
+        with open(path, "a") as handle:
+            handle.write("kt_c 0\n")
+        jobs.append(pool.submit(one_run, compiled, path, out / corner / "quiet", f"quiet{scale:g}", 0.5, 1, 0.0))
+    harmonics = []
+    for scale, job in zip(scales, jobs):
+        run = job.result()
+        harmonics.append(spectrum.distortion_rms(2.0 * run["bits"] - 1.0, full_scale=0.5))
+        print(f"  {corner} int1 nonlinear terms x{scale:g}: harmonics {harmonics[-1] * 1e6:.2f} uV", flush=True)
+    per_scale = (harmonics[2] - harmonics[1]) / (scales[2] - scales[1])
+    if per_scale <= 0:
+        raise model.ModelError(f"{corner}: harmonics do not grow with the nonlinear terms")
+    limit = DISTORTION_BUDGET / per_scale
+    levels = (-0.35, 0.0, 0.35)
+    measured = [incremental_gain_db(values, level) for level in levels]
+    allowed = [incremental_gain_db(values, level, limit) for level in levels]
+    print(f"  {corner}: ota1 incremental gain at -0.35, 0, +0.35 V: "
+          + ", ".join(f"{g:.1f}" for g in measured) + " dB; the 3 uV budget allows the nonlinear terms "
+          f"{limit:.2f} times as large: " + ", ".join(f"{g:.1f}" for g in allowed) + " dB", flush=True)
+    return {"harmonics": harmonics, "limit": limit, "measured": measured, "allowed": allowed}
 
 
 def seeds_table(pool, compiled, parameters, out, corner):
@@ -167,7 +213,9 @@ def main(argv=None):
                 print(f"sndr: {corner}, input level from {LEVELS_DBFS[0]} dBFS to full scale and "
                       f"{HIGH_LEVEL:g} of full scale", flush=True)
                 levels = level_table(pool, compiled, parameters, out, corner)
-                results[corner] = {"seeds": seeds, "levels": levels}
+                print(f"sndr: {corner}, ota1's gain variation against the 3 uV distortion budget", flush=True)
+                distortion = distortion_limit(pool, compiled, parameters, out, corner)
+                results[corner] = {"seeds": seeds, "levels": levels, "distortion": distortion}
         plots(results, out, arguments.docs)
     except (model.ModelError, spectrum.SpectrumError, model_parameters.ParameterError, OSError) as error:
         print(f"sndr: {error}", file=sys.stderr)
@@ -177,7 +225,8 @@ def main(argv=None):
         high = [row for row in results[corner]["levels"] if row[1] == HIGH_LEVEL][0]
         print(f"  {corner}: mean of {SEEDS} seeds {results[corner]['seeds']['mean']:.2f} dB at -6 dBFS; "
               f"at {HIGH_LEVEL:g} of full scale SNDR {high[2]:.2f} dB, peak y1 {high[3]:.3f} V, "
-              f"y2 {high[4]:.3f} V", flush=True)
+              f"y2 {high[4]:.3f} V; harmonics {results[corner]['distortion']['harmonics'][0] * 1e6:.2f} uV "
+              f"without noise, nonlinear terms allowed x{results[corner]['distortion']['limit']:.2f}", flush=True)
     print(f"sndr: {time.strftime('%Y-%m-%d')}, {time.time() - started:.0f} s", flush=True)
     return 0
 
