@@ -192,3 +192,18 @@ Whole-modulator bench past its 30 minutes
 -----------------------------------------
 
 With the extracted integrators the 260-cycle ``modulator`` run at tt timed out at the bench's 30 minutes, twice, while three DC-range runs shared the machine. A copy of the configuration with a longer limit (``signoff sim build/scratch_long.toml modulator --corner tt --samples 0``, 2026-12-25) finished in 2092 CPU-s with 159 ones. Side by side, the extracted pilot with merged fingers costs 10 % more than the schematic's (see above), so most of the growth from the 952 s recorded earlier is the machine's load: the previous design's own 16-cycle pilot took 107 s here against 54 to 64 s when it was first recorded. The bench now allows 75 minutes, about twice the measured run.
+
+Summing-node noise counted eight times over
+-------------------------------------------
+
+The model's first noise run integrated the summing node's ``.noise`` against vcm over 10 Hz to 1 GHz in the integrating phase of ``flands_int1``, and gave 174 uV a sample at ss_hot, which would have put the sampled thermal share near 15 uV in band and the SNDR under 80 dB. Most of it lay above 10 MHz, from the switches and the 200 ohm source of vcm, and moves both plates of Ci1 together: it leaves no charge behind when phi2 ends. The model now takes the thermal sample from the noise across Ci1 (``v(out,sum)``), 22.6 uV a sample at ss_hot, and keeps the summing node's own spectrum for the 1/f part alone. Referred to the input, the sample gives 8.0 uV in band, against the 8.50 uV of the noise estimate (``benches/model.py`` on ``signoff sim signoff/flands.toml model --corner ss_hot --samples 0``, extracted integrators, 2026-12-25).
+
+Integrator steps start from the far side of a jump
+--------------------------------------------------
+
+Fitting an exponential tail to ``int1_step`` failed: at the phase edge the output jumps about 0.76 V against its final direction with the summing node, slews about 1 V at 11 V/us and overshoots by 0.1 % before it settles, so no clean tail lies between 3 % and 0.1 % of the net change. The fit now takes the slewing excursion from the far end of the jump (4.2 times the net change for int1 and 3.0 times for int2 at ss_hot), the slew rate as the steepest 5 ns slope after the jump, and the time constant from the times at which the output first comes within 3 % and 0.1 % of that excursion. The model slews over the same multiple of each step.
+
+Icarus mis-executes a case over a string
+----------------------------------------
+
+The model's parameter reader first matched each name with ``case (name)``. Icarus Verilog 13 reports ``%cmp/u operand width mismatch``, takes the first branch for every line, sets only ``vdd`` and exits with status 0, so the logic bench's offset die ran as a good die. The names are now compared one by one with ``if``, an unknown name stops the run with ``$fatal``, and ``tests/test_model.py`` checks both.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and again after it was revised. The table keeps each fault that a reviewer could show with a failing case, its severity, the fix, and the test or run that covers it now. A fault whose part is not built yet names the row that will cover it and stays in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, and again after it was revised. The table keeps each fault that a reviewer could show with a failing case, its severity, the fix, and the test or run that covers it now.
 
 Plan review
 -----------
@@ -39,12 +39,12 @@ Plan review
      - serious
      - The OTA noise sampled on Cs1 does not fall with current, and integrating .noise over the signal band alone misses its folding.
      - Cs1 = 2.4 pF, B = 1 for ota1, the noise table rebuilt, one noise sample a cycle in the model.
-     - the noise table of ``tools/sizing.py``; ``sndr`` at ss_cold and ss_hot once the model is built (pending)
+     - the noise table of ``tools/sizing.py``; ``sndr`` at ss_cold and ss_hot, with one noise sample a phi2 from ``.noise`` across Ci1 over the whole loop bandwidth; the model's injection tests in ``tests/test_model.py``
    * - 6
      - serious
      - Mirror area large enough for a small 1/f share pulled the mirror pole below the loop's unity-gain frequency.
      - A 6 uV share of 1/f noise, mirrors sized for phase margin first, both shown by the sizing script.
-     - the report of ``tools/sizing.py``; the four phase-margin rows; ``sndr`` (pending)
+     - the report of ``tools/sizing.py``; the four phase-margin rows; ``sndr``, with the 1/f noise of the summing node from ``.noise``
    * - 7
      - serious
      - Named VDSAT probes fail on an extracted netlist, a plain minimum picks up dummies, and an op at vcm alone never tests the swing.
@@ -54,7 +54,7 @@ Plan review
      - moderate
      - With a2 = 1/2 and b2 = 1/4 the second integrator swings beyond the OTA's range at 0.9 of full scale.
      - a2 = 1/4, b2 = 1/8 (Ci2 = 16 units).
-     - ``tests/test_capacitors.py`` (capacitor ratios); a model run at 0.9 of full scale once the model is built (pending)
+     - ``tests/test_capacitors.py`` (capacitor ratios); the model run at 0.9 of full scale of ``make sndr``, with its peak swings in the datasheet
    * - 9
      - moderate
      - At ss, -40 C, 1.6 V only the nMOS of a transmission gate conducts near mid-rail.
@@ -64,7 +64,7 @@ Plan review
      - moderate
      - A tone off an FFT bin caps the SNDR measurement near 42 dB.
      - The tone on bin 67 of 65,536.
-     - a known-answer test of the SNDR measurement, with the model (pending)
+     - the known-answer tests of the SNDR measurement in ``tests/test_model.py`` (a tone off its bin fails)
    * - 11
      - moderate
      - The whole-circuit transient repeated at every corner could take far longer than CI allows.
@@ -92,7 +92,7 @@ Second review
      - serious
      - A model with one constant OTA gain is linear. Integrator 1's gain changing with its output level adds a second harmonic that the model cannot show, so it could print 82 dB where the circuit gives 79 dB.
      - The model will take integrator 1's summing-node error as a curve of output level, fitted from ``int1_ac`` at five or more levels, and ota1's limit on gain variation will be derived from the 3 uV distortion budget.
-     - ``sndr`` with the model (pending, key ``model-distortion``)
+     - ``sndr`` with the model, whose integrator errors follow a cubic fitted at nine output levels from ``int1_ac`` and ``int2_ac``; the gain-variation limit of ``make sndr``
    * - 14
      - serious
      - A settling figure divided by the node voltage, or signed, passes a slow amplifier.
@@ -127,4 +127,4 @@ The noise table was rebuilt from the first circuit's figures, and the plan took 
      - moderate
      - One fixed-seed run of the loop scatters by about 0.5 dB with start phase and seed, more than either noise lever is worth.
      - The 82 dB aim is judged on the mean noise power of at least eight seeds and start phases, outside CI. The CI row keeps its one seed.
-     - the quantization row of ``make noise``; the multi-seed SNDR run of the model (pending, key ``model``)
+     - the quantization row of ``make noise``; the eight-seed SNDR run of ``make sndr``
