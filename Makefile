@@ -55,6 +55,12 @@ crossings:
 dcrange:
 	$(PYTHON) crossings/dcrange.py
 
+.PHONY: supply
+
+# the whole modulator at tt with one supply a block, outside CI; needs make extracted
+supply:
+	signoff sim supply/flands_supply.toml supply --corner tt --samples 0 -j 1 --out build/supply
+
 # both integrator layouts; PYTHON_EXE is a Python with the klayout module
 layout:
 	$${PYTHON_EXE:-python3} layout/flands_layout.py build/layout

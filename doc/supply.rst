@@ -1,0 +1,39 @@
+Supply current by block
+=======================
+
+FLANDS draws almost all of its current in the two OTAs, which run class A from a mirror of the 10 µA bias current: ota1 has a 40 µA tail with mirrors of ratio 1, ota2 a 10 µA tail with mirrors of ratio 2. The comparator, the clock generator and the control are CMOS logic and a StrongARM latch, which draw current only when they switch. This page shows you how the whole modulator's supply current splits between its blocks at the specification's typical corner (tt, 1.8 V, 27 C), against the shares in FLANDS architecture, section Budgets.
+
+The bench
+---------
+
+``supply/flands_supply.sp`` is the whole modulator, built from its blocks and connected as in ``circuits/flands_modulator.spice``, but with one supply source for each block: ``vdd_int1``, ``vdd_int2``, ``vdd_bias``, ``vdd_comparator``, ``vdd_clockgen`` and ``vdd_control``. Its stimulus is the modulator bench's: references and input through their source impedances, a 1.024 MHz clock through 50 ohm with 2 ns edges, and the bench's 10 µA drawn out of ``iref``. It runs 2 cycles in reset, 2 more, and 32 counted cycles at +0.25 of full scale, and prints the mean current of each supply over the counted cycles, the current of each bias output, and the ones count of the counted cycles (ideal 20). Its configuration, ``supply/flands_supply.toml``, has the project configuration's cells and ``[spice]`` options and the tt corner alone. It is not part of CI. Build the extracted integrators first (``make extracted``), then run::
+
+    make supply
+
+which runs ``signoff sim supply/flands_supply.toml supply --corner tt --samples 0 -j 1 --out build/supply`` and prints the figures.
+
+How to read each figure
+-----------------------
+
+- ``int1_ua``, ``int2_ua``: each OTA's input pair, pFET mirrors and output branch. The switches in each integrator take their gate charge from the clock generator and the control, not from this supply. The current that charges the capacitors comes from the input, the references and the OTA's own output.
+- ``bias_ua``: the bias diode carries the bench's 10 µA from its own supply to the ``iref`` pin, and both mirror outputs carry each OTA's M9 current from the same supply through M9 to ground. So each OTA's M9 branch is in the bias supply's figure, not in its integrator's. ``ibias1_ua`` and ``ibias2_ua`` give the two mirror outputs.
+- ``clockgen_ua``: the clock generator, with the charge of all eight phase lines: the top-plate and bottom-plate switch gates of both integrators and the comparator's clock input.
+- ``control_ua``: the registers, the decoder and the enable drivers, with the charge of the sampling, reference and reset switch gates, and ``dout`` into its 20 fF load.
+- ``comparator_ua``: the StrongARM latch, its strobe delay, its input sampling switches and the SR latch.
+
+Results
+-------
+
+From ``make supply`` on 2026-12-25, at tt: the integrators are Magic's extractions of the drawn layouts (fingers merged, as in the project's configuration); the bias, comparator, clock generator and control are schematic. The counted cycles gave 20 ones (ideal 20, no undecided bit). ngspice took 245 CPU-s.
+
+===================================================== ========= ======================================================= =====================
+Block                                                 Current   Figures                                                 Budget
+===================================================== ========= ======================================================= =====================
+ota1 with its M9 branch                               82.98 µA  int1_ua 77.96 + ibias1_ua 5.02                          ≤ 85 µA
+ota2 with its M9 branch                               31.00 µA  int2_ua 28.49 + ibias2_ua 2.51                          ≤ 30 µA: 1.00 µA over
+bias reference                                        10.05 µA  bias_ua 17.58 − ibias1_ua − ibias2_ua                   10 µA
+comparator, clock generator, control and switch drive 1.79 µA   comparator_ua 0.26 + clockgen_ua 1.19 + control_ua 0.34 ≤ 30 µA
+total                                                 125.81 µA total_ua                                                ≤ 150 µA
+===================================================== ========= ======================================================= =====================
+
+The total is within 0.01 µA of the modulator bench's one-supply figure at tt (125.8 µA in the CI run of 2026-12-25), and under the specification's 300 µA. Only ota2 with its M9 branch is over its budgeted share, by 1.0 µA: its tail and mirrors draw 28.49 µA against 30 µA by design (10 µA tail, mirror ratio 2), and its M9 carries another 2.51 µA.
