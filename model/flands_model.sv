@@ -57,6 +57,8 @@ module flands_model (
   real clock_period = 976.5625e-9;
   real dout_delay = 30.0;
   real kt_c = 1.0;
+  // Assumed, not simulated: each OTA output stops about two saturation voltages from a rail.
+  real output_margin = 0.2;
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam int FLICKER_SECTIONS = 12;
@@ -81,6 +83,12 @@ module flands_model (
 
   function automatic real magnitude(input real value);
     magnitude = value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic real clipped(input real y);
+    real limit;
+    limit = vdd / 2.0 - output_margin;
+    clipped = y > limit ? limit : (y < -limit ? -limit : y);
   endfunction
 
   function automatic real error1(input real y);
@@ -171,6 +179,7 @@ module flands_model (
       else if (name == "comparator_noise") comparator_noise = value;
       else if (name == "phase_time") phase_time = value;
       else if (name == "kt_c") kt_c = value;
+      else if (name == "output_margin") output_margin = value;
       else $fatal(1, "flands_model: unknown parameter %s in %s", name, path);
     end
     $fclose(handle);
@@ -256,7 +265,7 @@ module flands_model (
         target2 = y2 + ((int2_cs_dac + int2_cs_vcm) * sampled_first - int2_cs_dac * level) / int2_ci
                   + sum_ratio2 * (error2(target2) + noise_sum2) - hold_ratio2 * x2 + noise_charge2;
       late2 = residual(target2 - y2, int2_slew_ratio, int2_slew, int2_tau);
-      settled2 = target2 - late2;
+      settled2 = clipped(target2 - late2);
       x2 = error2(target2) + noise_sum2 - late2 / sum_ratio2;
 
       // integrator 1, with the resonator charge from the y2 reached in this phi2
@@ -267,7 +276,7 @@ module flands_model (
         target1 = y1 + (int1_cs * (sampled_input - level) - int1_cr * settled2 + resonator_charge) / int1_ci
                   + sum_ratio1 * (error1(target1) + noise_sum1) - hold_ratio1 * x1 + noise_charge1;
       late1 = residual(target1 - y1, int1_slew_ratio, int1_slew, int1_tau);
-      settled1 = target1 - late1;
+      settled1 = clipped(target1 - late1);
       x1 = error1(target1) + noise_sum1 - late1 / sum_ratio1;
 
       y1 = settled1;
