@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sizing test signoff modulator pilot clean layout extracted
+.PHONY: all tables sizing test signoff modulator pilot clean layout extracted supply
 
 all: tables sizing extracted
 
@@ -28,7 +28,7 @@ test: sizing extracted
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
-# exit status 1 until the model prints ones_gap for the row model_agreement
+# the whole modulator and the model's ones count at tt
 modulator:
 	signoff sim signoff/flands.toml modulator --corner tt --samples 0 --out build/modulator; status=$$?; \
 	grep 'CPU-s' build/modulator/spec/modulator/tt/command.log && exit $$status
