@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sizing test signoff modulator pilot clean layout extracted supply
+.PHONY: all tables sizing test signoff modulator pilot clean layout extracted
 
 all: tables sizing extracted
 
