@@ -74,13 +74,13 @@ def distortion_limit(pool, compiled, parameters, out, corner):
     """The scale on ota1's nonlinear error terms at which the harmonics reach the 3 uV budget.
 
     The model runs with every noise source off and the quadratic and cubic terms of int1's
-    summing-node error scaled by 1, 4 and 8; the harmonics grow in proportion, and the scale
-    that gives 3 uV follows from the larger two, whose harmonics stand well above the
-    quantization noise in their bins.
+    summing-node error scaled by 1, 2, 4 and 8. The harmonics of the other errors and the
+    quantization noise in their bins stay, so the scale that gives 3 uV is read by linear
+    interpolation between the runs on either side of it.
     """
     values = model_parameters.read(parameters)
     values.update(model.QUIET)
-    scales = (1.0, 4.0, 8.0)
+    scales = (1.0, 2.0, 4.0, 8.0)
     jobs = []
     for scale in scales:
         scaled = dict(values, int1_error2=scale * values["int1_error2"], int1_error3=scale * values["int1_error3"])
@@ -95,10 +95,16 @@ def distortion_limit(pool, compiled, parameters, out, corner):
         run = job.result()
         harmonics.append(spectrum.distortion_rms(2.0 * run["bits"] - 1.0, full_scale=0.5))
         print(f"  {corner} int1 nonlinear terms x{scale:g}: harmonics {harmonics[-1] * 1e6:.2f} uV", flush=True)
-    per_scale = (harmonics[2] - harmonics[1]) / (scales[2] - scales[1])
-    if per_scale <= 0:
+    if not all(later > earlier for earlier, later in zip(harmonics[1:], harmonics[2:])):
         raise model.ModelError(f"{corner}: harmonics do not grow with the nonlinear terms")
-    limit = DISTORTION_BUDGET / per_scale
+    if harmonics[0] >= DISTORTION_BUDGET:
+        # over the budget as built: extrapolate down along the first two runs
+        slope = (harmonics[1] - harmonics[0]) / (scales[1] - scales[0])
+        limit = scales[0] - (harmonics[0] - DISTORTION_BUDGET) / slope
+    elif harmonics[-1] <= DISTORTION_BUDGET:
+        limit = scales[-1]
+    else:
+        limit = float(np.interp(DISTORTION_BUDGET, harmonics, scales))
     levels = (-0.35, 0.0, 0.35)
     measured = [incremental_gain_db(values, level) for level in levels]
     allowed = [incremental_gain_db(values, level, limit) for level in levels]
