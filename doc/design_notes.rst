@@ -207,3 +207,8 @@ Icarus mis-executes a case over a string
 ----------------------------------------
 
 The model's parameter reader first matched each name with ``case (name)``. Icarus Verilog 13 reports ``%cmp/u operand width mismatch``, takes the first branch for every line, sets only ``vdd`` and exits with status 0, so the logic bench's offset die ran as a good die. The names are now compared one by one with ``if``, an unknown name stops the run with ``$fatal``, and ``tests/test_model.py`` checks both.
+
+Second harmonic over its budget at ss_hot
+-----------------------------------------
+
+With every noise source off, the model at ss_hot leaves 3.41 uV of in-band harmonics at -6 dBFS against the plan's 3 uV distortion budget (2.76 uV at ss_cold). Most of it is the second harmonic from the quadratic term of ota1's summing-node error: the single-ended OTA's gain is 47.3 dB at vcm and 45.0 dB at +0.35 V but 46.4 dB at -0.35 V. Scaling that term, the budget allows 0.79 times the fitted nonlinearity at ss_hot (``make sndr``, model, 2026-12-25). The SNDR row keeps 2.4 dB on the CI seed and 1.5 dB on the mean of eight seeds, so no circuit was changed. More output resistance in ota1's output branch, or a smaller y1 swing, would be the levers.

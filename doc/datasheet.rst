@@ -1,0 +1,205 @@
+FLANDS datasheet
+================
+
+FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128) and gives one bit a cycle on ``dout``; a decimation filter on your side turns the bitstream into samples. It runs from 1.6 to 1.98 V over −40 to 85 °C and draws about 126 µA. You supply the mid-rail ``vcm``, the references ``vrefp`` and ``vrefn`` (vcm ± 0.5 V) and a 10 µA bias current. A test-mode controller, ``flands_test_ctrl``, screens a die in 3,162 cycles with no extra reference.
+
+Two delaying integrators with bottom-plate sampling make the loop (a1 = 1/4, a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor from the second integrator's output into the first integrator's sampling node moves the two noise-transfer zeros from DC into the band. A StrongARM comparator with an SR latch, strobed at the start of φ1, closes the loop, and a non-overlapping clock generator makes the early (top-plate) and delayed (bottom-plate) phases. Both integrators are drawn and their figures below come from their extracted layouts. The bias, comparator, clock generator and switch control are schematic.
+
+Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (COMMIT_PLACEHOLDER).
+
+Operating conditions
+--------------------
+
+================================ ======================================== ==========================
+Condition                        Range                                    Corners simulated
+================================ ======================================== ==========================
+supply vdd                       1.6 to 1.98 V                            1.6, 1.8, 1.98 V
+temperature                      −40 to 85 °C                             −40, 27, 85 °C
+process                          SKY130 tt, ss, ff; capacitors and        tt; ss with high passives;
+                                 resistors high and low                   ff with low passives
+clock                            1.024 MHz, duty cycle 50 %               2 ns edges through 50 Ω
+vcm                              vdd/2, through 200 Ω or less
+vrefp, vrefn                     vcm + 0.5 V and vcm − 0.5 V, 200 Ω or less
+iref                             10 µA drawn out of the pin
+input vin                        vcm ± 0.5 V (full scale), 1 kΩ or less
+================================ ======================================== ==========================
+
+The four corners are tt (1.8 V, 27 °C), ss_cold (1.6 V, −40 °C), ss_hot (1.6 V, 85 °C) and ff_hot (1.98 V, 85 °C).
+
+Ports
+-----
+
+============= ========= ========================================================================
+Port          Direction Description
+============= ========= ========================================================================
+vin           in        input, vcm ± 0.5 V; sampled on Cs1 (2.96 pF) in φ1
+vcm           in        mid-rail, vdd/2
+vrefp, vrefn  in        references, vcm ± 0.5 V; the DAC and the test inputs take them
+iref          in        bias current, 10 µA drawn out of the pin
+clk           in        1.024 MHz; φ1 is clk high, φ2 is clk low
+rst           in        holds both integrators in reset; registered on the rising edge of p2
+tsel1, tsel0  in        input select: 00 vin, 01 mid-rail, 10 +0.25 of full scale, 11 −0.25 of full scale; registered with rst
+dout          out       the bit: 1 asks the DAC for vrefp, so the density of ones is (1 + (vin − vcm)/0.5 V)/2
+vdd, vss      supply    1.6 to 1.98 V
+============= ========= ========================================================================
+
+Pin timing
+----------
+
+The clock generator makes φ1 from clk high and φ2 from clk low, with a gap between them and the bottom-plate phases (p1d, p2d) opening after the top-plate phases (p1, p2). The comparator decides at the rising edge of clk, when φ1 begins, on the second integrator's output from the φ2 before. ``rst`` and ``tsel`` are registered on the rising edge of p2, a few nanoseconds after clk falls, so a change at any other time never reaches a sampling phase; change them on the rising edge of clk.
+
+::
+
+   clk      ___/~~~~~~~~~~~~~~~~~~~~\____________________/~~~~~~~~~~
+   p1       _____/~~~~~~~~~~~~~~~~~\__________________________/~~~~~
+   p2       ~\__________________________/~~~~~~~~~~~~~~~~~\_________
+   dout     xxxxxxxx<  bit n, valid until the next rising edge  ><bit n+1
+               |<- 50 ns ->|
+   rst,tsel ===X========================== registered here ^ (p2 rises)
+
+=================================================== =========== ============ ======== ===========
+Figure                                              Limit       Worst        At       Source
+=================================================== =========== ============ ======== ===========
+dout valid after clk rises (``dout_delay``)         ≤ 50 ns     DOUT_NS      DOUT_AT  schematic
+φ1 to φ2 gap (``clock_gap``)                        ≥ 5 ns      GAP_NS       GAP_AT   schematic
+top-plate phase ahead of bottom-plate (``clock_lead``) ≥ 1 ns    LEAD_NS      LEAD_AT  schematic
+comparator decision at 1 mV (``comparator_delay``)  ≤ 20 ns     CMPDEL_NS    CMPDEL_AT schematic
+=================================================== =========== ============ ======== ===========
+
+Figures from the CI run, ``comparator_tran`` (with 50 fF on dout) and ``clockgen_tran``.
+
+Electrical characteristics
+--------------------------
+
+ELECTRICAL_TABLE
+
+SNDR on the model
+-----------------
+
+ngspice cannot simulate the noise of a clocked circuit in a transient, so the specification judges SNDR on a real-number model, ``model/flands_model.sv``, run in Icarus Verilog. The model is a per-cycle description of both integrators and the comparator. Its parameters come from the block benches at the bench's own corner, run by ``benches/model.py`` through signoff's header and the cells' netlists (the extracted integrators):
+
+=================================== ============================================================== ===================
+Model term                          Taken from                                                     At ss_hot
+=================================== ============================================================== ===================
+capacitors Cs1, Ci1, Cr, Cs2, Ci2    reactive currents at 100 kHz into each summing node            Ci1 14.39 pF, Cs1 3.588 pF, Cr 16.6 fF
+and each summing node's parasitic
+finite gain and its variation       summing-node error against output level, a cubic fitted at     47.3 dB at vcm, 45.0 dB at +0.35 V
+                                    nine levels from −0.4 to +0.4 V in ``int1_ac``'s and
+                                    ``int2_ac``'s circuits at DC
+offset                              the same fit at vcm                                            −0.68 mV (int1)
+slewing and settling in each phase  ``int1_step`` and ``int2_step``: the jump at the phase edge,    11.4 V/µs, 16.3 ns, 4.24 times
+                                    the steepest slope after it and the time to go from 3 % to
+                                    0.1 % of the excursion
+kT/C                                kT/C of Cs1, Cr and Cs2 in φ1, with the corner's temperature   3.2 µV a sample (Cs1)
+OTA thermal noise                   ``.noise`` across Ci1 and Ci2 in φ2, integrated from 10 Hz to  22.6 µV a φ2 on y1
+                                    1 GHz less its 1/f part; one sample a φ2
+OTA 1/f noise                       ``.noise`` of each summing node, K/f fitted from 10 Hz to      K = 1.85e-11 V²
+                                    10 kHz, made by a bank of twelve first-order sections
+comparator offset                   ``comparator_offset`` at the corner (no mismatch)              −0.05 mV
+comparator noise                    assumed 1 mV rms, not simulated; the loop shapes it twice      1 mV
+output range                        assumed to stop 0.2 V from each rail, not simulated             ± 0.6 V at 1.6 V
+=================================== ============================================================== ===================
+
+The CI row ``sndr`` runs 65,536 cycles with one seed, at −6 dBFS (0.5 of full scale) with the tone on bin 67 (1,046.875 Hz), and measures the SNDR in bins 3 to 256 (47 Hz to 4 kHz) with a Blackman window. The measurement refuses a tone off its bin. The same bench prints ``distortion_uv``, the rms of the in-band harmonics with every noise source of the model off.
+
+``make sndr`` (``tools/sndr.py``, outside CI) repeats the model bench at both slow corners and runs the model at eight seeds and start phases, across input level, and at 0.9 of full scale. From the run of 2026-12-25 (model, with parameters from the extracted integrators):
+
+=========================================== ============== ==============
+Figure                                      ss_cold        ss_hot
+=========================================== ============== ==============
+SNDR of the CI bench (seed 1, −6.02 dBFS)   83.69 dB       82.43 dB
+mean noise power of 8 seeds, −6 dBFS        82.84 dB       81.52 dB
+single seeds, −6 dBFS                       82.20 to 83.32 80.93 to 82.16
+SNDR at 0.9 of full scale                   80.24 dB       80.30 dB
+peak y1, y2 at 0.9 of full scale            0.393, 0.320 V 0.406, 0.331 V
+peak y1, y2 at −6 dBFS                      0.343, 0.140 V 0.343, 0.140 V
+SNDR at full scale (overload)               51.81 dB       51.57 dB
+harmonics without noise, −6 dBFS            2.76 µV        3.41 µV
+=========================================== ============== ==============
+
+The specification's 80 dB holds at both slow corners. The 82 dB aim of the noise budget is met at ss_cold and missed by 0.48 dB at ss_hot on the mean of eight seeds. At ss_hot the harmonics reach 3.41 µV against the budget's 3 µV: the quadratic term of ota1's summing-node error, from the single-ended OTA's asymmetric output stage, gives most of the second harmonic. ``make sndr`` scales ota1's quadratic and cubic terms and finds that the budget allows 1.13 times the fitted terms at ss_cold and 0.79 times at ss_hot (ota1's incremental gain 47.0, 47.3 and 45.7 dB at −0.35 V, vcm and +0.35 V at ss_cold; 46.4, 47.3 and 45.0 dB at ss_hot).
+
+.. image:: datasheet_spectrum.png
+
+.. image:: datasheet_sndr_level.png
+
+.. image:: datasheet_swings.png
+
+Both integrator outputs stay within ±0.41 V of vcm at 0.9 of full scale. At full scale the loop overloads and the second integrator runs into the model's assumed output range.
+
+Supply current
+--------------
+
+The whole modulator draws SUPPLY_TT at tt (the CI run's ``supply_current``), SUPPLY_FF at ff_hot. ``make supply`` runs the whole modulator at tt with one supply a block (``supply/flands_supply.toml``, integrators extracted, the rest schematic, 2026-12-25):
+
+===================================================== ========= ==================
+Block                                                 Current   Budget of the plan
+===================================================== ========= ==================
+ota1 with its bias branch                             82.98 µA  ≤ 85 µA
+ota2 with its bias branch                             31.00 µA  ≤ 30 µA
+bias reference (iref)                                 10.05 µA  10 µA
+comparator, clock generator, control, switch drive    1.79 µA   ≤ 30 µA
+total                                                 125.81 µA ≤ 150 µA
+===================================================== ========= ==================
+
+ota2 is 1.0 µA over its share of the plan's budget, by design (a 10 µA tail with mirrors of ratio 2, and its bias branch); the total is under half of the specification's 300 µA. ``doc/supply.rst`` says how each supply's figure is read.
+
+Test mode
+---------
+
+When you raise ``test`` on ``flands_test_ctrl`` (``rtl/flands_test_ctrl.sv``), it holds ``rst`` with mid-rail selected for 8 cycles, then applies mid-rail, +0.25 and −0.25 of full scale through ``tsel``. For each input it discards 16 cycles and counts ones over 1,024. It shifts the three 11-bit counts, MSB first, and a pass bit out on ``sdo`` with ``sdo_valid`` high, and raises ``done``. A die passes when its counts lie within ±16 of 512, 640 and 384, which is about 15.6 mV of input-referred offset. The +0.25 and −0.25 inputs come from the references themselves, through the 5 and 3 units of the first sampling array.
+
+============ ========= ===============================================================
+Port         Direction Description
+============ ========= ===============================================================
+clk          in        the modulator's clock
+reset_n      in        asynchronous reset, active low
+test         in        starts the screen; change it away from the rising edge of clk
+dout         in        the modulator's bit, sampled on the rising edge of clk
+rst          out       to the modulator's rst
+tsel1, tsel0 out       to the modulator's tsel
+sdo          out       serial frame, one bit a clock
+sdo_valid    out       high for the 34 clocks of the frame
+done         out       high from the end of the frame until test falls
+pass         out       the pass bit while done is high
+============ ========= ===============================================================
+
+The frame is the controller's result register:
+
+============ ======= ==================================================
+Bits         Field   Content
+============ ======= ==================================================
+1 to 11      mid     ones over 1,024 cycles at mid-rail, MSB first
+12 to 22     plus    ones at +0.25 of full scale, MSB first
+23 to 33     minus   ones at −0.25 of full scale, MSB first
+34           pass    1 when mid, plus and minus lie in 496–528, 624–656 and 368–400
+============ ======= ==================================================
+
+::
+
+   cycle        0       8            1048         2088         3128    3162
+   test      __/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____
+   rst       ___/~~~~~~~\_________________________________________________________
+   tsel      00 | 01                 | 10         | 11         | 00
+   counting             |16|~~~1024~~|16|~~~1024~~|16|~~~1024~~|
+   sdo_valid __________________________________________________/~~~~~~~\__________
+   done      __________________________________________________________/~~~~~~\___
+
+``doc/test_mode.rst`` is the test engineer's guide, with the cycle of every bit. On the model, a good die gives 512, 640 and 385 and passes, and a die with 25 mV of offset at the first integrator gives 538, 666 and 410 and fails (``python3 benches/logic.py build/logic``, 2026-12-25). The controller takes 544 cells and 4,185 µm² on sky130hd (``doc/flow.rst``).
+
+Area
+----
+
+=============================== ===================== ===================================
+Block                           Size                  Source
+=============================== ===================== ===================================
+flands_int1                     143.0 × 175.4 µm      drawn (``layout/flands_layout.py``)
+flands_int2                     104.0 × 135.6 µm      drawn
+flands_test_ctrl                118 × 118 µm die      stock OpenROAD flow, 4,185 µm² of cells
+=============================== ===================== ===================================
+
+The bias, comparator, clock generator and control are not drawn yet.
+
+.. image:: layout_int1.png
+
+.. image:: layout_int2.png

@@ -1,6 +1,6 @@
 # FLANDS
 
-FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout. Both integrators are drawn, and their rows are judged on their extracted layouts.
+FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout. Both integrators are drawn, and their rows are judged on their extracted layouts. A real-number SystemVerilog model (`model/`), whose parameters come from the block benches at each corner, judges the SNDR, and a test-mode controller in SystemVerilog (`rtl/flands_test_ctrl.sv`) screens a die in 3,162 cycles. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user's guide to the IP; [doc/test_mode.rst](doc/test_mode.rst) is the test engineer's.
 
 ```
  vin ──►[tsel mux]──►(+)─► z⁻¹/(1−z⁻¹) ─y1─►(+)─► z⁻¹/(1−z⁻¹) ─y2─┬─►[ StrongARM + SR ]──► dout
@@ -84,7 +84,7 @@ These are from `signoff run signoff/flands_int1.toml` and `signoff run signoff/f
 
 Both integrators are parasitic-insensitive with bottom-plate sampling. Integrator 1 samples vin on Cs1 (8 units of 0.37 pF) in φ1 and connects Cs1 to the DAC level in φ2 (a1 = Cs1/Ci1 = 1/4). Integrator 2 samples y1 on both halves of Cs2 (4 units of 0.3 pF) and in φ2 returns one half to the DAC level and the other to vcm (a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor Cr of 9.7 fF shares the top plate of Cs1. Its bottom plate sits at vcm in φ1 and at y2 in φ2, so each φ2 takes g·(y2 − vcm) out of y1 with g = Cr/Ci1 = 8.1·10⁻⁴, which moves the two noise-transfer zeros from DC to about 0.58 of the band edge. Integrator 1's unit capacitor is 1.25 times integrator 2's, because its sampled OTA thermal noise and its kT/C noise fall with the load and not with the OTA's current. Each integrator has its own symmetrical current-mirror OTA: an nfet_01v8_lvt pair, pfet_01v8 mirrors of ratio B and an nMOS output mirror.
 
-The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the plan's hand analysis; the model run that will show it is not built yet), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 99.2 mV (ota1) and 82.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (extracted, the CI run of 2026-12-25).
+The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the model's run at 0.9 of full scale in `make sndr` gives 0.41 V and 0.33 V at ss_hot), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 99.2 mV (ota1) and 82.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (extracted, the CI run of 2026-12-25).
 
 | Block | File | Contents |
 |---|---|---|
@@ -114,12 +114,12 @@ The first 64 cycles of the whole modulator at tt with the input at +0.25 of full
 | clk | in | 1.024 MHz clock; φ1 is clk high |
 | rst | in | holds both integrators in reset; registered on the rising edge of p2 |
 | tsel1, tsel0 | in | input select: 00 vin, 01 mid-rail, 10 +0.25 full scale, 11 −0.25 full scale; registered like rst |
-| dout | out | the bit, valid from 50 ns after clk rises until the next rising edge (30.7 ns worst, at ss_hot: schematic, `comparator_tran` with a 50 fF load, figure dout_ns, which no row holds yet) |
+| dout | out | the bit, valid from 50 ns after clk rises until the next rising edge (row `dout_delay`, see Results) |
 | vdd, vss | supply | 1.6 to 1.98 V |
 
 ## Running
 
-You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, a Python with the klayout module in `$PYTHON_EXE` (CI installs the klayout package where it is missing), GNU make, and the sign-off command `signoff`, which this project uses as it is installed and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, a Python with the klayout module in `$PYTHON_EXE` (CI installs the klayout package where it is missing), GNU make, Icarus Verilog (CI installs it with apt where it is missing) for the model and the logic bench, OpenROAD and Yosys with the OpenROAD flow scripts at `$FLOW_HOME` for the controller's flow (with KLayout, GNU time and PyYAML, which the flow uses), and the sign-off command `signoff`, which this project uses as it is installed and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the tests, then `signoff run` on each configuration in `signoff/`:
 
@@ -131,7 +131,9 @@ make test
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make modulator` | the whole modulator at tt, 260 cycles; ends with exit status 1 until the model prints `ones_gap` | this page, run times |
+| `make modulator` | the whole modulator at tt, 260 cycles, and the model over the same cycles | this page, run times |
+| `make sndr` | the model at both slow corners: eight seeds at −6 dBFS, SNDR against level, 0.9 of full scale, ota1's allowed gain variation; writes the datasheet's plots | this page, SNDR on the model; `doc/datasheet.rst` |
+| `make supply` | the whole modulator at tt with one supply a block (after `make extracted`) | `doc/supply.rst` |
 | `make pilot` | the 16-cycle pilot at ss_cold and ff_hot | this page, run times |
 | `make noise` | the noise estimate at ss_cold and ss_hot, in `build/noise/report.txt` | this page, noise estimate |
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/flands_crossings.toml` | `doc/crossings.rst` |
@@ -151,7 +153,22 @@ make test
 | distortion (budget) | 3.00 µV | 3.00 µV |
 | total | 12.45 µV, 83.05 dB | 14.27 µV, 81.86 dB |
 
-The aim of 82 dB is met at ss_cold and missed by 0.14 dB at ss_hot, after three recorded attempts (`doc/design_notes.rst`). The specification's row of 80 dB is judged on the model, which is not built yet.
+The aim of 82 dB is met at ss_cold and missed by 0.14 dB at ss_hot, after three recorded attempts (`doc/design_notes.rst`). The specification's row of 80 dB is judged on the model.
+
+## SNDR on the model
+
+The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-25, 1106 s) gave:
+
+| Figure | ss_cold | ss_hot |
+|---|---|---|
+| SNDR of the CI row (seed 1, −6 dBFS) | 83.69 dB | 82.43 dB |
+| mean noise power of 8 seeds and start phases | 82.84 dB | 81.52 dB |
+| single seeds | 82.20 to 83.32 dB | 80.93 to 82.16 dB |
+| 0.9 of full scale: SNDR, peak y1 and y2 | 80.24 dB, 0.393 V, 0.320 V | 80.30 dB, 0.406 V, 0.331 V |
+| harmonics without noise at −6 dBFS | 2.76 µV | 3.41 µV |
+| ota1's nonlinear error terms that the 3 µV budget allows | 1.13 times the fitted | 0.79 times the fitted |
+
+The model's figures sit near the noise estimate's (83.05 and 81.86 dB). The 82 dB aim is missed by 0.48 dB at ss_hot on the mean of eight seeds, and the second harmonic from ota1's asymmetric gain (47.3 dB at vcm, 45.0 dB at +0.35 V, ss_hot) takes the harmonics over the plan's 3 µV budget there; the specification's 80 dB holds at both corners. The SNDR against level and the spectrum are in the datasheet.
 
 ## Crossings and DC range
 
