@@ -5,7 +5,7 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
 
 Two delaying integrators with bottom-plate sampling make the loop (a1 = 1/4, a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor from the second integrator's output into the first integrator's sampling node moves the two noise-transfer zeros from DC into the band. A StrongARM comparator with an SR latch, strobed at the start of φ1, closes the loop, and a non-overlapping clock generator makes the early (top-plate) and delayed (bottom-plate) phases. Both integrators are drawn and their figures below come from their extracted layouts. The bias, comparator, clock generator and switch control are schematic.
 
-Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (COMMIT_PLACEHOLDER).
+Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 39f8012, 2026-12-25, 3026 s, ``SIGNOFF PASS``).
 
 Operating conditions
 --------------------
@@ -19,7 +19,7 @@ process                          SKY130 tt, ss, ff; capacitors and        tt; ss
                                  resistors high and low                   ff with low passives
 clock                            1.024 MHz, duty cycle 50 %               2 ns edges through 50 Ω
 vcm                              vdd/2, through 200 Ω or less
-vrefp, vrefn                     vcm + 0.5 V and vcm − 0.5 V, 200 Ω or less
+vrefp, vrefn                     vcm ± 0.5 V, through 200 Ω or less
 iref                             10 µA drawn out of the pin
 input vin                        vcm ± 0.5 V (full scale), 1 kΩ or less
 ================================ ======================================== ==========================
@@ -57,21 +57,63 @@ The clock generator makes φ1 from clk high and φ2 from clk low, with a gap bet
                |<- 50 ns ->|
    rst,tsel ===X========================== registered here ^ (p2 rises)
 
-=================================================== =========== ============ ======== ===========
-Figure                                              Limit       Worst        At       Source
-=================================================== =========== ============ ======== ===========
-dout valid after clk rises (``dout_delay``)         ≤ 50 ns     DOUT_NS      DOUT_AT  schematic
-φ1 to φ2 gap (``clock_gap``)                        ≥ 5 ns      GAP_NS       GAP_AT   schematic
-top-plate phase ahead of bottom-plate (``clock_lead``) ≥ 1 ns    LEAD_NS      LEAD_AT  schematic
-comparator decision at 1 mV (``comparator_delay``)  ≤ 20 ns     CMPDEL_NS    CMPDEL_AT schematic
-=================================================== =========== ============ ======== ===========
+====================================================== =========== ============ ======== ===========
+Figure                                                 Limit       Worst        At       Source
+====================================================== =========== ============ ======== ===========
+dout valid after clk rises (``dout_delay``)            ≤ 50 ns     30.68 ns     ss_hot   schematic
+φ1 to φ2 gap (``clock_gap``)                           ≥ 5 ns      9.25 ns      ff_hot   schematic
+top-plate phase ahead of bottom-plate (``clock_lead``) ≥ 1 ns      3.17 ns      ff_hot   schematic
+comparator decision at 1 mV (``comparator_delay``)     ≤ 20 ns     5.79 ns      ss_hot   schematic
+====================================================== =========== ============ ======== ===========
 
 Figures from the CI run, ``comparator_tran`` (with 50 fF on dout) and ``clockgen_tran``.
 
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_TABLE
+Every row of the specification comes first, then the project's own rows. Typical is the tt corner (1.8 V, 27 °C); worst is the least favourable of the four corners, or of the 30 mismatch samples where the row has them. Figures from the CI run.
+
+========================= ================== ============ ==================== ========================= ==================================
+Row                       Limit              Typical (tt) Worst                At                        Source
+========================= ================== ============ ==================== ========================= ==================================
+int1_gain                 ≥ 40 dB            46.42 dB     45.05 dB             ss_hot                    extracted (``int1_ac``)
+int2_gain                 ≥ 40 dB            42.89 dB     41.50 dB             ss_hot                    extracted (``int2_ac``)
+int1_pm                   ≥ 55°              83.4°        76.9°                ff_hot                    extracted
+int2_pm                   ≥ 55°              80.1°        77.3°                ff_hot                    extracted
+int1_pm_hold              ≥ 45°              53.2°        48.4°                ff_hot                    extracted
+int2_pm_hold              ≥ 45°              54.1°        51.6°                ff_hot                    extracted
+int1_settling             ≤ 0.1 % at 200 ns  0.031 %      0.080 %              ss_cold                   extracted (``int1_step``)
+int2_settling             ≤ 0.1 % at 200 ns  0.064 %      0.073 %              ff_hot                    extracted (``int2_step``)
+int1_mc_saturation        ≥ 0 mV             ..           99.2 mV              ss_cold, 30 samples       extracted
+int2_mc_saturation        ≥ 0 mV             ..           82.5 mV              ss_cold, 30 samples       extracted
+int1_mc_gain              ≥ 40 dB            ..           45.64 dB             ss_cold, 30 samples       extracted
+int2_mc_gain              ≥ 40 dB            ..           42.37 dB             ss_cold, 30 samples       extracted
+saturation at 1.55 V      ≥ 0 mV (stretch)   ..           77.7 and 61.6 mV     ss_cold, 1.55 V           extracted
+gain at 1.55 V            ≥ 40 dB (stretch)  ..           45.36 and 42.06 dB   ss_cold, 1.55 V           extracted
+offset_sigma              ≤ 4 mV             1.44 mV      ..                   tt, 30 samples            extracted (``ota_offset``)
+function_tt               ≤ 5 counts         1            ..                   tt                        extracted integrators
+ones_count                ≤ 5 counts         1            1                    tt, ff_hot                extracted integrators
+supply_current            ≤ 300 µA           125.8 µA     128.1 µA (ff_hot)    tt                        extracted integrators
+model_agreement           ≤ 4 counts         1            1                    tt, ff_hot                model against transistors
+sndr                      ≥ 80 dB            ..           82.43 dB             ss_hot (83.69 at ss_cold) model
+sndr_stretch              ≥ 86 dB (stretch)  ..           82.43 dB, missed     ss_hot                    model
+logic_bench               0 failures         0            ..                   RTL                       Icarus
+logic_reset               0 unknown          0            ..                   RTL                       Icarus
+flow_setup_slack          ≥ 0 ns             384.78 ns    ..                   slow Liberty corner       routed controller
+flow_hold_slack           ≥ 0 ns             0.228 ns     ..                   fast Liberty corner       routed controller
+flow_violations           0                  0            ..                                             routed controller
+ota2_offset_sigma         ≤ 4 mV             2.74 mV      ..                   tt, 30 samples            extracted
+comparator_offset_sigma   ≤ 25 mV            3.33 mV      ..                   tt, 30 samples            schematic
+clock_gap                 ≥ 5 ns             10.87 ns     9.25 ns              ff_hot                    schematic
+clock_lead                ≥ 1 ns             3.75 ns      3.17 ns              ff_hot                    schematic
+control_function          0 failures         0            0                    all                       schematic
+control_overlap           ≤ 0 ns             −10.9 ns     −9.2 ns              ff_hot                    schematic
+comparator_errors         0                  0            0                    all                       schematic
+comparator_delay          ≤ 20 ns            3.53 ns      5.79 ns              ss_hot                    schematic
+dout_delay                ≤ 50 ns            19.17 ns     30.68 ns             ss_hot                    schematic
+========================= ================== ============ ==================== ========================= ==================================
+
+A ".." marks a row with no figure of that kind (mismatch rows run only at ss_cold, sigma rows and the test-mode rows at one corner, SNDR only at the slow corners). The supply row's limit applies at tt; the ff_hot figure is the modulator bench's print there. The model's ones count equals the ideal 160 at every corner, one more than the transistors' 159 at tt and ff_hot. The stretch row of 86 dB is missed; it gates nothing.
 
 SNDR on the model
 -----------------
@@ -99,6 +141,8 @@ comparator offset                   ``comparator_offset`` at the corner (no mism
 comparator noise                    assumed 1 mV rms, not simulated; the loop shapes it twice      1 mV
 output range                        assumed to stop 0.2 V from each rail, not simulated             ± 0.6 V at 1.6 V
 =================================== ============================================================== ===================
+
+The capacitance from ``res`` to the summing node measures 16.6 fF on the extracted ``flands_int1`` at ss_hot, against about 9.7 fF for the MIM capacitor alone; the rest is coupling in the extracted layout, which this run does not break down. With g = Cr/Ci1 = 1.16·10⁻³ the noise-transfer zeros sit near 2.8 kHz, still inside the band.
 
 The CI row ``sndr`` runs 65,536 cycles with one seed, at −6 dBFS (0.5 of full scale) with the tone on bin 67 (1,046.875 Hz), and measures the SNDR in bins 3 to 256 (47 Hz to 4 kHz) with a Blackman window. The measurement refuses a tone off its bin. The same bench prints ``distortion_uv``, the rms of the in-band harmonics with every noise source of the model off.
 
@@ -130,7 +174,7 @@ Both integrator outputs stay within ±0.41 V of vcm at 0.9 of full scale. At ful
 Supply current
 --------------
 
-The whole modulator draws SUPPLY_TT at tt (the CI run's ``supply_current``), SUPPLY_FF at ff_hot. ``make supply`` runs the whole modulator at tt with one supply a block (``supply/flands_supply.toml``, integrators extracted, the rest schematic, 2026-12-25):
+The whole modulator draws 125.8 µA at tt (the CI run's ``supply_current``), 128.1 µA at ff_hot. ``make supply`` runs the whole modulator at tt with one supply a block (``supply/flands_supply.toml``, integrators extracted, the rest schematic, 2026-12-25):
 
 ===================================================== ========= ==================
 Block                                                 Current   Budget of the plan

@@ -12,7 +12,7 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
 
 ## Results
 
-Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Each figure was printed by the CI run of 2026-12-25 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`): four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
+Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed controller with the flow's own extraction. Each figure was printed by the CI run of 2026-12-25 on commit 39f8012 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`): four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -36,14 +36,14 @@ Every row of the specification's limits file is listed, then the project's own r
 | function_tt | ≤ 5 counts from 160 | 1 (159 ones) | tt | extracted integrators | modulator |
 | ones_count | ≤ 5 counts from 160 | 1 (159 ones) | tt and ff_hot | extracted integrators | modulator |
 | supply_current | ≤ 300 µA | 125.8 µA (128.1 µA at ff_hot) | tt | extracted integrators | modulator |
-| model_agreement | ≤ 4 counts | not measured: no model yet | | | modulator |
-| sndr | ≥ 80 dB | not measured: no model yet (noise estimate 81.86 dB at ss_hot, below) | | | model |
-| sndr_stretch | ≥ 86 dB (stretch) | not measured: no model yet | | | model |
-| logic_bench | 0 failures | not built yet | | | logic |
-| logic_reset | 0 unknown outputs | not built yet | | | logic |
-| flow_setup_slack | ≥ 0 ns | not built yet | | | flow |
-| flow_hold_slack | ≥ 0 ns | not built yet | | | flow |
-| flow_violations | 0 | not built yet | | | flow |
+| model_agreement | ≤ 4 counts | 1 (model 160, transistors 159) | tt and ff_hot | model against the extracted integrators | modulator |
+| sndr | ≥ 80 dB | 82.43 dB (83.69 dB at ss_cold) | ss_hot | model | model |
+| sndr_stretch | ≥ 86 dB (stretch) | 82.43 dB, missed | ss_hot | model | model |
+| logic_bench | 0 failures | 0 | register-transfer level | RTL and model in Icarus | logic |
+| logic_reset | 0 unknown outputs | 0 | register-transfer level | RTL in Icarus | logic |
+| flow_setup_slack | ≥ 0 ns | 384.78 ns | slow Liberty corner | routed controller | flow |
+| flow_hold_slack | ≥ 0 ns | 0.2275 ns | fast Liberty corner | routed controller | flow |
+| flow_violations | 0 | 0 | | routed controller | flow |
 
 The project adds these rows to `signoff/flands.toml`:
 
@@ -56,14 +56,16 @@ The project adds these rows to `signoff/flands.toml`:
 | control_overlap | ≤ 0 ns | −9.2 ns | ff_hot | schematic | control_tran |
 | comparator_errors | 0 | 0 | all | schematic | comparator_tran |
 | comparator_delay | ≤ 20 ns | 5.79 ns | ss_hot | schematic | comparator_tran |
+| comparator_offset_sigma | ≤ 25 mV | 3.33 mV | tt | schematic | comparator_offset, 30 samples |
+| dout_delay | ≤ 50 ns | 30.68 ns | ss_hot | schematic | comparator_tran |
 
 Each drawn integrator also has its own configuration, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, whose one row (the integrating-phase phase margin at every corner, on Magic's own extraction) gives 76.9° and 77.3° worst at ff_hot. Both end `SIGNOFF PASS`.
 
 The settling rows keep 20 to 27 % of their limit after extraction, against about 65 % on the schematic, because extraction adds about 5 % to each capacitor array and 119 fF from Ci1's bottom plate to the substrate (see `doc/design_notes.rst`).
 
-Two planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.2 to 39.3 dB), and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
+Four planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.16 to 39.33 dB); the resonator capacitor drawn and netlisted at three times its side moves the noise-transfer zeros out of the band and fails `sndr` on the model (67.85 dB at ss_hot, 69.40 dB at ss_cold); the +0.25 and −0.25 count windows of the test-mode controller swapped fail `logic_bench` (4 failures); and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints, lists rows not met and parts not built; it is empty. The comparator's offset row holds 4 sigma within 100 mV, which keeps y2's peak of 0.25 V at 0.9 of full scale inside the OTA's 0.35 V range; the loop refers that offset to the input about 300 times smaller.
 
 ## Layout
 
@@ -182,6 +184,9 @@ The whole-circuit transient is the longest run. With the extracted integrators i
 |---|---|---|---|---|---|
 | 16-cycle pilot, merged extraction (`FLANDS_CYCLES=16 signoff sim` on a copy of the configuration as it now stands, `--corner tt --samples 0`) | 16 | 155 s | | | |
 | `signoff sim` copy of the configuration with a longer limit | 260 | 2092 s | | | |
-| the modulator bench in the CI run | 260 | 2583 s | 2594 s | 2445 s | 2513 s |
+| the modulator bench in the CI run of commit aaba43e | 260 | 2583 s | 2594 s | 2445 s | 2513 s |
+| the modulator bench in the CI run of commit 39f8012 (the transient alone; the model's block benches add about 4 minutes) | 260 | 2019 s | 2155 s | 2012 s | 2079 s |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, with two DC-range runs of the whole modulator beside it) took 3082 s on 2026-12-25. `signoff run signoff/flands.toml` ended `SIGNOFF OPEN`, every failure being on the pending list, and both drawn configurations ended `SIGNOFF PASS`. This is over the 30 minutes aimed at, because the four whole-modulator runs take about 42 minutes each.
+The model bench took 339 s at ss_cold and 346 s at ss_hot in the CI run of commit 39f8012 (block benches 254 and 262 CPU-s, then two 65,536-cycle model runs), and the flow bench about 4 minutes on two cores.
+
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, commit 39f8012, with `make sndr` running beside it for its first 18 minutes) took 3026 s on 2026-12-25. `signoff run` ended `SIGNOFF PASS` on `signoff/flands.toml`, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`. This is over the 30 minutes aimed at and inside the 60 minutes allowed, because the four whole-modulator runs take about 40 minutes each.
