@@ -119,6 +119,18 @@ The first 64 cycles of the whole modulator at tt with the input at +0.25 of full
 | dout | out | the bit, valid from 50 ns after clk rises until the next rising edge (row `dout_delay`, see Results) |
 | vdd, vss | supply | 1.6 to 1.98 V |
 
+## Documents
+
+| Document | For |
+|---|---|
+| `doc/datasheet.rst` | the IP's user guide: ports, pin timing, electrical characteristics, SNDR, supply current, area |
+| `doc/test_mode.rst` | the test engineer: the screen, its frame and its timing |
+| `doc/flow.rst` | the controller's OpenROAD flow, its settings and results |
+| `doc/supply.rst` | the supply current by block |
+| `doc/crossings.rst` | the crossing corners and the DC-range runs |
+| `doc/design_review.rst` | the faults found in the plan and what covers each |
+| `doc/design_notes.rst` | the design failures met and their fixes |
+
 ## Running
 
 You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, a Python with the klayout module in `$PYTHON_EXE` (CI installs the klayout package where it is missing), GNU make, Icarus Verilog (CI installs it with apt where it is missing) for the model and the logic bench, OpenROAD and Yosys with the OpenROAD flow scripts at `$FLOW_HOME` for the controller's flow (with KLayout, GNU time and PyYAML, which the flow uses), and the sign-off command `signoff`, which this project uses as it is installed and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
