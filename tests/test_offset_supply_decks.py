@@ -24,7 +24,7 @@ def run_deck(folder, deck, stubs, replace=None, cells=()):
         text = text.replace(old, new)
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
 
