@@ -1,9 +1,16 @@
 # FLANDS build and checks
 
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tables sizing test signoff modulator pilot clean layout extracted
+# cores of each configuration run side by side
+# The models configuration holds the long transients and takes every core; each drawn block takes one.
+CORES_flands := $(shell nproc)
+
+.PHONY: all tables sizing test signoff modulator pilot clean layout extracted $(RUNS)
 
 all: tables sizing extracted
 
@@ -26,7 +33,13 @@ noise: build/tables/.done
 
 test: sizing extracted
 	$(PYTHON) -m pytest -q tests
-	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) signoff
+
+# every configuration side by side, each in its own folder, each line marked with its configuration
+signoff: $(RUNS)
+
+$(RUNS): signoff-%:
+	PYTHONUNBUFFERED=1 signoff run signoff/$*.toml -j $(or $(CORES_$*),1) --out build/signoff/$* 2>&1 | sed -u 's/^/$*: /'
 
 # the whole modulator and the model's ones count at tt
 modulator:
