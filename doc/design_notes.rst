@@ -212,3 +212,8 @@ Second harmonic over its budget at ss_hot
 -----------------------------------------
 
 With every noise source off, the model at ss_hot leaves 3.41 uV of in-band harmonics at -6 dBFS against the plan's 3 uV distortion budget (2.76 uV at ss_cold). Most of it is the second harmonic from the quadratic term of ota1's summing-node error: the single-ended OTA's gain is 47.3 dB at vcm and 45.0 dB at +0.35 V but 46.4 dB at -0.35 V. Scaling that term, the budget allows 0.79 times the fitted nonlinearity at ss_hot (``make sndr``, model, 2026-12-25). The SNDR row keeps 2.4 dB on the CI seed and 1.5 dB on the mean of eight seeds, so no circuit was changed. More output resistance in ota1's output branch, or a smaller y1 swing, would be the levers.
+
+Every decimator output unknown in the stream bench
+--------------------------------------------------
+
+The first run of the decimator's stream bench reported an unknown output after every clock edge, while a monitor showed ``data`` and ``drdy`` at 0 from the first edge in reset. Icarus Verilog 13 returns 1 from ``$isunknown`` on the concatenation ``{drdy, data}`` inside an automatic task although every bit is known. The bench now tests each signal on its own, as the reset bench does bit by bit, and the test-mode benches keep their per-bit loops.
