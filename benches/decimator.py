@@ -20,6 +20,7 @@ LINE_PATTERNS = {
     "end": re.compile(r"decimator: end edges (\d+) words (\d+) unknown (\d+)"),
     "finish": re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)"),
 }
+STIMULUS_LINE = re.compile(r"([01]) ([0-3]) ([01])")
 
 
 class DecimatorError(Exception):
@@ -65,8 +66,7 @@ def reference(douts, osrs, tests):
     douts, osrs, tests = (np.asarray(values, dtype=np.int64) for values in (douts, osrs, tests))
     if not douts.size == osrs.size == tests.size:
         raise DecimatorError("stimulus columns differ in length")
-    previous = np.r_[HOLD, osrs[:-1]]
-    restart = (tests != 0) | (osrs == HOLD) | (osrs != previous)
+    restart = restarts(osrs, tests)
     expected = {}
     edges = np.flatnonzero(restart).tolist() + [douts.size]
     for start, stop in zip(edges[:-1], edges[1:]):
@@ -84,6 +84,58 @@ def write_stimulus(path, douts, osrs, tests):
     """Stimulus file: one line a clock, 'dout osr test'."""
     lines = [f"{int(d)} {int(o)} {int(t)}" for d, o, t in zip(douts, osrs, tests)]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_stimulus(path):
+    """Columns dout, osr and test of a stimulus or record file, refused unless every line is 'dout osr test'."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DecimatorError(f"missing {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = STIMULUS_LINE.fullmatch(line)
+        if match is None:
+            raise DecimatorError(f"{path.name} line {number} unparsed: {line!r}")
+        rows.append([int(value) for value in match.groups()])
+    if not rows:
+        raise DecimatorError(f"{path.name} is empty")
+    douts, osrs, tests = np.array(rows, dtype=np.int64).T
+    return douts, osrs, tests
+
+
+def restarts(osrs, tests):
+    """Edges at which the filter restarts: test high, osr held, or osr unlike the line before."""
+    osrs, tests = (np.asarray(values, dtype=np.int64) for values in (osrs, tests))
+    previous = np.r_[HOLD, osrs[:-1]]
+    return (tests != 0) | (osrs == HOLD) | (osrs != previous)
+
+
+def quiet_windows(osrs, tests):
+    """Edges (start, stop) from each run of restarts to the first flagged word after it, in which no word may come."""
+    osrs = np.asarray(osrs, dtype=np.int64)
+    restart = restarts(osrs, tests)
+    windows = []
+    edge = 0
+    while edge < restart.size:
+        if not restart[edge]:
+            edge += 1
+            continue
+        start = edge
+        while edge < restart.size and restart[edge]:
+            edge += 1
+        stop = restart.size
+        if edge < restart.size:
+            stop = min(stop, edge + (UNFLAGGED_WORDS + 1) * RATIOS[int(osrs[edge])] - 1)
+        windows.append((start, stop))
+    return windows
+
+
+def compare(expected, words):
+    """Edges of wrong, missing and extra words, each list sorted."""
+    wrong = sorted(edge for edge in expected if edge in words and words[edge] != expected[edge])
+    missing = sorted(edge for edge in expected if edge not in words)
+    extra = sorted(edge for edge in words if edge not in expected)
+    return wrong, missing, extra
 
 
 def compile_stream(folder, root=ROOT):
@@ -143,7 +195,8 @@ def run_stream(image, stimulus, folder, name="stream"):
     tool = shutil.which("vvp")
     if tool is None:
         raise DecimatorError("vvp not found")
-    stimulus = pathlib.Path(stimulus)
+    image = pathlib.Path(image).resolve()
+    stimulus = pathlib.Path(stimulus).resolve()
     lines = len(stimulus.read_text().splitlines())
     done = subprocess.run([tool, "-n", str(image), f"+stimulus={stimulus}"], cwd=folder, capture_output=True,
                           text=True)
@@ -161,7 +214,8 @@ def decimate(bits, ratio, folder, name="stream", root=ROOT):
     image = compile_stream(folder, root)
     stimulus = folder / f"{name}.txt"
     bits = np.asarray(bits, dtype=np.int64)
-    # one held line first, so that the filter starts with the stream's first bit
+    # one held line first; the stream's first line changes osr, which restarts the filter, so the filter
+    # starts with the stream's second bit
     write_stimulus(stimulus, np.r_[0, bits], np.r_[HOLD, np.full(bits.size, osr)], np.zeros(bits.size + 1))
     words = run_stream(image, stimulus, folder, name)
     return np.array([words[edge] for edge in sorted(words)], dtype=np.int64)
