@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Controller flow bench"""
+"""Digital block flow bench"""
 
 import json
 import math
@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM = "sky130hd"
-DESIGN = "flands_test_ctrl"
+DESIGN = "flands_digital"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 NUM_CORES = 2
@@ -94,6 +94,17 @@ def design_size(text):
         raise ReportError(f"unparsed final metrics: {error}")
 
 
+def die_area(text):
+    """Die area in um^2 from the final metrics"""
+    try:
+        area = float(json.loads(text)["finish__design__die__area"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"no die area in the final metrics: {error}")
+    if not math.isfinite(area) or area <= 0:
+        raise ReportError(f"die area {area} in the final metrics")
+    return area
+
+
 def check_tools():
     flow_home = os.environ.get("FLOW_HOME", "")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
@@ -157,12 +168,14 @@ def main(argv):
         slack_text = read_report(reports / "6_corner_slack.rpt")
         slacks = worst_slacks(slack_text)
         violations = route_violations(read_report(logs / "5_2_route.log"))
-        cells, area = design_size(read_report(logs / "6_report.json"))
+        metrics = read_report(logs / "6_report.json")
+        cells, area = design_size(metrics)
+        die = die_area(metrics)
     except ReportError as error:
         print(f"flow: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
 
-    print(f"flow: {cells} cells, {area:.1f} um^2", flush=True)
+    print(f"flow: {cells} cells, {area:.1f} um^2 on a die of {die:.1f} um^2", flush=True)
     for side, name in (("max", "setup"), ("min", "hold")):
         each = corner_slacks(slack_text, side)
         print(f"flow: {name} slack " + ", ".join(f"{each[c]:.4f} ns at {c}" for c in CORNERS), flush=True)

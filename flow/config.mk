@@ -1,18 +1,20 @@
-# Test-mode controller, stock flow on sky130hd
+# Digital block, stock flow on sky130hd
 
 FLANDS_FLOW := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 FLANDS_ROOT := $(patsubst %/,%,$(dir $(FLANDS_FLOW)))
 FLANDS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = flands_test_ctrl
+export DESIGN_NAME = flands_digital
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLANDS_ROOT)/rtl/flands_test_ctrl.sv
+export VERILOG_FILES = $(FLANDS_ROOT)/rtl/flands_digital.sv \
+  $(FLANDS_ROOT)/rtl/flands_test_ctrl.sv \
+  $(FLANDS_ROOT)/rtl/flands_decimator.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLANDS_FLOW)/constraint.sdc
 
 # Floorplan
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60

@@ -74,6 +74,19 @@ def test_design_size():
         flow.design_size(case("flow_metrics_garbled.txt"))
 
 
+def test_die_area():
+    print("size: die area from the final metrics, not the core's")
+    assert flow.die_area(case("flow_metrics_die.txt")) == pytest.approx(34029.2)
+    assert flow.design_size(case("flow_metrics_die.txt")) == (2114, pytest.approx(16275.63))
+
+
+@pytest.mark.parametrize("name", ["flow_metrics.txt", "flow_metrics_garbled.txt", "flow_metrics_die_unset.txt"])
+def test_die_area_bad_metrics_fail(name):
+    print(f"size: {name} must fail")
+    with pytest.raises(flow.ReportError):
+        flow.die_area(case(name))
+
+
 def test_missing_and_empty_reports_fail(tmp_path):
     print("reports: a missing or empty report must fail")
     with pytest.raises(flow.ReportError):
@@ -107,18 +120,22 @@ def test_missing_flow_home_fails(tmp_path, monkeypatch, capsys):
     assert "FLOW_HOME" in output.err
 
 
-def test_finished_run_prints_figures(tmp_path, monkeypatch, capsys):
-    print("bench: a finished run prints the worst slacks and the last violation count")
-    home = tmp_path / "flow_home"
+def fake_flow(home, metrics):
+    reports = "$(WORK_HOME)/reports/sky130hd/flands_digital/base"
+    logs = "$(WORK_HOME)/logs/sky130hd/flands_digital/base"
     home.mkdir()
-    reports = "$(WORK_HOME)/reports/sky130hd/flands_test_ctrl/base"
-    logs = "$(WORK_HOME)/logs/sky130hd/flands_test_ctrl/base"
     (home / "Makefile").write_text(
         "all:\n"
         f"\t@mkdir -p {reports} {logs}\n"
         f"\t@cp {CASES}/flow_slack_slow_worse.txt {reports}/6_corner_slack.rpt\n"
         f"\t@cp {CASES}/flow_route_seven.txt {logs}/5_2_route.log\n"
-        f"\t@cp {CASES}/flow_metrics.txt {logs}/6_report.json\n")
+        f"\t@cp {CASES}/{metrics} {logs}/6_report.json\n")
+    return home
+
+
+def test_finished_run_prints_figures(tmp_path, monkeypatch, capsys):
+    print("bench: a finished run of flands_digital prints the worst slacks and the last violation count")
+    home = fake_flow(tmp_path / "flow_home", "flow_metrics_die.txt")
     monkeypatch.setattr(flow, "check_tools", lambda: home)
     status = flow.main(["flow.py", str(tmp_path / "run")])
     output = capsys.readouterr().out
@@ -127,3 +144,15 @@ def test_finished_run_prints_figures(tmp_path, monkeypatch, capsys):
     assert "setup_slack_ns = -0.1234" in output
     assert "hold_slack_ns = 0.0475" in output
     assert "route_violations = 7" in output
+    assert "2114 cells, 16275.6 um^2 on a die of 34029.2 um^2" in output
+
+
+def test_run_without_die_area_fails(tmp_path, monkeypatch, capsys):
+    print("bench: final metrics without a die area exit non-zero with no figure")
+    home = fake_flow(tmp_path / "flow_home", "flow_metrics.txt")
+    monkeypatch.setattr(flow, "check_tools", lambda: home)
+    status = flow.main(["flow.py", str(tmp_path / "run")])
+    output = capsys.readouterr()
+    assert status != 0
+    assert not figures(output.out)
+    assert "die area" in output.err
