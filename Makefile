@@ -54,7 +54,7 @@ pilot:
 
 .PHONY: sndr
 
-# model SNDR: eight seeds at both slow corners, the level sweep and 0.9 of full scale, outside CI
+# model SNDR: eight seeds at both slow corners, the level sweep and 0.9 of full scale; the decimator's words at each R, at 21 DC inputs and at mid-rail, and its frequency response; outside CI
 sndr:
 	$(PYTHON) tools/sndr.py build/sndr
 

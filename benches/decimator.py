@@ -214,8 +214,7 @@ def decimate(bits, ratio, folder, name="stream", root=ROOT):
     image = compile_stream(folder, root)
     stimulus = folder / f"{name}.txt"
     bits = np.asarray(bits, dtype=np.int64)
-    # one held line first; the stream's first line changes osr, which restarts the filter, so the filter
-    # starts with the stream's second bit
-    write_stimulus(stimulus, np.r_[0, bits], np.r_[HOLD, np.full(bits.size, osr)], np.zeros(bits.size + 1))
+    # one line first whose osr restarts the filter, so that the filter starts with the stream's first bit
+    write_stimulus(stimulus, np.r_[0, bits], np.full(bits.size + 1, osr), np.zeros(bits.size + 1))
     words = run_stream(image, stimulus, folder, name)
     return np.array([words[edge] for edge in sorted(words)], dtype=np.int64)

@@ -14,9 +14,9 @@ module flands_model_tb;
 
   flands_model model (.clk(clk), .rst(rst), .tsel1(tsel1), .tsel0(tsel0), .vin(vin), .dout(dout));
 
-  integer reset_cycles, settle_cycles, counted, tone_bin, samples, ones, handle;
+  integer reset_cycles, settle_cycles, counted, tone_bin, samples, ones, handle, stream_handle;
   real fraction, amplitude, phase;
-  string bits_path;
+  string bits_path, stream_path;
 
   function automatic real input_at(input integer index);
     if (amplitude != 0.0)
@@ -26,7 +26,7 @@ module flands_model_tb;
   endfunction
 
   // one clock: rising edge, sample dout 300 ns later, falling edge
-  task automatic cycle(input integer index, input bit count);
+  task automatic cycle(input integer index, input bit count, input bit stream);
     vin = input_at(index);
     clk = 1'b1;
     #(SAMPLE_OFFSET);
@@ -34,6 +34,7 @@ module flands_model_tb;
       ones += dout;
       if (handle != 0) $fwrite(handle, "%0d\n", dout);
     end
+    if (stream && stream_handle != 0) $fwrite(stream_handle, "%0d\n", dout);
     #(PERIOD / 2.0 - SAMPLE_OFFSET);
     clk = 1'b0;
     #(PERIOD / 2.0);
@@ -53,6 +54,12 @@ module flands_model_tb;
       handle = $fopen(bits_path, "w");
       if (handle == 0) $fatal(1, "flands_model_tb: cannot open %s", bits_path);
     end
+    // every bit from the first settle cycle, for the decimator
+    stream_handle = 0;
+    if ($value$plusargs("stream=%s", stream_path)) begin
+      stream_handle = $fopen(stream_path, "w");
+      if (stream_handle == 0) $fatal(1, "flands_model_tb: cannot open %s", stream_path);
+    end
     ones = 0;
 
     // phi2 first, reset released a quarter period into the phi1 after the reset cycles
@@ -61,10 +68,11 @@ module flands_model_tb;
       if (k == -settle_cycles) fork
         begin #(PERIOD / 4.0); rst = 1'b0; end
       join_none
-      cycle(k, k >= 0);
+      cycle(k, k >= 0, k >= -settle_cycles);
     end
 
     if (handle != 0) $fclose(handle);
+    if (stream_handle != 0) $fclose(stream_handle);
     $display("ones = %0d", ones);
     $display("cycles = %0d", counted);
     $display("y1_peak = %.6f", model.y1_peak);

@@ -12,6 +12,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import decimator  # noqa: E402
+import filter_response  # noqa: E402
 import model  # noqa: E402
 import model_parameters  # noqa: E402
 import spectrum  # noqa: E402
@@ -24,6 +27,15 @@ AIM_DB = 82.0
 LIMIT_DB = 80.0
 WORKERS = 3
 DISTORTION_BUDGET = 3e-6
+RATIOS = spectrum.WORD_RATIOS
+DC_INPUTS = np.round(np.linspace(-0.9, 0.9, 21), 6) + 0.0
+DC_RATIO = 128
+# 8,192 words a point leave about 0.3 ppm of full scale on a mean near mid-rail and about 1 ppm near
+# +/-0.9, where the modulator's own noise is larger and slower.
+DC_WORDS = 8192
+DC_SEED = 1
+MEAN_BATCHES = 16
+FULL_SCALE_VOLTS = 0.5
 
 
 def corner_parameters(corner, out):
@@ -40,14 +52,24 @@ def corner_parameters(corner, out):
     return path
 
 
-def one_run(compiled, parameters, folder, name, amplitude, seed, phase, check_tone=True):
-    """Tone and noise power, SNDR and peak swings of one 65,536-cycle run."""
+def one_run(compiled, parameters, folder, name, amplitude, seed, phase, check_tone=True, ratios=()):
+    """Tone and noise power, SNDR and peak swings of one 65,536-cycle run, and of the RTL's words at each
+    decimation ratio given."""
     folder.mkdir(parents=True, exist_ok=True)
     bits_path = folder / f"{name}.txt"
+    options = {"stream": folder / f"{name}_stream.txt"} if ratios else {}
     figures = model.run_model(compiled, parameters, counted=spectrum.SAMPLES, samples=spectrum.SAMPLES,
                               settle_cycles=model.SETTLE_CYCLES, amplitude=amplitude,
-                              tone_bin=spectrum.TONE_BIN, phase=phase, flands_seed=seed, bits=bits_path)
+                              tone_bin=spectrum.TONE_BIN, phase=phase, flands_seed=seed, bits=bits_path,
+                              **options)
     bits = spectrum.read_bits(bits_path)
+    words = {}
+    if ratios:
+        stream = model.read_stream(options["stream"], bits=bits)
+        for ratio in ratios:
+            record = model.counted_words(stream, ratio, folder / f"{name}_words{ratio}")
+            tone, noise = spectrum.word_tone_and_noise(record, ratio)
+            words[ratio] = {"tone": tone, "noise": noise, "sndr": 10 * math.log10(tone / noise)}
     signal = 2.0 * bits - 1.0
     if check_tone:
         tone, noise = spectrum.tone_and_noise(signal)
@@ -60,7 +82,7 @@ def one_run(compiled, parameters, folder, name, amplitude, seed, phase, check_to
         band[lobe] = False
         tone, noise = float(power[lobe].sum()), float(power[band].sum())
     return {"tone": tone, "noise": noise, "sndr": 10 * math.log10(tone / noise), "bits": bits,
-            "y1": figures["y1_peak"], "y2": figures["y2_peak"]}
+            "y1": figures["y1_peak"], "y2": figures["y2_peak"], "words": words}
 
 
 def incremental_gain_db(parameters, level, scale=1.0):
@@ -118,7 +140,8 @@ def seeds_table(pool, compiled, parameters, out, corner):
     """SNDR at -6 dBFS over SEEDS seeds and start phases, and that of the mean noise power."""
     generator = np.random.default_rng(20261225)
     phases = 2 * np.pi * (np.arange(SEEDS) + generator.uniform(0, 1, SEEDS)) / SEEDS
-    jobs = [pool.submit(one_run, compiled, parameters, out / corner / "seeds", f"seed{seed}", 0.5, seed, phase)
+    jobs = [pool.submit(one_run, compiled, parameters, out / corner / "seeds", f"seed{seed}", 0.5, seed, phase,
+                        ratios=RATIOS)
             for seed, phase in zip(range(1, SEEDS + 1), phases)]
     runs = [job.result() for job in jobs]
     for seed, (phase, run) in enumerate(zip(phases, runs), 1):
@@ -127,7 +150,110 @@ def seeds_table(pool, compiled, parameters, out, corner):
     each = [r["sndr"] for r in runs]
     print(f"  {corner}: mean noise power over {SEEDS} seeds gives {mean:.2f} dB (single runs "
           f"{min(each):.2f} to {max(each):.2f} dB); aim {AIM_DB:g} dB, limit {LIMIT_DB:g} dB", flush=True)
-    return {"mean": mean, "each": each, "first": runs[0]}
+
+    # the same runs' words
+    decimated = {}
+    for ratio in RATIOS:
+        count = spectrum.SAMPLES // ratio
+        top = 1.024e6 / ratio / 2
+        words = [run["words"][ratio] for run in runs]
+        single = [w["sndr"] for w in words]
+        decimated[ratio] = {
+            "mean": 10 * math.log10(np.mean([w["tone"] for w in words]) / np.mean([w["noise"] for w in words])),
+            "each": single}
+        print(f"  {corner} RTL words at R = {ratio} ({count} words, 0 to {top / 1e3:g} kHz): seeds "
+              + ", ".join(f"{value:.2f}" for value in single) + " dB; mean noise power gives "
+              f"{decimated[ratio]['mean']:.2f} dB (single runs {min(single):.2f} to {max(single):.2f} dB)",
+              flush=True)
+    return {"mean": mean, "each": each, "first": runs[0], "decimated": decimated}
+
+
+def mean_error(words, reference, batches=MEAN_BATCHES):
+    """Standard error (steps) of the mean of words less a reference record of the same seed, from batch means."""
+    words = spectrum.check_words(words)
+    reference = spectrum.check_words(reference)
+    if words.size != reference.size or words.size % batches or words.size // batches < 2:
+        raise spectrum.SpectrumError(f"records of {words.size} and {reference.size} words do not split into "
+                                     f"{batches} batches")
+    means = (words - reference).astype(float).reshape(batches, -1).mean(axis=1)
+    return float(np.std(means, ddof=1) / math.sqrt(batches))
+
+
+def inl_fit(inputs, means):
+    """Least-squares straight line through mean words (steps) against input (fractions of full scale).
+
+    Gain is words' full scale per input full scale, offset a fraction of full scale, and the integral
+    nonlinearity each point's distance from the line in ppm of full scale (2^23 steps). The worst is the
+    point furthest from the line, with its sign.
+    """
+    inputs = np.asarray(inputs, float)
+    means = np.asarray(means, float)
+    if inputs.ndim != 1 or inputs.shape != means.shape or inputs.size < 3:
+        raise spectrum.SpectrumError("need three or more inputs, each with one mean word")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(means))):
+        raise spectrum.SpectrumError("inputs and mean words must be finite")
+    if np.unique(inputs).size != inputs.size:
+        raise spectrum.SpectrumError("inputs repeat")
+    fraction = means / spectrum.WORD_FULL_SCALE
+    gain, offset = np.polyfit(inputs, fraction, 1)
+    residual = (fraction - (gain * inputs + offset)) * 1e6
+    worst = int(np.argmax(np.abs(residual)))
+    return {"gain": float(gain), "offset": float(offset), "inl": residual, "worst": float(residual[worst]),
+            "worst_input": float(inputs[worst])}
+
+
+def word_noise(words):
+    """Rms of a word record in 24-bit steps, and its noise-free bits, log2(2^24 / (6.6 sigma))."""
+    words = spectrum.check_words(words)
+    if words.size < 2:
+        raise spectrum.SpectrumError("noise needs two or more words")
+    sigma = float(np.std(words.astype(float), ddof=1))
+    if sigma <= 0:
+        raise spectrum.SpectrumError("the words do not vary")
+    return sigma, math.log2(2 ** 24 / (6.6 * sigma))
+
+
+def dc_run(compiled, parameters, folder, fraction, ratios):
+    """The RTL's words at each ratio given over DC_WORDS words of DC_RATIO cycles at one DC input, seed DC_SEED."""
+    folder.mkdir(parents=True, exist_ok=True)
+    counted = DC_WORDS * DC_RATIO
+    stream_path = folder / "stream.txt"
+    model.run_model(compiled, parameters, counted=counted, settle_cycles=model.SETTLE_CYCLES, amplitude=0.0,
+                    input=f"{fraction:.6f}", flands_seed=DC_SEED, stream=stream_path)
+    stream = model.read_stream(stream_path, counted=counted)
+    words = {ratio: model.counted_words(stream, ratio, folder / f"words{ratio}") for ratio in ratios}
+    stream_path.unlink()
+    for ratio in ratios:
+        (folder / f"words{ratio}" / "words.txt").unlink()
+    return words
+
+
+def dc_table(pool, compiled, parameters, out, corner):
+    """Mean words at DC_INPUTS and their straight-line fit at DC_RATIO, and the words' noise at mid-rail."""
+    jobs = [pool.submit(dc_run, compiled, parameters, out / corner / "dc" / f"input{index}", fraction,
+                        RATIOS if fraction == 0 else (DC_RATIO,))
+            for index, fraction in enumerate(DC_INPUTS)]
+    runs = [job.result() for job in jobs]
+    middle = runs[int(np.flatnonzero(DC_INPUTS == 0)[0])]
+    means = [float(np.mean(run[DC_RATIO])) for run in runs]
+    errors = [mean_error(run[DC_RATIO], middle[DC_RATIO]) for run in runs]
+    fit = inl_fit(DC_INPUTS, means)
+    for fraction, mean, inl, error in zip(DC_INPUTS, means, fit["inl"], errors):
+        print(f"  {corner} DC {fraction:+.2f} of full scale: mean word {mean:12.1f} steps, INL {inl:+6.2f} ppm "
+              f"(standard error against mid-rail {error / spectrum.WORD_FULL_SCALE * 1e6:.2f} ppm)", flush=True)
+    worst_error = max(errors) / spectrum.WORD_FULL_SCALE * 1e6
+    print(f"  {corner}: gain {fit['gain']:.6f}, offset {fit['offset'] * 1e6:+.1f} ppm "
+          f"({fit['offset'] * FULL_SCALE_VOLTS * 1e6:+.1f} uV); INL {fit['inl'].min():+.2f} to "
+          f"{fit['inl'].max():+.2f} ppm, worst {fit['worst']:+.2f} ppm at {fit['worst_input']:+.2f} of full scale; "
+          f"means of {DC_WORDS} words, standard error at most {worst_error:.2f} ppm", flush=True)
+    noise = {}
+    for ratio in RATIOS:
+        sigma, bits = word_noise(middle[ratio])
+        noise[ratio] = {"sigma": sigma, "bits": bits, "count": middle[ratio].size}
+        print(f"  {corner} mid-rail at R = {ratio}: {middle[ratio].size} words, rms {sigma:.1f} steps of 2^24 "
+              f"({sigma / spectrum.WORD_FULL_SCALE * 1e6:.1f} ppm of full scale), {bits:.2f} noise-free bits",
+              flush=True)
+    return {"means": means, "errors": errors, "fit": fit, "noise": noise, "worst_error": worst_error}
 
 
 def level_table(pool, compiled, parameters, out, corner):
@@ -197,6 +323,23 @@ def plots(results, out, docs):
     figure.tight_layout()
     figure.savefig(docs / "datasheet_swings.png")
     plt.close(figure)
+
+    # decimator frequency response
+    filter_response.plot(docs / "datasheet_decimator_response.png")
+
+    # words' integral nonlinearity
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        axis.plot(DC_INPUTS, results[corner]["dc"]["fit"]["inl"], marker="o", markersize=3, label=corner)
+    axis.axhline(0, color="gray", linewidth=0.8)
+    axis.set_xlabel("DC input (fraction of full scale)")
+    axis.set_ylabel("INL (ppm of full scale)")
+    axis.set_title(f"Model and decimator RTL, R = {DC_RATIO}, {DC_WORDS:,} words a point")
+    axis.legend()
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(docs / "datasheet_decimator_inl.png")
+    plt.close(figure)
     print(f"sndr: plots written to {docs}", flush=True)
 
 
@@ -221,9 +364,17 @@ def main(argv=None):
                 levels = level_table(pool, compiled, parameters, out, corner)
                 print(f"sndr: {corner}, ota1's gain variation against the 3 uV distortion budget", flush=True)
                 distortion = distortion_limit(pool, compiled, parameters, out, corner)
-                results[corner] = {"seeds": seeds, "levels": levels, "distortion": distortion}
+                print(f"sndr: {corner}, the decimator's RTL words from the model at {DC_INPUTS.size} DC inputs "
+                      f"from {DC_INPUTS[0]:g} to {DC_INPUTS[-1]:g} of full scale, {DC_WORDS} words at R = "
+                      f"{DC_RATIO} each, all on seed {DC_SEED} so that the noise sources' own means fall into the "
+                      f"offset; full scale is 2^23 steps, 0.5 V", flush=True)
+                dc = dc_table(pool, compiled, parameters, out, corner)
+                results[corner] = {"seeds": seeds, "levels": levels, "distortion": distortion, "dc": dc}
+        print("sndr: the decimator's frequency response, from the sinc3 kernel", flush=True)
+        response = filter_response.report(log=lambda text: print(text, flush=True))
         plots(results, out, arguments.docs)
-    except (model.ModelError, spectrum.SpectrumError, model_parameters.ParameterError, OSError) as error:
+    except (model.ModelError, spectrum.SpectrumError, model_parameters.ParameterError, decimator.DecimatorError,
+            filter_response.FilterError, OSError) as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1
     print("sndr: summary", flush=True)
@@ -233,6 +384,25 @@ def main(argv=None):
               f"at {HIGH_LEVEL:g} of full scale SNDR {high[2]:.2f} dB, peak y1 {high[3]:.3f} V, "
               f"y2 {high[4]:.3f} V; harmonics {results[corner]['distortion']['harmonics'][0] * 1e6:.2f} uV "
               f"without noise, nonlinear terms allowed x{results[corner]['distortion']['limit']:.2f}", flush=True)
+    for corner in CORNERS:
+        decimated = results[corner]["seeds"]["decimated"]
+        print(f"  {corner} RTL words from the model, -6 dBFS, {SEEDS} seeds, each R over its Nyquist band: "
+              + "; ".join(f"R = {ratio} mean {decimated[ratio]['mean']:.2f} dB ({min(decimated[ratio]['each']):.2f} "
+                          f"to {max(decimated[ratio]['each']):.2f})" for ratio in RATIOS), flush=True)
+        dc = results[corner]["dc"]
+        fit = dc["fit"]
+        print(f"  {corner} RTL words from the model at {DC_INPUTS.size} DC inputs, R = {DC_RATIO}: INL "
+              f"{fit['inl'].min():+.2f} to {fit['inl'].max():+.2f} ppm of full scale (2^23 steps, 0.5 V), "
+              f"gain {fit['gain']:.6f}, offset {fit['offset'] * 1e6:+.1f} ppm "
+              f"({fit['offset'] * FULL_SCALE_VOLTS * 1e6:+.1f} uV); standard error of each mean at most "
+              f"{dc['worst_error']:.2f} ppm", flush=True)
+        print(f"  {corner} RTL words from the model at mid-rail: "
+              + "; ".join(f"R = {ratio} rms {dc['noise'][ratio]['sigma']:.1f} steps, "
+                          f"{dc['noise'][ratio]['bits']:.2f} noise-free bits" for ratio in RATIOS), flush=True)
+    for row in response:
+        print(f"  sinc3 kernel R = {row['ratio']}: -3 dB at {row['bandwidth']:.0f} Hz, droop "
+              f"{filter_response.droop_text(row['droops'][1e3])} at 1 kHz, "
+              f"{filter_response.droop_text(row['droops'][4e3])} at 4 kHz", flush=True)
     print(f"sndr: {time.strftime('%Y-%m-%d')}, {time.time() - started:.0f} s", flush=True)
     return 0
 
