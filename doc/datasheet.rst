@@ -1,7 +1,7 @@
 FLANDS datasheet
 ================
 
-FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128) and gives one bit a cycle on ``dout``; a decimation filter on your side turns the bitstream into samples. It runs from 1.6 to 1.98 V over −40 to 85 °C and draws about 126 µA. You supply the mid-rail ``vcm``, the references ``vrefp`` and ``vrefn`` (vcm ± 0.5 V) and a 10 µA bias current. A test-mode controller, ``flands_test_ctrl``, screens a die in 3,162 cycles with no extra reference.
+FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128) and gives one bit a cycle on ``dout``. A sinc3 decimator, ``flands_decimator``, turns the bits into 24-bit words at 16, 8 or 4 kS/s. It runs from 1.6 to 1.98 V over −40 to 85 °C and draws about 126 µA. You supply the mid-rail ``vcm``, the references ``vrefp`` and ``vrefn`` (vcm ± 0.5 V) and a 10 µA bias current. A test-mode controller, ``flands_test_ctrl``, screens a die in 3,162 cycles with no extra reference. The decimator and the controller form the digital block ``flands_digital``, which you take as RTL.
 
 Two delaying integrators with bottom-plate sampling make the loop (a1 = 1/4, a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor from the second integrator's output into the first integrator's sampling node moves the two noise-transfer zeros from DC into the band. A StrongARM comparator with an SR latch, strobed at the start of φ1, closes the loop, and a non-overlapping clock generator makes the early (top-plate) and delayed (bottom-plate) phases. Both integrators are drawn and their figures below come from their extracted layouts. The bias, comparator, clock generator and switch control are schematic.
 
@@ -97,11 +97,12 @@ supply_current            ≤ 300 µA           125.8 µA     128.1 µA (ff_hot)
 model_agreement           ≤ 4 counts         1            1                    tt, ff_hot                model against transistors
 sndr                      ≥ 80 dB            ..           82.43 dB             ss_hot (83.69 at ss_cold) model
 sndr_stretch              ≥ 86 dB (stretch)  ..           82.43 dB, missed     ss_hot                    model
-logic_bench               0 failures         0            ..                   RTL                       Icarus
-logic_reset               0 unknown          0            ..                   RTL                       Icarus
-flow_setup_slack          ≥ 0 ns             384.78 ns    ..                   slow Liberty corner       routed controller
-flow_hold_slack           ≥ 0 ns             0.228 ns     ..                   fast Liberty corner       routed controller
-flow_violations           0                  0            ..                                             routed controller
+logic_bench               0 failures         0            ..                   RTL                       Icarus, controller and decimator
+logic_reset               0 unknown          0            ..                   RTL                       Icarus, ``flands_digital``
+flow_setup_slack          ≥ 0 ns             384.78 ns    ..                   slow Liberty corner       routed digital block
+flow_hold_slack           ≥ 0 ns             0.228 ns     ..                   fast Liberty corner       routed digital block
+flow_violations           0                  0            ..                                             routed digital block
+decimated_sndr            ≥ 80 dB            ..           83.47 dB             ss_hot (84.45 at ss_cold) model bits through the RTL
 ota2_offset_sigma         ≤ 4 mV             2.74 mV      ..                   tt, 30 samples            extracted
 comparator_offset_sigma   ≤ 25 mV            3.33 mV      ..                   tt, 30 samples            schematic
 clock_gap                 ≥ 5 ns             10.87 ns     9.25 ns              ff_hot                    schematic
@@ -171,6 +172,88 @@ The specification's 80 dB holds at both slow corners. The 82 dB aim of the noise
 
 Both integrator outputs stay within ±0.41 V of vcm at 0.9 of full scale. At full scale the loop overloads and the second integrator runs into the model's assumed output range.
 
+Decimator
+---------
+
+``flands_decimator`` (``rtl/flands_decimator.sv``) turns the bits into 24-bit words. It is a sinc3 cascaded integrator-comb filter: three integrators at the clock rate and three differentiators at the word rate, with no multiplier. It is clocked by ``clk`` and takes ``dout`` on the rising edge of ``clk``, as the test-mode controller does. The bit enters as 0 or 1, so the 25-bit integrators count from 0 to R³ in wrap-around arithmetic, which is exact for this structure. The signed result 2y − R³ is scaled so that full scale reads ±2^23 at every R and is saturated to the 24-bit word.
+
+The decimator and the test-mode controller form the digital block ``flands_digital`` (``rtl/flands_digital.sv``), which you take as RTL into your own digital flow. They share ``clk``, ``reset_n``, ``test`` and ``dout``.
+
+============= ========= ========================================================================
+Port          Direction Description
+============= ========= ========================================================================
+clk           in        the modulator's clock
+reset_n       in        asynchronous reset, active low; clears the filter and ``data``
+test          in        the screen; while it is high the filter is held clear and ``drdy`` stays low
+osr[1:0]      in        decimation ratio, in the ``clk`` domain (see Modes); 11 holds the filter clear
+dout          in        the modulator's bit, sampled on the rising edge of ``clk``
+data[23:0]    out       the last flagged word, two's complement; holds until the next one
+drdy          out       high for one clock with each new word
+============= ========= ========================================================================
+
+Modes
+~~~~~
+
+======= ===== ========= =============== ============== ============== ========== ================ ==========
+``osr`` R     Word rate −3 dB bandwidth Droop at 1 kHz Droop at 4 kHz Band       SNDR at −6 dBFS  Step
+======= ===== ========= =============== ============== ============== ========== ================ ==========
+00      64    16 kS/s   4.19 kHz        0.17 dB        2.74 dB        0 to 8 kHz 75.35 dB         32
+01      128   8 kS/s    2.10 kHz        0.67 dB        11.77 dB       0 to 4 kHz 82.33 dB         4
+10      256   4 kS/s    1.05 kHz        2.74 dB        null           0 to 2 kHz 82.12 dB         1
+11      held  none
+======= ===== ========= =============== ============== ============== ========== ================ ==========
+
+The bandwidth (half power) and droop follow from the filter's response, |sin(πfR/fclk) / (R sin(πf/fclk))|³ with fclk = 1.024 MHz (``tools/filter_response.py``). A housekeeping ADC measures slow signals, so the filter has no droop compensation. The SNDR column is the mean noise power of eight seeds and start phases at ss_hot, each over the whole band up to half the word rate (see Decimated words). At R = 64 that band reaches 8 kHz and takes in the modulator's shaped noise above 4 kHz, so R = 64 gives about 75 dB. The Step column is the spacing of the codes: at R = 64 and R = 128, 2y − R³ is shifted up by 5 and 2 bits, so the words are multiples of 32 and 4.
+
+.. image:: datasheet_decimator_response.png
+
+Word format
+~~~~~~~~~~~
+
+A word is (2y − R³)·2^23/R³, where y is the sinc3 sum of the last 3R − 2 bits (each 0 or 1) weighted by the filter's taps, which add up to R³. Full scale, vin − vcm = ±0.5 V, is ±2^23, so one step is 0.5 V / 2^23 = 59.6 nV at the input. An all-ones window would give +2^23, which the 24-bit word cannot hold, so it is saturated to 2^23 − 1 (``7fffff``); an all-zeros window gives −2^23 (``800000``) exactly. The loop gives all-ones windows at inputs near ``vrefp``, so you will see the saturated code in normal use near positive full scale.
+
+``data`` timing
+~~~~~~~~~~~~~~~
+
+Word j after a start of the filter holds the bits up to the one that the rising edge (j + 1)·R − 1 after the start takes, and ``data`` and ``drdy`` change on that same edge. Read ``data`` on the first rising edge of ``clk`` at which ``drdy`` is high: both have then been stable for a whole clock period. ``data`` then holds until the next word, R clocks later. The filter's group delay is (3R − 3)/2 clocks, about 96 µs at R = 64, 187 µs at R = 128 and 373 µs at R = 256.
+
+The filter starts again after ``reset_n``, after a change of ``osr``, after ``osr`` = 11, and when ``test`` falls. It needs 3R clocks to fill, so the first three words after a start are not flagged, and the first ``drdy`` comes 4R clocks after the start. While ``test`` is high (a screen) the filter is held and ``drdy`` stays low, because the words of a screen are not conversions of ``vin``.
+
+::
+
+   clk         __/~~\__/~~\__/~~\__/~~\__ ... __/~~\__/~~\__
+   edge           k-1     k      k+1            k+R
+   drdy        ______/~~~~~~\_______________ ... ______/~~~~~~\__
+   data        ======X===== word j ============ ... ======X== word j+1
+   read here                ^
+
+Decimated words
+~~~~~~~~~~~~~~~
+
+The model bench passes its bits through the decimator's RTL in Icarus at R = 128 and prints ``decimated_sndr_db`` over the 512 words that span the same 65,536 cycles as the bits (tone on bin 67 of 512, 47 Hz to 4 kHz less the tone's lobe, periodic Blackman window). The project row ``decimated_sndr`` holds it to at least 80 dB at ss_cold and ss_hot. ``make sndr`` runs the model's eight seeds and start phases at −6 dBFS through the RTL at each R, and the words at 21 DC inputs and at mid-rail (model with parameters from the extracted integrators, decimator RTL in Icarus, 2026-12-26, 2454 s):
+
+=============================================================== ====================== ======================
+Figure                                                          ss_cold                ss_hot
+=============================================================== ====================== ======================
+``decimated_sndr_db`` of the model bench, seed 1, R = 128       84.45 dB               83.47 dB
+R = 64, 1,024 words, 0 to 8 kHz: mean of 8 seeds (single runs)  75.64 dB (75.05–75.91) 75.35 dB (74.84–75.83)
+R = 128, 512 words, 0 to 4 kHz                                  83.48 dB (82.81–84.16) 82.33 dB (81.44–83.39)
+R = 256, 256 words, 0 to 2 kHz                                  83.21 dB (82.34–84.11) 82.12 dB (80.80–83.56)
+gain of the DC transfer, R = 128                                0.99709                0.99707
+offset                                                          −570 µV                −698 µV
+INL at 21 DC inputs from −0.9 to +0.9 of full scale             −410 to +378 ppm       −425 to +375 ppm
+largest INL within ±0.63 of full scale                          142 ppm                147 ppm
+rms noise at mid-rail, R = 64 (steps, noise-free bits)          431, 12.5 bits         460, 12.4 bits
+R = 128                                                         243, 13.4 bits         262, 13.2 bits
+R = 256                                                         201, 13.6 bits         217, 13.5 bits
+=============================================================== ====================== ======================
+
+At R = 128 the words read about 1 dB above the bits of the same run (83.47 against 82.43 dB at ss_hot): the filter's droop removes shaped noise near 4 kHz and costs the 1 kHz tone only 0.7 dB. The gain, offset and INL come from a least-squares straight line through the mean of 8,192 words at each DC input, with one seed for every input, so the standard error of each mean against mid-rail is at most 1.3 ppm. INL is in ppm of full scale (2^23 steps, 0.5 V). Noise-free bits are log2(2^24 / (6.6 σ)), with σ the rms of the words in steps over 16,384, 8,192 and 4,096 words.
+
+.. image:: datasheet_decimator_inl.png
+
+The INL stays within about ±150 ppm up to ±0.63 of full scale and steepens to about ±400 ppm at ±0.9, where the transfer compresses. At a steady −0.9 of full scale the model's second integrator reaches its assumed output limit and the first reaches 0.46 V, beyond the ±0.4 V for which the loop is scaled (that scaling holds for a sine of 0.9 of full scale). Keep steady inputs within about ±0.7 of full scale where linearity matters. The offset is the modulator's own, mostly ota1's (−0.68 mV among the model's parameters at ss_hot); the decimator's arithmetic is exact and adds none.
+
 Supply current
 --------------
 
@@ -229,7 +312,7 @@ Bits         Field   Content
    sdo_valid __________________________________________________/~~~~~~~\__________
    done      __________________________________________________________/~~~~~~\___
 
-``doc/test_mode.rst`` is the test engineer's guide, with the cycle of every bit. On the model, a good die gives 512, 640 and 385 and passes, and a die with 25 mV of offset at the first integrator gives 538, 666 and 410 and fails (``python3 benches/logic.py build/logic``, 2026-12-25). The controller takes 544 cells and 4,185 µm² on sky130hd (``doc/flow.rst``).
+``doc/test_mode.rst`` is the test engineer's guide, with the cycle of every bit. On the model, a good die gives 512, 640 and 385 and passes, and a die with 25 mV of offset at the first integrator gives 538, 666 and 410 and fails (``python3 benches/logic.py build/logic``, 2026-12-25). With the decimator, the digital block takes 2,280 cells and 18,787 µm² on sky130hd (Digital block flow, Results).
 
 Area
 ----
@@ -239,7 +322,7 @@ Block                           Size                  Source
 =============================== ===================== ===================================
 flands_int1                     143.0 × 175.4 µm      drawn (``layout/flands_layout.py``)
 flands_int2                     104.0 × 135.6 µm      drawn
-flands_test_ctrl                118 × 118 µm die      stock OpenROAD flow, 4,185 µm² of cells
+flands_digital                  200.5 × 200.5 µm die  stock OpenROAD flow, 18,787 µm² of cells
 =============================== ===================== ===================================
 
 The bias, comparator, clock generator and control are not drawn yet.

@@ -217,3 +217,18 @@ Every decimator output unknown in the stream bench
 --------------------------------------------------
 
 The first run of the decimator's stream bench reported an unknown output after every clock edge, while a monitor showed ``data`` and ``drdy`` at 0 from the first edge in reset. Icarus Verilog 13 can return 1 from ``$isunknown`` on a concatenation of known signals: it did on ``{drdy, data}`` in the bench's automatic task, and in a small test on a known bit and word from an initial block and from a static task, though not from an automatic one. The bench now tests each signal on its own, as the reset bench does bit by bit, and the test-mode benches keep their per-bit loops.
+
+Decimated SNDR floored by the window
+------------------------------------
+
+The first run of the model bench through the decimator printed 81.15 dB at R = 128 and ss_hot, 1.3 dB under the bits of the same run, although the filter's droop should leave the words slightly better. The symmetric Blackman window that the 65,536-bit measurement uses leaks a coherent tone into every bin about 85 dB down on a 512-word record (79 dB on 256 words), which floors the measurement near the figure itself. The words' record now takes the periodic Blackman window, which leaves a noiseless tone 140 dB above its floor, and ``decimated_sndr_db`` reads 83.47 dB on the same run (``signoff sim signoff/flands.toml model --corner ss_hot --samples 0``, model, 2026-12-26). The bits keep their window, so ``sndr_db`` did not move.
+
+Stream bench started the filter one bit late
+--------------------------------------------
+
+``decimate()`` first wrote a held line ahead of the stream. The stream's first line then changed ``osr`` from the held code, which is itself a restart, so the filter started with the stream's second bit, and n·R bits gave n − 4 flagged words instead of n − 3. The RTL and the reference agreed, because both saw the same stimulus. The line ahead of the stream now carries the stream's own ``osr``, so the restart falls on it, and a test checks the word count from the stream's first bit.
+
+Open: words' linearity past 0.72 of full scale
+----------------------------------------------
+
+The DC transfer of the words at R = 128 bows by about ±140 ppm of full scale within ±0.63 of full scale and steepens to about ±400 ppm at ±0.9 (``make sndr``, model and decimator RTL, 2026-12-26). A 65,536-cycle DC run of the model at −0.9 of full scale takes y2 to 0.600 V, the model's assumed output limit, and y1 to 0.460 V, beyond the ±0.4 V that the loop's scaling was set for, which holds only for a sine of 0.9 of full scale. No row judges DC linearity, so no circuit was changed. A steady input beyond about ±0.7 of full scale is outside the range in which the datasheet's linearity holds.

@@ -128,3 +128,38 @@ The noise table was rebuilt from the first circuit's figures, and the plan took 
      - One fixed-seed run of the loop scatters by about 0.5 dB with start phase and seed, more than either noise lever is worth.
      - The 82 dB aim is judged on the mean noise power of at least eight seeds and start phases, outside CI. The CI row keeps its one seed.
      - the quantization row of ``make noise``; the eight-seed SNDR run of ``make sndr``
+
+Review of the next phase
+------------------------
+
+With every row of the specification signed off, the plan took a sinc3 decimator, the drawn leaves and macro and, later, a fully differential version. The change was reviewed on its own, with a difference-equation model of the loop through the filter. It held for the decimated SQNR, the droop and bandwidth, capturing ``dout`` on the rising edge of ``clk``, three unflagged words after a change of ``osr``, the area aim, and the words' gain error from the resonator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 18
+     - serious
+     - With the bit entering as +1 or -1 the filter reaches +R^3 on an all-ones window, which wraps to -2^24 in 25 bits at R = 256, and a 24-bit word cannot hold +2^23 at any R. Positive full scale would read as negative, and the loop gives all-ones windows near vrefp in normal use.
+     - The bit enters as 0 or 1, so 25 bits hold 0 to R^3. The signed result 2y - R^3 is formed in 26 bits, scaled to +/-2^23 and saturated to 2^23 - 1 and -2^23.
+     - the logic bench's all-ones and all-zeros cases at each R (2^23 - 1 and -2^23 exactly), and its bit-exact comparisons against the Python reference; the planted fault ``tests/faults/decimator_r64_scale_half.patch`` (the R = 64 words scaled by 2^4), caught by ``logic_bench``
+   * - 19
+     - serious
+     - CI time. The plan halved a transient measured on a loaded machine, the configurations ran one after another, and the macro's flat extraction without merged fingers would cost about 1.4 times a merged run.
+     - Run times recorded on a quiet machine with the load stated, the configurations run side by side in ``make test``, and the macro's run on a merged extraction that holds all of Magic's capacitance. Budget 30 minutes on 8 cores and 150 CPU-minutes in all.
+     - CI's wall and CPU time in the README, with the machine's load; the side-by-side runs of ``make test``
+   * - 20
+     - moderate
+     - The decimator did not see ``test``. During a screen at R = 64 ``drdy`` pulsed about 49 times with words of the test inputs, whatever ``vin`` was, and the words for about 200 cycles after the screen still mixed test bits.
+     - While ``test`` is high the filter is held clear and ``drdy`` stays low. When ``test`` falls the filter restarts and its first three words are not flagged.
+     - the logic bench's screen case on ``flands_digital`` around the model, which fails on any ``drdy`` during the screen or within three words after it and compares the words after those with the reference
+   * - 21
+     - moderate
+     - A fully differential version with today's capacitors on each side gains only 3 dB on kT/C and sampled thermal noise, which leaves about 85.3 dB at ss_hot even with no 1/f noise and no distortion, under the 86 dB stretch figure.
+     - The first integrator's capacitors grow about twice on each side, ota1's current only as far as settling needs, and 1/f noise is removed by chopping or correlated double sampling. The version gets its own plan and review.
+     - the fully differential version's own design review and its ``sndr_stretch`` row, both still to come (``flands_fd`` in ``signoff/pending``)

@@ -34,6 +34,10 @@ Outside test mode ``rst`` is 0, ``tsel`` is 00 (normal conversion of ``vin``) an
 ``done`` and ``pass`` are 0. The controller takes ``test`` without a synchroniser, so you must change
 ``test`` away from the rising edge of ``clk`` (the tester's own clock edge or the falling edge).
 
+In ``flands_digital`` the decimator shares ``test`` with the controller. While ``test`` is high the decimator
+is held clear and ``drdy`` stays low, so no word of a screen reaches the microcontroller. When ``test``
+falls the decimator starts again, and its first flagged word comes 4R clocks later.
+
 Sequence and windows
 --------------------
 
@@ -117,3 +121,9 @@ clocks with ``sdo_valid`` high 34         34         34         34
 
 Each shifted count equalled the bench's own count of ``dout`` over the same cycles. The offset die's
 25 mV moves every count by 26, so its mid-rail and +0.25 counts leave their windows and it fails.
+
+The same bench runs the decimator's cases on ``flands_digital``. One of them raises ``test`` in the middle
+of a conversion at R = 128 with the model as the modulator and the controller driving it. It fails on any
+``drdy`` while ``test`` is high or within three words after it falls, and compares the words after those
+bit-exact with the reference of the bits that the decimator took. It gave 0 failures
+(``python3 benches/logic.py build/logic_a/final``, 2026-12-25, RTL and model in Icarus).
