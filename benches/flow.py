@@ -117,6 +117,15 @@ def check_tools():
     return Path(flow_home)
 
 
+def own_make_environment():
+    """The environment without a calling make's flags.
+
+    Under `make -j` the caller's jobs and jobserver reach the flow's make through MAKEFLAGS, and the stock
+    flow's Makefile then stops on targets it builds in order ('No rule to make target ... 2_1_floorplan.sdc').
+    """
+    return {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
 def run_flow(flow_home, work):
     command = [
         "make", "-C", str(flow_home),
@@ -132,7 +141,8 @@ def run_flow(flow_home, work):
     start = time.time()
     cpu_start = os.times()
     with open(log_path, "w") as log:
-        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env=own_make_environment())
         for line in process.stdout:
             log.write(line)
             if line.startswith(("Running ", "Elapsed time")):

@@ -232,3 +232,8 @@ Open: words' linearity past 0.72 of full scale
 ----------------------------------------------
 
 The DC transfer of the words at R = 128 bows by about ±140 ppm of full scale within ±0.63 of full scale and steepens to about ±400 ppm at ±0.9 (``make sndr``, model and decimator RTL, 2026-12-26). A 65,536-cycle DC run of the model at −0.9 of full scale takes y2 to 0.600 V, the model's assumed output limit, and y1 to 0.460 V, beyond the ±0.4 V that the loop's scaling was set for, which holds only for a sine of 0.9 of full scale. No row judges DC linearity, so no circuit was changed. A steady input beyond about ±0.7 of full scale is outside the range in which the datasheet's linearity holds.
+
+Flow stopped under the side-by-side sign-off
+--------------------------------------------
+
+The first CI run with the configurations side by side (``.ci/run`` on a clean clone of commit 23f73eb, 2026-12-26) failed the three flow rows. ``make test`` now starts the configurations with ``make -j``, whose ``MAKEFLAGS`` (jobs and jobserver) passed through ``signoff`` to the stock flow's own ``make``, which then stopped at once on ``No rule to make target ... 2_1_floorplan.sdc``. ``benches/flow.py`` now starts the flow's ``make`` without the caller's ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL``, and a test runs it under a calling ``-j`` and jobserver. The flow bench, started from a ``make -j 3`` recipe, then routed the block as before (setup slack 381.6760 ns, hold slack 0.2143 ns, no violation).

@@ -156,3 +156,17 @@ def test_run_without_die_area_fails(tmp_path, monkeypatch, capsys):
     assert status != 0
     assert not figures(output.out)
     assert "die area" in output.err
+
+
+def test_flow_make_takes_no_caller_jobs(tmp_path, monkeypatch, capsys):
+    print("bench: a calling make's -j and jobserver do not reach the flow's make")
+    home = fake_flow(tmp_path / "flow_home", "flow_metrics_die.txt")
+    makefile = home / "Makefile"
+    makefile.write_text(makefile.read_text() + "\t@echo 'caller flags [$(filter -j% --jobserver%,$(MAKEFLAGS))]' > $(WORK_HOME)/flags.txt\n")
+    monkeypatch.setattr(flow, "check_tools", lambda: home)
+    monkeypatch.setenv("MAKEFLAGS", "-j3 --jobserver-auth=fifo:" + str(tmp_path / "no_fifo"))
+    monkeypatch.setenv("MAKELEVEL", "1")
+    status = flow.main(["flow.py", str(tmp_path / "run")])
+    capsys.readouterr()
+    assert status == 0
+    assert (tmp_path / "run" / "orfs" / "flags.txt").read_text().strip() == "caller flags []"
