@@ -5,7 +5,7 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
 
 Two delaying integrators with bottom-plate sampling make the loop (a1 = 1/4, a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor from the second integrator's output into the first integrator's sampling node moves the two noise-transfer zeros from DC into the band. A StrongARM comparator with an SR latch, strobed at the start of φ1, closes the loop, and a non-overlapping clock generator makes the early (top-plate) and delayed (bottom-plate) phases. Both integrators are drawn and their figures below come from their extracted layouts. The bias, comparator, clock generator and switch control are schematic.
 
-Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 39f8012, 2026-12-25, 3026 s, ``SIGNOFF PASS``).
+Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 77cf89e, 2026-12-26, 1151 s on a quiet 8-core machine, ``SIGNOFF PASS``).
 
 Operating conditions
 --------------------
@@ -99,8 +99,8 @@ sndr                      ≥ 80 dB            ..           82.43 dB            
 sndr_stretch              ≥ 86 dB (stretch)  ..           82.43 dB, missed     ss_hot                    model
 logic_bench               0 failures         0            ..                   RTL                       Icarus, controller and decimator
 logic_reset               0 unknown          0            ..                   RTL                       Icarus, ``flands_digital``
-flow_setup_slack          ≥ 0 ns             384.78 ns    ..                   slow Liberty corner       routed digital block
-flow_hold_slack           ≥ 0 ns             0.228 ns     ..                   fast Liberty corner       routed digital block
+flow_setup_slack          ≥ 0 ns             381.68 ns    ..                   slow Liberty corner       routed digital block
+flow_hold_slack           ≥ 0 ns             0.214 ns     ..                   fast Liberty corner       routed digital block
 flow_violations           0                  0            ..                                             routed digital block
 decimated_sndr            ≥ 80 dB            ..           83.47 dB             ss_hot (84.45 at ss_cold) model bits through the RTL
 ota2_offset_sigma         ≤ 4 mV             2.74 mV      ..                   tt, 30 samples            extracted
@@ -203,7 +203,7 @@ Modes
 11      held  none
 ======= ===== ========= =============== ============== ============== ========== ================ ==========
 
-The bandwidth (half power) and droop follow from the filter's response, |sin(πfR/fclk) / (R sin(πf/fclk))|³ with fclk = 1.024 MHz (``tools/filter_response.py``). A housekeeping ADC measures slow signals, so the filter has no droop compensation. The SNDR column is the mean noise power of eight seeds and start phases at ss_hot, each over the whole band up to half the word rate (see Decimated words). At R = 64 that band reaches 8 kHz and takes in the modulator's shaped noise above 4 kHz, so R = 64 gives about 75 dB. The Step column is the spacing of the codes: at R = 64 and R = 128, 2y − R³ is shifted up by 5 and 2 bits, so the words are multiples of 32 and 4.
+The bandwidth (half power) and droop follow from the filter's response, the magnitude of sin(πfR/fclk) / (R sin(πf/fclk)) cubed, with fclk = 1.024 MHz (``tools/filter_response.py``). A housekeeping ADC measures slow signals, so the filter has no droop compensation. The SNDR column is the mean noise power of eight seeds and start phases at ss_hot, each over the whole band up to half the word rate (see Decimated words). At R = 64 that band reaches 8 kHz and takes in the modulator's shaped noise above 4 kHz, so R = 64 gives about 75 dB. The Step column is the spacing of the codes: at R = 64 and R = 128, 2y − R³ is shifted up by 5 and 2 bits, so the words are multiples of 32 and 4.
 
 .. image:: datasheet_decimator_response.png
 

@@ -96,7 +96,7 @@ Second review
    * - 14
      - serious
      - A settling figure divided by the node voltage, or signed, passes a slow amplifier.
-     - ``settle_error_pct`` is 100 |v(200 ns) - v(end of phi2)| / |v(end of phi2) - v(before phi2)|, the worse of a rising and a falling full-reference step.
+     - ``settle_error_pct`` is 100 abs(v(200 ns) - v(end of phi2)) / abs(v(end of phi2) - v(before phi2)), the worse of a rising and a falling full-reference step.
      - ``int1_settling``, ``int2_settling``; the tests of ``settle_error_pct`` in ``tests/test_measure.py``
    * - 15
      - moderate

@@ -1,6 +1,6 @@
 # FLANDS
 
-FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout. Both integrators are drawn, and their rows are judged on their extracted layouts. A real-number SystemVerilog model (`model/`), whose parameters come from the block benches at each corner, judges the SNDR, and a test-mode controller in SystemVerilog (`rtl/flands_test_ctrl.sv`) screens a die in 3,162 cycles. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user's guide to the IP; [doc/test_mode.rst](doc/test_mode.rst) is the test engineer's.
+FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout. Both integrators are drawn, and their rows are judged on their extracted layouts. A real-number SystemVerilog model (`model/`), whose parameters come from the block benches at each corner, judges the SNDR. In SystemVerilog, a sinc3 decimator (`rtl/flands_decimator.sv`) turns the bits into 24-bit words at R = 64, 128 or 256, and a test-mode controller (`rtl/flands_test_ctrl.sv`) screens a die in 3,162 cycles; together they form the digital block `flands_digital`, which a chip team takes as RTL. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user's guide to the IP; [doc/test_mode.rst](doc/test_mode.rst) is the test engineer's.
 
 ```
  vin ──►[tsel mux]──►(+)─► z⁻¹/(1−z⁻¹) ─y1─►(+)─► z⁻¹/(1−z⁻¹) ─y2─┬─►[ StrongARM + SR ]──► dout
@@ -12,7 +12,7 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
 
 ## Results
 
-Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed controller with the flow's own extraction. Each figure was printed by the CI run of 2026-12-25 on commit 39f8012 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`): four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
+Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed digital block (controller and decimator) with the flow's own extraction. Each figure was printed by the CI run of 2026-12-26 on commit 77cf89e (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`): four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -39,16 +39,19 @@ Every row of the specification's limits file is listed, then the project's own r
 | model_agreement | ≤ 4 counts | 1 (model 160, transistors 159) | tt and ff_hot | model against the extracted integrators | modulator |
 | sndr | ≥ 80 dB | 82.43 dB (83.69 dB at ss_cold) | ss_hot | model | model |
 | sndr_stretch | ≥ 86 dB (stretch) | 82.43 dB, missed | ss_hot | model | model |
-| logic_bench | 0 failures | 0 | register-transfer level | RTL and model in Icarus | logic |
-| logic_reset | 0 unknown outputs | 0 | register-transfer level | RTL in Icarus | logic |
-| flow_setup_slack | ≥ 0 ns | 384.78 ns | slow Liberty corner | routed controller | flow |
-| flow_hold_slack | ≥ 0 ns | 0.2275 ns | fast Liberty corner | routed controller | flow |
-| flow_violations | 0 | 0 | | routed controller | flow |
+| logic_bench | 0 failures | 0 | register-transfer level | RTL of the controller and the decimator, and the model, in Icarus | logic |
+| logic_reset | 0 unknown outputs | 0 | register-transfer level | RTL of flands_digital in Icarus | logic |
+| flow_setup_slack | ≥ 0 ns | 381.68 ns | slow Liberty corner | routed digital block | flow |
+| flow_hold_slack | ≥ 0 ns | 0.2143 ns | fast Liberty corner | routed digital block | flow |
+| flow_violations | 0 | 0 | | routed digital block | flow |
+
+The same flow run places and routes the digital block, `flands_digital` (test-mode controller and decimator), in 2,280 cells and 18,787 µm² of cell area on a die of 200.5 × 200.5 µm (40,208 µm²), on sky130hd. No row limits its area.
 
 The project adds these rows to `signoff/flands.toml`:
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
+| decimated_sndr | ≥ 80 dB | 83.47 dB (84.45 dB at ss_cold) | ss_hot | model bits through the decimator's RTL | model |
 | ota2_offset_sigma | ≤ 4 mV | 2.74 mV | tt | extracted | ota_offset, 30 samples |
 | clock_gap | ≥ 5 ns | 9.25 ns | ff_hot | schematic | clockgen_tran |
 | clock_lead | ≥ 1 ns | 3.17 ns | ff_hot | schematic | clockgen_tran |
@@ -63,7 +66,7 @@ Each drawn integrator also has its own configuration, `signoff/flands_int1.toml`
 
 The settling rows keep 20 to 27 % of their limit after extraction, against about 65 % on the schematic, because extraction adds about 5 % to each capacitor array and 119 fF from Ci1's bottom plate to the substrate (see `doc/design_notes.rst`).
 
-Four planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.16 to 39.33 dB); the resonator capacitor drawn and netlisted at three times its side moves the noise-transfer zeros out of the band and fails `sndr` on the model (67.85 dB at ss_hot, 69.40 dB at ss_cold); the +0.25 and −0.25 count windows of the test-mode controller swapped fail `logic_bench` (4 failures); and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
+Five planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.16 to 39.33 dB); the resonator capacitor drawn and netlisted at three times its side moves the noise-transfer zeros out of the band and fails `sndr` on the model (67.85 dB at ss_hot, 69.40 dB at ss_cold); the +0.25 and −0.25 count windows of the test-mode controller swapped fail `logic_bench` (5 failures); the decimator's R = 64 words scaled by 2^4 instead of 2^5 fail `logic_bench` (56 failures); and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
 
 `signoff/pending`, which CI prints, lists rows not met and parts not built; it is empty. The comparator's offset row holds 4 sigma within 100 mV, which keeps y2's peak of 0.25 V at 0.9 of full scale inside the OTA's 0.35 V range; the loop refers that offset to the input about 300 times smaller.
 
@@ -86,7 +89,7 @@ These are from `signoff run signoff/flands_int1.toml` and `signoff run signoff/f
 
 Both integrators are parasitic-insensitive with bottom-plate sampling. Integrator 1 samples vin on Cs1 (8 units of 0.37 pF) in φ1 and connects Cs1 to the DAC level in φ2 (a1 = Cs1/Ci1 = 1/4). Integrator 2 samples y1 on both halves of Cs2 (4 units of 0.3 pF) and in φ2 returns one half to the DAC level and the other to vcm (a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor Cr of 9.7 fF shares the top plate of Cs1. Its bottom plate sits at vcm in φ1 and at y2 in φ2, so each φ2 takes g·(y2 − vcm) out of y1 with g = Cr/Ci1 = 8.1·10⁻⁴, which moves the two noise-transfer zeros from DC to about 0.58 of the band edge. Integrator 1's unit capacitor is 1.25 times integrator 2's, because its sampled OTA thermal noise and its kT/C noise fall with the load and not with the OTA's current. Each integrator has its own symmetrical current-mirror OTA: an nfet_01v8_lvt pair, pfet_01v8 mirrors of ratio B and an nMOS output mirror.
 
-The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the model's run at 0.9 of full scale in `make sndr` gives 0.41 V and 0.33 V at ss_hot), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 99.2 mV (ota1) and 82.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (extracted, the CI run of 2026-12-25).
+The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the model's run at 0.9 of full scale in `make sndr` gives 0.41 V and 0.33 V at ss_hot), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 99.2 mV (ota1) and 82.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (extracted, the CI run of 2026-12-26).
 
 | Block | File | Contents |
 |---|---|---|
@@ -100,6 +103,14 @@ The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the
 | flands_control | circuits/flands_control.spice | tsel and rst registers, switch enables, dout buffer |
 | flands_bias | circuits/flands_bias.spice | pFET mirror from iref to each OTA |
 | flands_modulator | circuits/flands_modulator.spice | the top level |
+
+The logic is synthesisable SystemVerilog:
+
+| Block | File | Contents |
+|---|---|---|
+| flands_decimator | rtl/flands_decimator.sv | sinc3 cascaded integrator-comb filter, R = 64, 128 or 256 by osr, 24-bit words with drdy |
+| flands_test_ctrl | rtl/flands_test_ctrl.sv | test-mode screen: reset, three inputs, counts and pass bit shifted out |
+| flands_digital | rtl/flands_digital.sv | the decimator and the controller, the digital block a chip team takes as RTL |
 
 ![Integrator outputs and bits, first 64 cycles at tt](doc/modulator_tt.png)
 
@@ -125,7 +136,7 @@ The first 64 cycles of the whole modulator at tt with the input at +0.25 of full
 |---|---|
 | `doc/datasheet.rst` | the IP's user guide: ports, pin timing, electrical characteristics, SNDR, supply current, area |
 | `doc/test_mode.rst` | the test engineer: the screen, its frame and its timing |
-| `doc/flow.rst` | the controller's OpenROAD flow, its settings and results |
+| `doc/flow.rst` | the digital block's OpenROAD flow, its settings and results |
 | `doc/supply.rst` | the supply current by block |
 | `doc/crossings.rst` | the crossing corners and the DC-range runs |
 | `doc/design_review.rst` | the faults found in the plan and what covers each |
@@ -133,7 +144,7 @@ The first 64 cycles of the whole modulator at tt with the input at +0.25 of full
 
 ## Running
 
-You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, a Python with the klayout module in `$PYTHON_EXE` (CI installs the klayout package where it is missing), GNU make, Icarus Verilog (CI installs it with apt where it is missing) for the model and the logic bench, OpenROAD and Yosys with the OpenROAD flow scripts at `$FLOW_HOME` for the controller's flow (with KLayout, GNU time and PyYAML, which the flow uses), and the sign-off command `signoff`, which this project uses as it is installed and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, a Python with the klayout module in `$PYTHON_EXE` (CI installs the klayout package where it is missing), GNU make, Icarus Verilog (CI installs it with apt where it is missing) for the model and the logic bench, OpenROAD and Yosys with the OpenROAD flow scripts at `$FLOW_HOME` for the digital block's flow (with KLayout, GNU time and PyYAML, which the flow uses), and the sign-off command `signoff`, which this project uses as it is installed and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the tests, then `signoff run` on each configuration in `signoff/`:
 
@@ -146,7 +157,7 @@ make test
 | Target | What it runs | Record |
 |---|---|---|
 | `make modulator` | the whole modulator at tt, 260 cycles, and the model over the same cycles | this page, run times |
-| `make sndr` | the model at both slow corners: eight seeds at −6 dBFS, SNDR against level, 0.9 of full scale, ota1's allowed gain variation; writes the datasheet's plots | this page, SNDR on the model; `doc/datasheet.rst` |
+| `make sndr` | the model at both slow corners: eight seeds at −6 dBFS, SNDR against level, 0.9 of full scale, ota1's allowed gain variation; the decimator's words at each R, at 21 DC inputs and at mid-rail; writes the datasheet's plots and the filter's response | this page, SNDR on the model; `doc/datasheet.rst` |
 | `make supply` | the whole modulator at tt with one supply a block (after `make extracted`) | `doc/supply.rst` |
 | `make pilot` | the 16-cycle pilot at ss_cold and ff_hot | this page, run times |
 | `make noise` | the noise estimate at ss_cold and ss_hot, in `build/noise/report.txt` | this page, noise estimate |
@@ -171,7 +182,7 @@ The aim of 82 dB is met at ss_cold and missed by 0.14 dB at ss_hot, after three 
 
 ## SNDR on the model
 
-The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-25, 1106 s) gave:
+The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-26, 2454 s on three workers of an otherwise quiet machine) gave:
 
 | Figure | ss_cold | ss_hot |
 |---|---|---|
@@ -184,21 +195,42 @@ The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries
 
 The model's figures sit near the noise estimate's (83.05 and 81.86 dB). The 82 dB aim is missed by 0.48 dB at ss_hot on the mean of eight seeds, and the second harmonic from ota1's asymmetric gain (47.3 dB at vcm, 45.0 dB at +0.35 V, ss_hot) takes the harmonics over the plan's 3 µV budget there; the specification's 80 dB holds at both corners. The SNDR against level and the spectrum are in the datasheet.
 
+The same run passes each seed's bits through the decimator's RTL in Icarus at each R, over the same 65,536 cycles, and runs the words at 21 DC inputs (8,192 words each at R = 128, one seed) and at mid-rail:
+
+| Figure (model bits through the decimator's RTL) | ss_cold | ss_hot |
+|---|---|---|
+| R = 64, 1,024 words, 0 to 8 kHz: mean of 8 seeds (single runs) | 75.64 dB (75.05 to 75.91) | 75.35 dB (74.84 to 75.83) |
+| R = 128, 512 words, 0 to 4 kHz | 83.48 dB (82.81 to 84.16) | 82.33 dB (81.44 to 83.39) |
+| R = 256, 256 words, 0 to 2 kHz | 83.21 dB (82.34 to 84.11) | 82.12 dB (80.80 to 83.56) |
+| DC transfer at R = 128: gain, offset | 0.99709, −570 µV | 0.99707, −698 µV |
+| INL from −0.9 to +0.9 of full scale, ppm of full scale | −410 to +378 | −425 to +375 |
+| rms noise at mid-rail in 24-bit steps (noise-free bits), R = 64, 128, 256 | 431 (12.5), 243 (13.4), 201 (13.6) | 460 (12.4), 262 (13.2), 217 (13.5) |
+
+At R = 128 the words read about 1 dB above the bits, because the filter's droop removes shaped noise near 4 kHz. R = 64 keeps a band up to 8 kHz that holds the modulator's shaped noise above 4 kHz, so it gives about 75 dB. The INL stays within about ±150 ppm up to ±0.63 of full scale and steepens past ±0.72, where a steady input drives the model's integrators beyond the swing the loop is scaled for (`doc/design_notes.rst`).
+
 ## Crossings and DC range
 
 `doc/crossings.rst` gives every figure of each block's shortest bench at five crossings of process, supply, temperature and passives, and the whole modulator's ones count over 512 cycles at DC inputs of ±0.9 of full scale at ss_cold and ff_hot. These ran on the schematic, with the integrators' estimated wire loads, before the integrators were drawn. The DC runs at mid-rail ran on the drawn integrators. Every row holds at every crossing, and each DC count lies within one count of ideal. The runs at ±0.5 of full scale were not run.
 
 ## Run times
 
-The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner. Times are ngspice's CPU seconds, one thread a run, as printed by `benches/modulator.py` on 2026-12-25, on a machine running several other simulations at once, which slows each run.
+`make test` runs the configurations side by side, each in its own folder under `build/signoff/`, with every line of their output marked with the configuration's name. `signoff/flands.toml` takes every core and each drawn block's configuration one, so the drawn blocks add CPU time and little wall time.
 
-| Run | Cycles | tt | ss_cold | ss_hot | ff_hot |
+A whole CI run (`.ci/run` on a clean clone of commit 77cf89e with an empty HOME, 8 cores, timed by GNU time) took 1151 s (19.2 minutes) of wall time and 6001 CPU-s (100.0 CPU-minutes) on 2026-12-26, on a quiet machine: nothing else ran beside it. `signoff run` ended `SIGNOFF PASS` on `signoff/flands.toml`, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`. The budget is 30 minutes on 8 cores and 150 CPU-minutes. The run before it, on commit 23f73eb, took 1146 s and 5613 CPU-s and failed the three flow rows, because the flow's own `make` took the side-by-side `make -j` flags (`doc/design_notes.rst`).
+
+| Run, CI run of commit 77cf89e on a quiet machine | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| whole-modulator transient, 260 cycles, ngspice CPU-s | 800 s | 785 s | 761 s | 796 s |
+| model bench: block benches, two 65,536-cycle model runs and the decimator's RTL (wall, CPU of its children) | | 114 s, 105 CPU-s | 115 s, 105 CPU-s | |
+| flow bench on two cores (wall, CPU) | 270 s, 389 CPU-s | | | |
+
+The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner. The runs below were made on 2026-12-25 on a machine running several other simulations at once, which slowed each run by two to three times; they are kept as a record, not as the design's run time.
+
+| Run, on a loaded machine | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| 16-cycle pilot, merged extraction (`FLANDS_CYCLES=16 signoff sim` on a copy of the configuration as it now stands, `--corner tt --samples 0`) | 16 | 155 s | | | |
+| 16-cycle pilot, merged extraction (`FLANDS_CYCLES=16 signoff sim` on a copy of the configuration, `--corner tt --samples 0`) | 16 | 155 s | | | |
 | `signoff sim` copy of the configuration with a longer limit | 260 | 2092 s | | | |
 | the modulator bench in the CI run of commit aaba43e | 260 | 2583 s | 2594 s | 2445 s | 2513 s |
-| the modulator bench in the CI run of commit 39f8012 (the transient alone; the model's block benches add about 4 minutes) | 260 | 2019 s | 2155 s | 2012 s | 2079 s |
+| the modulator bench in the CI run of commit 39f8012 (the transient alone) | 260 | 2019 s | 2155 s | 2012 s | 2079 s |
 
-The model bench took 339 s at ss_cold and 346 s at ss_hot in the CI run of commit 39f8012 (block benches 254 and 262 CPU-s, then two 65,536-cycle model runs), and the flow bench about 4 minutes on two cores.
-
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, commit 39f8012, with `make sndr` running beside it for its first 18 minutes) took 3026 s on 2026-12-25. `signoff run` ended `SIGNOFF PASS` on `signoff/flands.toml`, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`. This is over the 30 minutes aimed at and inside the 60 minutes allowed, because the four whole-modulator runs take about 40 minutes each.
+The CI run of commit 39f8012 took 3026 s with `make sndr` running beside it for its first 18 minutes, and the configurations one after another.
