@@ -182,7 +182,7 @@ The aim of 82 dB is met at ss_cold and missed by 0.14 dB at ss_hot, after three 
 
 ## SNDR on the model
 
-The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-26, 2454 s on three workers of an otherwise quiet machine) gave:
+The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-26, 2454 s on its three workers, load average about 3 from those alone) gave:
 
 | Figure | ss_cold | ss_hot |
 |---|---|---|
