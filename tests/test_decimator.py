@@ -151,3 +151,24 @@ def test_decimate_in_a_relative_folder(tmp_path, monkeypatch):
     assert words.tolist() == expected
     # eight words from the stream's first bit, the first three not flagged
     assert len(words) == 5
+
+
+# stream bench transcripts
+def test_stream_transcript_gives_its_words():
+    words = decimator.parse_stream((CASES / "decimator_stream_good.log").read_text(), 700)
+    print(f"stream transcript: {words}")
+    assert words == {512: 2 ** 23 - 1, 640: -1234}
+
+
+@pytest.mark.parametrize("name", ["decimator_stream_truncated.log", "decimator_stream_garbled.log",
+                                  "decimator_stream_unknown.log", "decimator_stream_duplicate.log",
+                                  "decimator_stream_short.log", "decimator_stream_count.log"])
+def test_bad_stream_transcript_fails(name):
+    print(f"stream transcript: {name} must fail")
+    with pytest.raises(decimator.DecimatorError):
+        decimator.parse_stream((CASES / name).read_text(), 700)
+
+
+def test_empty_stream_transcript_fails():
+    with pytest.raises(decimator.DecimatorError):
+        decimator.parse_stream("", 700)
