@@ -216,7 +216,7 @@ With every noise source off, the model at ss_hot leaves 3.41 uV of in-band harmo
 Every decimator output unknown in the stream bench
 --------------------------------------------------
 
-The first run of the decimator's stream bench reported an unknown output after every clock edge, while a monitor showed ``data`` and ``drdy`` at 0 from the first edge in reset. Icarus Verilog 13 can return 1 from ``$isunknown`` on a concatenation of known signals: it did on ``{drdy, data}`` in the bench's automatic task, and in a small test on a known bit and word from an initial block and from a static task, though not from an automatic one. The bench now tests each signal on its own, as the reset bench does bit by bit, and the test-mode benches keep their per-bit loops.
+The first run of the decimator's stream bench reported an unknown output after every clock edge, while a monitor showed ``data`` and ``drdy`` at 0 from the first edge in reset. Icarus Verilog 13 can return 1 from ``$isunknown`` on a concatenation of known signals: it did on ``{drdy, data}`` in the bench's automatic task, and in a small test on a known bit and word from an initial block and from a static task, though not from an automatic one. It also returned 1 for known bits selected by a computed index such as ``v[8 - i]`` in the digital block's decimator bench. The stream bench now tests each signal on its own, the decimator bench indexes its output bits directly from bit 0, and the test-mode benches keep their per-bit loops.
 
 Decimated SNDR floored by the window
 ------------------------------------
