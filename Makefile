@@ -29,7 +29,7 @@ build/sizing/sizes.json: build/tables/.done tools/sizing.py
 
 # noise estimate at ss_cold and ss_hot, outside CI
 noise: build/tables/.done
-	$(PYTHON) tools/sizing.py noise build/tables build/noise
+	$(PYTHON) tools/noise.py build/tables build/noise
 
 test: sizing extracted
 	$(PYTHON) -m pytest -q tests
@@ -51,6 +51,22 @@ pilot:
 	  FLANDS_CYCLES=16 signoff sim signoff/flands.toml modulator --corner $$corner --samples 0 --out build/pilot_$$corner || status=$$?; \
 	  grep 'CPU-s' build/pilot_$$corner/spec/modulator/$$corner/command.log || status=1; \
 	done; exit $$status
+
+.PHONY: fd-modulator fd-pilot
+
+# the fully differential modulator from its supply ramp, and the model's ones count, at tt
+fd-modulator:
+	signoff sim signoff/flands_fd.toml fd_modulator --corner tt --samples 0 --out build/fd_modulator; status=$$?; \
+	grep 'CPU-s' build/fd_modulator/spec/fd_modulator/tt/command.log && exit $$status
+
+# the fully differential 16-cycle pilot at ss_cold and ff_hot, side by side
+fd-pilot:
+	status=0; pids=""; for corner in ss_cold ff_hot; do \
+	  FLANDS_CYCLES=16 signoff sim signoff/flands_fd.toml fd_modulator --corner $$corner --samples 0 --out build/fd_pilot_$$corner & \
+	  pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in ss_cold ff_hot; do grep 'CPU-s' build/fd_pilot_$$corner/spec/fd_modulator/$$corner/command.log || status=1; done; \
+	exit $$status
 
 .PHONY: sndr
 

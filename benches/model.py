@@ -120,16 +120,16 @@ def distortion_run(compiled, parameters, folder):
               amplitude=AMPLITUDE, tone_bin=spectrum.TONE_BIN, phase=PHASE, flands_seed=SEED,
               bits=pathlib.Path(folder) / "bits_quiet.txt")
     bits = spectrum.read_bits(pathlib.Path(folder) / "bits_quiet.txt")
-    return spectrum.distortion_rms(2.0 * bits - 1.0, full_scale=0.5)
+    return spectrum.distortion_rms(2.0 * bits - 1.0, full_scale=values["reference"])
 
 
-def corner_parameters(folder, log=print):
+def corner_parameters(folder, log=print, extract=model_parameters.extract):
     """Parameters at the bench's corner, written to model_parameters.txt in the folder."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    parameters = model_parameters.extract(folder / "blocks", header, netlist, vdd, temperature, log)
+    parameters = extract(folder / "blocks", header, netlist, vdd, temperature, log)
     path = folder / "model_parameters.txt"
     model_parameters.write(path, parameters)
     for name in model_parameters.NAMES:
@@ -137,12 +137,12 @@ def corner_parameters(folder, log=print):
     return path, parameters
 
 
-def main():
+def main(parameters_at_corner=corner_parameters):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     started = time.time()
     print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
     try:
-        path, _ = corner_parameters(folder, lambda text: print(text, flush=True))
+        path, _ = parameters_at_corner(folder, lambda text: print(text, flush=True))
         compiled = compile_model(folder)
         print(f"model: {spectrum.SAMPLES} cycles at -6 dBFS, tone on bin {spectrum.TONE_BIN}, seed {SEED}",
               flush=True)

@@ -21,7 +21,7 @@ STEP_CYCLES = (3, 4)
 # An input-referred comparator noise assumed, not simulated; the loop shapes it twice.
 COMPARATOR_NOISE = 1e-3
 NAMES = (
-    "vdd", "reference", "temperature",
+    "sides", "chop", "vdd", "reference", "temperature",
     "int1_ci", "int1_cs", "int1_cr", "int1_cp",
     "int1_error0", "int1_error1", "int1_error2", "int1_error3",
     "int1_slew", "int1_tau", "int1_slew_ratio", "int1_thermal", "int1_flicker",
@@ -30,6 +30,8 @@ NAMES = (
     "int2_slew", "int2_tau", "int2_slew_ratio", "int2_thermal", "int2_flicker",
     "comparator_offset", "comparator_noise", "phase_time",
 )
+# sides 1 is the single-ended modulator, 2 the fully differential one; chop 1 chops ota1 at fs/2
+CHOICES = {"sides": (1.0, 2.0), "chop": (0.0, 1.0)}
 
 
 class ParameterError(RuntimeError):
@@ -349,7 +351,7 @@ def comparator_offset(folder, header, netlist):
 
 def extract(folder, header, netlist, vdd, temperature, log=print):
     """Every model parameter at one corner, from the block benches."""
-    parameters = {"vdd": vdd, "reference": 0.5, "temperature": temperature + CELSIUS}
+    parameters = {"sides": 1, "chop": 0, "vdd": vdd, "reference": 0.5, "temperature": temperature + CELSIUS}
 
     log("model parameters: capacitances at 100 kHz")
     parameters.update(capacitances(run_deck(folder, "capacitance",
@@ -379,10 +381,19 @@ def extract(folder, header, netlist, vdd, temperature, log=print):
     return parameters
 
 
+def check_choices(parameters, where):
+    for name, allowed in CHOICES.items():
+        if parameters[name] not in allowed:
+            raise ParameterError(f"{where}: {name} is {parameters[name]!r}, expected "
+                                 + " or ".join(f"{value:g}" for value in allowed))
+
+
 def write(path, parameters):
+    """A parameter file of every name, single-ended or fully differential alike."""
     missing = [name for name in NAMES if name not in parameters]
     if missing:
         raise ParameterError(f"parameters missing: {', '.join(missing)}")
+    check_choices(parameters, path)
     with open(path, "w") as handle:
         for name in NAMES:
             value = parameters[name]
@@ -408,4 +419,167 @@ def read(path):
     missing = [name for name in NAMES if name not in parameters]
     if missing:
         raise ParameterError(f"{path}: parameters missing: {', '.join(missing)}")
+    check_choices(parameters, path)
+    return parameters
+
+
+# Fully differential version
+
+def fd_capacitance_deck(vdd):
+    """Side p's capacitances of both fd integrators at 100 kHz, phi2 with the bit at 1, from reactive currents."""
+    vcm = vdd / 2
+    return f"""FLANDS fd model capacitances
+vdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+iref iref 0 10u
+rref iref 0 10meg
+xbias iref ibias1 ibcm1 ibias2 ibcm2 vdd 0 flands_fd_bias
+
+* int1: side p's Cs1 on vrefp, Cr on resp, both sides' summing nodes and outputs held at vcm
+vin1 vin1 0 {vcm}
+vcm1 vcm1 0 {vcm}
+vrefp1 vrefp1 0 dc {vcm + 0.5} ac 0
+vrefn1 vrefn1 0 {vcm - 0.5}
+vres1p res1p 0 dc {vcm} ac 0
+vres1n res1n 0 {vcm}
+vout1p out1p 0 dc {vcm} ac 0
+vout1n out1n 0 {vcm}
+vsum1p sum1p 0 dc {vcm} ac 0
+vsum1n sum1n 0 {vcm}
+lcmfb1 vbcm1 cmfb1 1g
+xint1 vin1 vin1 vcm1 vrefp1 vrefn1 res1p res1n out1p out1n out1p out1n sum1p sum1n cmfb1 vbcm1 ibias1 ibcm1
++ lo hi hi lo lo hi hi lo
++ lo hi lo hi hi lo lo hi lo hi lo hi hi lo lo hi
++ hi lo lo hi lo hi vdd 0 flands_fd_int1
+
+* int2: side p's DAC half on vrefp, the other half on vcm
+vin2 vin2 0 {vcm}
+vcm2 vcm2 0 dc {vcm} ac 0
+vrefp2 vrefp2 0 dc {vcm + 0.5} ac 0
+vrefn2 vrefn2 0 {vcm - 0.5}
+vout2p out2p 0 dc {vcm} ac 0
+vout2n out2n 0 {vcm}
+vsum2p sum2p 0 dc {vcm} ac 0
+vsum2n sum2n 0 {vcm}
+lcmfb2 vbcm2 cmfb2 1g
+xint2 vin2 vin2 vcm2 vrefp2 vrefn2 out2p out2n out2p out2n sum2p sum2n cmfb2 vbcm2 ibias2 ibcm2
++ lo hi hi lo lo hi hi lo
++ hi lo lo hi lo hi vdd 0 flands_fd_int2
+
+.control
+op
+foreach source vsum1p vout1p vrefp1 vres1p vsum2p vout2p vrefp2 vcm2
+  alter $source acmag = 1
+  ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+  let current1 = imag(i(vsum1p))
+  let current2 = imag(i(vsum2p))
+  echo "@@ $source"
+  print current1 current2
+  alter $source acmag = 0
+end
+.endc
+.end
+"""
+
+
+def fd_capacitances(output):
+    """Side p's capacitances (F), under the single-ended names."""
+    renamed = re.sub(r"(?m)^@@ v(sum|out|res)(\d)p\s*$", r"@@ v\1\2", output)
+    return capacitances(renamed)
+
+
+def fd_error_control():
+    """Each side's shift is one of LEVELS, so the differential output spans twice their range."""
+    levels = " ".join(f"{level:g}" for level in LEVELS)
+    return f"""
+foreach level {levels}
+  alterparam shift = $level
+  reset
+  op
+  let out_level = v(outp) - v(outn)
+  let sum_level = v(sump) - v(sumn)
+  print out_level sum_level
+end
+"""
+
+
+def fd_error_fit(folder, name, bench, header, netlist):
+    """Differential summing-node error polynomial of an fd integrator, from its AC bench's circuit at DC."""
+    text = with_includes(with_control((BENCHES / bench).read_text(), fd_error_control()), header, netlist)
+    values = printed(run_deck(folder, name, text), ("out_level", "sum_level"))
+    if len(values["out_level"]) != len(LEVELS) or len(values["sum_level"]) != len(LEVELS):
+        raise ParameterError(f"{name}: {len(values['out_level'])} operating points, expected {len(LEVELS)}")
+    return error_polynomial(values["out_level"], values["sum_level"]), values
+
+
+# Controlled sources of gain 1 are noiseless: they form the differential voltages that .noise reads.
+FD_NOISE_PROBES = """
+* differential probes for .noise
+e_across_p across_p 0 outp sump 1
+e_across across across_p sumn outn 1
+e_summing summing 0 sump sumn 1
+"""
+
+
+def fd_noise_fit(folder, name, bench, header, netlist):
+    """Differential noise of an fd integrator in phi2: thermal across both integrating capacitors, 1/f at the summing nodes."""
+    base = (BENCHES / bench).read_text()
+    where = base.index(".control")
+    base = base[:where] + FD_NOISE_PROBES + "\n" + base[where:]
+    spectra = {}
+    for label, probe in (("across", "v(across)"), ("summing", "v(summing)")):
+        control = f"""
+alter @vrefp_src[acmag] = 1
+noise {probe} vrefp_src dec 20 {NOISE_START:g} {NOISE_STOP:g}
+setplot noise1
+wrdata noise.txt onoise_spectrum
+"""
+        text = with_includes(with_control(base, control), header, netlist)
+        run_deck(folder, f"{name}_{label}", text)
+        data = read_table(pathlib.Path(folder) / f"{name}_{label}" / "noise.txt", 2)
+        spectra[label] = noise_split(data[:, 0], data[:, 1])
+    return {"thermal": spectra["across"]["thermal"], "flicker": spectra["summing"]["flicker"]}
+
+
+def fd_step_fit(folder, name, bench, header, netlist, vdd):
+    """Slew rate, time constant and phase time of an fd integrator's differential output from its step bench."""
+    text = with_includes((BENCHES / bench).read_text(), header, netlist)
+    run_deck(folder, name, text)
+    data = read_table(pathlib.Path(folder) / name / "step.txt", 6, min_rows=100)
+    return settling(data[:, 0], data[:, 1], data[:, 3] - data[:, 5], vdd)
+
+
+def extract_fd(folder, header, netlist, vdd, temperature, log=print):
+    """Every model parameter of the fully differential version at one corner, from the fd block benches.
+
+    Capacitances are side p's; levels, errors, noise and steps are differential.
+    """
+    parameters = {"vdd": vdd, "reference": 1.0, "temperature": temperature + CELSIUS, "sides": 2, "chop": 1}
+
+    log("fd model parameters: side p's capacitances at 100 kHz")
+    parameters.update(fd_capacitances(run_deck(folder, "capacitance",
+                                               with_includes(fd_capacitance_deck(vdd), header, netlist))))
+
+    for index, (ac, step) in enumerate((("fd_int1_ac.sp", "fd_int1_step.sp"), ("fd_int2_ac.sp", "fd_int2_step.sp")), 1):
+        prefix = f"int{index}"
+        log(f"fd model parameters: {prefix} differential summing-node error at {len(LEVELS)} output levels")
+        coefficients, _ = fd_error_fit(folder, f"{prefix}_error", ac, header, netlist)
+        for order, value in enumerate(coefficients):
+            parameters[f"{prefix}_error{order}"] = float(value)
+        log(f"fd model parameters: {prefix} differential noise, chopper held")
+        noise = fd_noise_fit(folder, f"{prefix}_noise", ac, header, netlist)
+        parameters[f"{prefix}_thermal"] = noise["thermal"]
+        parameters[f"{prefix}_flicker"] = noise["flicker"]
+        log(f"fd model parameters: {prefix} differential step")
+        steps = fd_step_fit(folder, f"{prefix}_step", step, header, netlist, vdd)
+        parameters[f"{prefix}_slew"] = steps["slew"]
+        parameters[f"{prefix}_tau"] = steps["tau"]
+        parameters[f"{prefix}_slew_ratio"] = steps["ratio"]
+        if index == 1:
+            parameters["phase_time"] = steps["phase_time"]
+
+    log("fd model parameters: comparator offset")
+    parameters["comparator_offset"] = comparator_offset(folder, header, netlist)
+    parameters["comparator_noise"] = COMPARATOR_NOISE
     return parameters

@@ -21,6 +21,10 @@ COUNTED_CYCLES = 256
 INPUT_FRACTION = 0.25
 FULL_SCALE = 0.5
 SAMPLE_OFFSET = 300e-9
+# The whole-modulator transients take KLU with gear integration at reltol 1e-3, about half the CPU time of
+# reltol 1e-4, after each corner counted within one of the reltol 1e-4 run (doc/design_notes.rst).
+# Never loosen reltol without gear: trapezoidal integration at 1e-3 put y1 0.5 V off.
+TRANSIENT_OPTIONS = ".option reltol=1e-3 method=gear klu"
 
 
 def input_fraction():
@@ -47,6 +51,7 @@ def deck(header, netlist, vdd, cycles, fraction=INPUT_FRACTION):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/circuits/flands_modulator.spice"
+{TRANSIENT_OPTIONS}
 
 * supplies, references and input through their source impedances
 vdd vdd 0 {vdd}

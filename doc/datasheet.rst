@@ -254,6 +254,24 @@ At R = 128 the words read about 1 dB above the bits of the same run (83.47 again
 
 The INL stays within about ±150 ppm up to ±0.63 of full scale and steepens to about ±400 ppm at ±0.9, where the transfer compresses. At a steady −0.9 of full scale the model's second integrator reaches its assumed output limit and the first reaches 0.46 V, beyond the ±0.4 V for which the loop is scaled (that scaling holds for a sine of 0.9 of full scale). Keep steady inputs within about ±0.7 of full scale where linearity matters. The offset is the modulator's own, mostly ota1's (−0.68 mV among the model's parameters at ss_hot); the decimator's arithmetic is exact and adds none.
 
+The filter's droop grows across each band, so a tone high in the band loses signal while the noise stays. ``make sndr`` also runs −6 dBFS tones at about a quarter, a half and 0.6 of each R's band through the RTL. Each tone sits on an odd bin of the 65,536-cycle run, which is the same bin of the words' record, chosen so that its harmonics up to the fifth fold into the band clear of the tone's lobe, of DC and of the Nyquist bin. Each figure is the mean noise power of eight seeds and start phases, with single runs in brackets (model with parameters from the extracted integrators, decimator RTL in Icarus, ``python3 tools/sndr.py FOLDER --only tones --workers 2``, the part of ``make sndr`` that makes this table, 2026-12-26, 1062 s on two workers with a load average of about 4.5 from other runs):
+
+===== ==================== ================ ====================== ======================
+R     Tone (bin of 65,536) Share of band    ss_cold                ss_hot
+===== ==================== ================ ====================== ======================
+64    1,953 Hz (125)       0.24 of 8 kHz    74.77 dB (73.94–75.46) 74.57 dB (74.07–75.18)
+64    3,922 Hz (251)       0.49             73.25 dB (72.75–73.84) 72.91 dB (72.63–73.08)
+64    4,828 Hz (309)       0.60             71.69 dB (71.11–72.26) 71.52 dB (71.07–72.19)
+128   953 Hz (61)          0.24 of 4 kHz    83.74 dB (82.80–85.11) 82.84 dB (81.91–83.73)
+128   1,922 Hz (123)       0.48             81.43 dB (80.74–81.95) 80.74 dB (80.04–81.40)
+128   2,422 Hz (155)       0.61             80.26 dB (79.77–81.05) 79.07 dB (78.35–79.83)
+256   453 Hz (29)          0.23 of 2 kHz    85.77 dB (84.21–86.66) 84.53 dB (82.51–86.13)
+256   922 Hz (59)          0.46             84.18 dB (82.78–85.47) 82.70 dB (81.61–84.32)
+256   1,172 Hz (75)        0.59             82.80 dB (81.97–84.61) 81.22 dB (79.83–83.25)
+===== ==================== ================ ====================== ======================
+
+The words fall under 80 dB at every tone at R = 64, whose band holds the modulator's shaped noise above 4 kHz, and at R = 128 at 0.6 of the band at ss_hot (79.07 dB at 2,422 Hz). At R = 256 every tone stays above 80 dB on the mean, 81.22 dB at worst. Where you need 80 dB, use R = 128 for tones up to about 2 kHz and R = 256 for tones up to about 1.2 kHz.
+
 Supply current
 --------------
 

@@ -237,3 +237,59 @@ Flow stopped under the side-by-side sign-off
 --------------------------------------------
 
 The first CI run with the configurations side by side (``.ci/run`` on a clean clone of commit 23f73eb, 2026-12-26) failed the three flow rows. ``make test`` now starts the configurations with ``make -j``, whose ``MAKEFLAGS`` (jobs and jobserver) passed through ``signoff`` to the stock flow's own ``make``, which then stopped at once on ``No rule to make target ... 2_1_floorplan.sdc``. ``benches/flow.py`` now starts the flow's ``make`` without the caller's ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL``, and a test runs it under a calling ``-j`` and jobserver. The flow bench, started from a ``make -j 3`` recipe, then routed the block as before (setup slack 381.6760 ns, hold slack 0.2143 ns, no violation).
+
+Fully differential OTAs: adaptive tail on at balance
+----------------------------------------------------
+
+The first flands_fd_ota1 drew 152 uA at tt against its 140 uA budget, and its tail carried 46 uA at balance instead of about 40 uA (schematic, plain ngspice bench). In each subtraction node the pMOS copy of one side sees about 1.3 V across it against its diode's 1.05 V, and the nMOS copy sees about 0.5 V against its diode's 0.7 V; at L = 0.5 um and L = 1 um that gives the source about 20 % more than the sink, so both nodes won at once and each adaptive diode fed about 2.5 uA into the tail. The nMOS copy's finger is now 1.5 times the width of its mirror's finger, a dead zone: at balance both nodes lose, sit on their clamps and the adaptive tail carries nothing, and at 0.3 V of input the tail still rises to 2.1 to 3.2 times its quiescent value. The feeds into the nMOS diodes also carry half a side, and ota1 now draws 107 to 114 uA at the four corners.
+
+Fully differential OTAs: pull-down short of the slewing current
+---------------------------------------------------------------
+
+With A = 0.5625 (9 adaptive fingers) flands_fd_ota1 gave 74 uA of push and 68.5 uA of pull on its outputs at ss_cold with 0.3 V of input (schematic), against 80 uA a side. The adaptive tail reaches about 0.9 of its ideal ceiling I0/(1 − A), and the pull-down is only the 7 main fingers of each sink, because the trim finger's gate sits at the common-mode feedback's level and keeps its quiescent current. The adaptive tail device now has 11 fingers, A = 0.69 in both OTAs, which gives 84 uA of pull at ss_cold (1.55 V) to 111 uA at ff_hot in ota1, and 20.9 to 29.1 uA in ota2 against its 20 uA.
+
+Fully differential OTAs: mirrors 3.5 times off in a bench without per-finger binning
+-----------------------------------------------------------------------------------
+
+A first plain ngspice bench of flands_fd_ota2 put 41 uA in one output sink and 1.2 uA in its diode, and the kit's model check failed outright ("Dsub is negative") on some nfet_01v8 instances such as 1.15 um fingers at L = 1 um in 4 fingers. Without ``set ngbehavior=hsa`` ngspice picks a model bin from the total width, so a multi-finger device of narrow fingers gets the parameters of a wide one. The project's own runs and signoff set that behaviour; the scratch benches now do so too, every mirror's current per W/L then agrees within 0.1 % across finger counts, and the netlists were left as sized. A bench of the fully differential blocks must set it too.
+
+Whole-modulator transient at half the CPU time
+----------------------------------------------
+
+The ``modulator`` deck now carries ``.option reltol=1e-3 method=gear klu`` after its includes, which overrides the configuration's ``reltol=1e-4`` for this deck alone. Each corner's ones count over the 256 counted cycles stays within one of the ``reltol=1e-4`` run, and ngspice takes about half the CPU time. The bits themselves part after some tens of cycles, because a decision resting on microvolts can go either way, so compare counts, not bits. Trapezoidal integration at ``reltol=1e-3`` put y1 0.5 V off: if you loosen reltol, keep gear.
+
+Runs of 2026-12-26, extracted integrators (merged fingers) with the other blocks schematic, 260 cycles at +0.25 of full scale. The new setting ran as ``signoff sim signoff/flands.toml modulator --corner CORNER --samples 0 --out /tmp/fd_tol/CORNER``; the ``reltol=1e-4`` reruns ran ngspice by hand on a copy of the same generated ``modulator.sp`` without the option line. Other simulations shared the 8-core machine throughout, two of these runs at a time beside them (``uptime`` load average 0.4 when the first run started, 2.3 to 4.9 at the later starts and ends), so the CPU times compare with each other and not with CI's quiet-machine figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ones, ``reltol=1e-4``
+     - CPU-s, ``reltol=1e-4``
+     - Ones, ``reltol=1e-3 method=gear klu``
+     - CPU-s, ``reltol=1e-3 method=gear klu``
+   * - tt
+     - 159 (rerun; CI: 159)
+     - 890 (rerun); CI: 800, quiet
+     - 160
+     - 443
+   * - ss_cold
+     - 160 (CI, commit 77cf89e)
+     - CI: 785, quiet
+     - 160
+     - 442
+   * - ss_hot
+     - 160 (rerun)
+     - 784 (rerun); CI: 761, quiet
+     - 160
+     - 390
+   * - ff_hot
+     - 159 (CI, commit 77cf89e)
+     - CI: 796, quiet
+     - 159
+     - 397
+
+First fully differential integrator settling 1.26 % at ss_cold
+-------------------------------------------------------------
+
+The first ``fd_int1_step`` at every corner (``signoff sim signoff/flands_fd.toml fd_int1_step``, schematic, 2026-12-26) settled to 1.26 % at ss_cold and 0.43 % at ss_hot against 0.1 %. Two causes showed in the waveforms. The adaptive tail's diode and tail devices were fingers of M9's unit at L = 2 um, about 1 pF on each subtraction node, which a copy of an eighth of a side charged at about 5 mV/ns, so the adaptive current arrived some 100 ns into the slew. They now keep M9's W/L at L = 0.5 um, a sixteenth of the gate area, and the slew reaches about 82 uA a side within a few ns (0.67 % at ss_cold). The switches were then the rest. The first integrator's capacitors are twice the single-ended ones while its switches were single ``flands_tg`` gates, so each switch's RC in the integrating loop had doubled, and the settling tail ran with a 34 ns time constant. The bottom-plate and top-plate switches are now ``flands_fd_tg`` gates of twice the width (0.111 % at ss_cold, 0.053 % at ss_hot), and the summing-node side of the top plate takes three of them (0.060 % at ss_cold).

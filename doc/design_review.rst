@@ -162,4 +162,44 @@ With every row of the specification signed off, the plan took a sinc3 decimator,
      - moderate
      - A fully differential version with today's capacitors on each side gains only 3 dB on kT/C and sampled thermal noise, which leaves about 85.3 dB at ss_hot even with no 1/f noise and no distortion, under the 86 dB stretch figure.
      - The first integrator's capacitors grow about twice on each side, ota1's current only as far as settling needs, and 1/f noise is removed by chopping or correlated double sampling. The version gets its own plan and review.
-     - the fully differential version's own design review and its ``sndr_stretch`` row, both still to come (``flands_fd`` in ``signoff/pending``)
+     - the review of the fully differential version below, and ``fd_sndr_stretch`` on the model of ``flands_fd``, whose Cs1 and Ci1 are twice today's on each side
+
+Review of the fully differential version
+----------------------------------------
+
+The plan for ``flands_fd`` was reviewed on its own, with the specification, the rest of the plan, its locked limits and the single-ended netlists and design notes. No circuit was simulated. It held for the test-mode fractions with side n's reference enables exchanged (640 and 384 counts), the DAC polarity on side n, the kT/C term, the noise table's total, the adaptive tail's ceiling (I0/(1 - A), about 84 uA, so it cannot latch), and ota1's current budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 22
+     - serious
+     - In each subtraction node of the adaptive bias one copy sources and the other sinks. Mismatch decides which loses, and in that branch the sink cannot get its current, so its node falls to tens of mV and the sink sits in triode in every mismatch sample. At vcm +/- 0.35 V one branch loses by construction.
+     - An nMOS follower from vdd clamps each subtraction node about 100 mV above the sink's VDSAT and carries the shortfall. Its gate sits below the adaptive diode's VGS, so it never takes the excess. Checked at 1.98 V too.
+     - ``sat_margin_mv`` of ``fd_int1_ac`` and ``fd_int2_ac`` over every OTA device above 1 % of the largest current, the clamps, copies and trim sinks included, at every corner; ``fd_int1_mc_saturation`` and ``fd_int2_mc_saturation`` (30 samples at ss_cold, 1.6 and 1.55 V)
+   * - 23
+     - serious
+     - The hold loop's crossover nearly doubles. In phi1 int1 drives mostly Cs2, which stays 1.2 pF a side, while Gm doubles, so the loop crosses near 40 MHz against a pMOS diode-node pole that the extra gates pull near 35 MHz. The output chopper adds a pole near 100 MHz.
+     - ota1's pMOS diode node and nMOS mirror are sized for poles at 80 MHz or more, with mirror L about 0.5 um (chopping removes the 1/f noise that set L = 1 um), VSG at most 1.2 V at ss_cold, and the output chopper's resistance counted.
+     - ``fd_int1_pm_hold`` and ``fd_int1_gain`` at every corner
+   * - 24
+     - serious
+     - The switched-capacitor common-mode feedback starts 0.35 to 0.55 V off. After the supply ramp Cc is discharged, so the outputs settle near vbcm, and each Cc/4 refresh keeps 0.8 of the error: 115 mV at the first counted phi1. The same start-up follows every test-mode reset.
+     - Cc is precharged while rst is high (vcm on the outputs, which equal the summing nodes with Ci shorted, and vbcm on the trim gates), and the refresh capacitors are Cc/2.
+     - ``fd_startup`` (``fd_modulator.cm_error_mv``) at every corner, from a supply ramp with every node discharged and a reset
+   * - 25
+     - serious
+     - CI time. A whole fully differential transient costs about twice today's, and ``fd_modulator`` runs its block benches and the model after it on the same core, over CI's 30 minutes. A sparse solver alone gains about 15 %.
+     - A 16-cycle pilot of ``flands_fd`` at ss_cold and ff_hot before the sizing is frozen sets the bench's minutes. The levers that cut device evaluations and Newton iterations are measured for run time and for their effect on the ones count, and adopted for the whole-modulator transients only once every corner counts within one of the reltol = 1e-4 run.
+     - the pilot's record and the tolerance comparison in ``doc/design_notes.rst``; CI's wall and CPU time in the README
+   * - 26
+     - moderate
+     - The input chopper's thermal noise was left out. Two ``flands_tg`` switches in series with ota1's gates (up to 6.4 kOhm each at vcm) nearly double ota1's input noise, which gives about 85.8 dB instead of 86.6 dB.
+     - The input switches are sized for noise (``flands_fd_switch``, about 640 Ohm at ss_cold), and their capacitance and charge injection count in beta and in the offset.
+     - ``fd_sndr_stretch`` on the model, whose thermal term comes from the ``.noise`` of ``fd_int1_ac``'s circuit with the chopper switches closed

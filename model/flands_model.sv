@@ -9,7 +9,7 @@ module flands_model (
   input  wire  rst,
   input  wire  tsel1,
   input  wire  tsel0,
-  input  real  vin,
+  input  real  vin,  // the pin's voltage; with sides = 2, vinp - vinn
   output logic dout
 );
 
@@ -17,6 +17,13 @@ module flands_model (
   real vdd = 1.8;
   real reference = 0.5;
   real temperature = 300.15;
+
+  // With sides = 2 the state, the input and reference are differential (outp - outn) and each
+  // capacitance is one side's. The OTA noise, error and settling figures are differential as the
+  // fully differential benches measure them across both integrating capacitors, so they are not scaled.
+  int sides = 1;
+  // ota1 chopped at fs/2
+  bit chop = 1'b0;
 
   // integrator 1: capacitors, summing-node error polynomial, settling
   real int1_ci = 11.84e-12;
@@ -64,6 +71,8 @@ module flands_model (
   localparam int FLICKER_SECTIONS = 12;
   localparam real FLICKER_LOWEST = 0.5;
   localparam real FLICKER_RATIO = 3.1622776601683795;
+  // every name of the parameter file but kt_c, output_margin and the two offsets
+  localparam int REQUIRED_PARAMETERS = 34;
 
   // state: outputs and summing nodes at the end of phi2 (volts from vcm)
   real y1 = 0.0, y2 = 0.0, x1 = 0.0, x2 = 0.0;
@@ -72,6 +81,7 @@ module flands_model (
   logic rst_q = 1'b1, tsel1_q = 1'b0, tsel0_q = 1'b0;
   logic bit_decided = 1'b0;
   real level = 0.0;
+  real chopper_sign = 1.0;
   longint unsigned cycles = 0;
   real flicker [2][FLICKER_SECTIONS];
   real flicker_memory [FLICKER_SECTIONS];
@@ -87,12 +97,17 @@ module flands_model (
 
   function automatic real clipped(input real y);
     real limit;
-    limit = vdd / 2.0 - output_margin;
+    limit = sides * (vdd / 2.0 - output_margin);
     clipped = y > limit ? limit : (y < -limit ? -limit : y);
   endfunction
 
+  // ota1's sign: the chopper's, or 1
+  function automatic real ota1_sign();
+    ota1_sign = chop ? chopper_sign : 1.0;
+  endfunction
+
   function automatic real error1(input real y);
-    error1 = int1_offset + int1_error0 + y * (int1_error1 + y * (int1_error2 + y * int1_error3));
+    error1 = ota1_sign() * (int1_offset + int1_error0) + y * (int1_error1 + y * (int1_error2 + y * int1_error3));
   endfunction
 
   function automatic real error2(input real y);
@@ -133,18 +148,35 @@ module flands_model (
 
   // parameter file
   task automatic read_parameters;
-    string path, name;
+    string path, line, name, rest;
+    string given [$];
     real value;
-    integer handle, count;
+    integer handle, count, required;
     if (!$value$plusargs("flands_parameters=%s", path)) return;
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "flands_model: cannot open %s", path);
+    required = 0;
     while (!$feof(handle)) begin
-      count = $fscanf(handle, "%s %f\n", name, value);
-      if (count == -1) break;
-      if (count != 2) $fatal(1, "flands_model: unparsed line in %s", path);
+      if ($fgets(line, handle) == 0) break;
+      // a name and one whole number a line; a third field catches a number with a tail
+      count = $sscanf(line, "%s %f %s", name, value, rest);
+      if (count <= 0) continue;
+      if (count != 2) $fatal(1, "flands_model: unparsed line in %s: %s", path, line);
+      foreach (given[k])
+        if (given[k] == name) $fatal(1, "flands_model: parameter %s given twice in %s", name, path);
+      given.push_back(name);
+      if (!(name == "kt_c" || name == "output_margin" || name == "int1_offset" || name == "int2_offset"))
+        required++;
       // Icarus 13 mis-executes a case over a string, so the names are compared one by one
       if (name == "vdd") vdd = value;
+      else if (name == "sides") begin
+        if (value != 1.0 && value != 2.0) $fatal(1, "flands_model: sides %f in %s, expected 1 or 2", value, path);
+        sides = value == 2.0 ? 2 : 1;
+      end
+      else if (name == "chop") begin
+        if (value != 0.0 && value != 1.0) $fatal(1, "flands_model: chop %f in %s, expected 0 or 1", value, path);
+        chop = value == 1.0;
+      end
       else if (name == "reference") reference = value;
       else if (name == "temperature") temperature = value;
       else if (name == "int1_ci") int1_ci = value;
@@ -183,6 +215,10 @@ module flands_model (
       else $fatal(1, "flands_model: unknown parameter %s in %s", name, path);
     end
     $fclose(handle);
+    // The defaults are the single-ended circuit's, so a differential file must give every figure.
+    if (sides == 2 && required != REQUIRED_PARAMETERS)
+      $fatal(1, "flands_model: %s gives %0d of the %0d parameters a differential file needs",
+             path, required, REQUIRED_PARAMETERS);
   endtask
 
   // start-up: parameters, seeds, stationary 1/f sections
@@ -221,14 +257,17 @@ module flands_model (
     real target1, target2, settled1, settled2, late1, late2, dip, output_load;
     real sum_ratio1, hold_ratio1, sum_ratio2, hold_ratio2;
 
-    // bottom-plate sampling in phi1, with the kT/C of each sampling capacitor
+    // chopper flipped before the phi1 that ends here
+    chopper_sign = -chopper_sign;
+
+    // bottom-plate sampling in phi1, with the kT/C of each sampling capacitor on each side
     case ({tsel1_q, tsel0_q})
-      2'b00: input_level = vin - vdd / 2.0;
+      2'b00: input_level = sides == 2 ? vin : vin - vdd / 2.0;
       2'b01: input_level = 0.0;
       2'b10: input_level = (5.0 - 3.0) / 8.0 * reference;
       default: input_level = -(5.0 - 3.0) / 8.0 * reference;
     endcase
-    thermal_temperature = BOLTZMANN * temperature * kt_c;
+    thermal_temperature = BOLTZMANN * temperature * kt_c * sides;
     sampled_input = input_level + $sqrt(thermal_temperature / int1_cs) * `FLANDS_GAUSSIAN(seed_sample1);
 
     // int1 holds y1 against Cs2 pulled from its phi2 levels, and settles again in phi1
@@ -245,7 +284,7 @@ module flands_model (
     level = bit_decided ? reference : -reference;
 
     // noise left at the end of phi2: 1/f at the summing node, thermal on the integrating capacitor
-    noise_sum1 = flicker_step(0, int1_flicker);
+    noise_sum1 = ota1_sign() * flicker_step(0, int1_flicker);
     noise_sum2 = flicker_step(1, int2_flicker);
     noise_charge1 = int1_thermal * `FLANDS_GAUSSIAN(seed_thermal1);
     noise_charge2 = int2_thermal * `FLANDS_GAUSSIAN(seed_thermal2);

@@ -5,7 +5,6 @@ module flands_model_tb;
 
   localparam real PERIOD = 976.5625;
   localparam real SAMPLE_OFFSET = 300.0;
-  localparam real FULL_SCALE = 0.5;
   localparam real PI = 3.141592653589793;
 
   logic clk = 1'b0, rst = 1'b1, tsel1 = 1'b0, tsel0 = 1'b0;
@@ -14,15 +13,18 @@ module flands_model_tb;
 
   flands_model model (.clk(clk), .rst(rst), .tsel1(tsel1), .tsel0(tsel0), .vin(vin), .dout(dout));
 
-  integer reset_cycles, settle_cycles, counted, tone_bin, samples, ones, handle, stream_handle;
+  integer reset_cycles, settle_cycles, counted, tone_bin, samples, ones, handle, stream_handle, test_input;
   real fraction, amplitude, phase;
   string bits_path, stream_path;
 
+  // a fraction of full scale (the reference) about mid-rail, or differential with two sides
   function automatic real input_at(input integer index);
+    real middle;
+    middle = model.sides == 2 ? 0.0 : model.vdd / 2.0;
     if (amplitude != 0.0)
-      input_at = model.vdd / 2.0 + amplitude * FULL_SCALE * $sin(2.0 * PI * tone_bin * index / samples + phase);
+      input_at = middle + amplitude * model.reference * $sin(2.0 * PI * tone_bin * index / samples + phase);
     else
-      input_at = model.vdd / 2.0 + fraction * FULL_SCALE;
+      input_at = middle + fraction * model.reference;
   endfunction
 
   // one clock: rising edge, sample dout 300 ns later, falling edge
@@ -49,6 +51,10 @@ module flands_model_tb;
     if (!$value$plusargs("tone_bin=%d", tone_bin)) tone_bin = 67;
     if (!$value$plusargs("samples=%d", samples)) samples = counted;
     if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
+    // tsel held from the start: 0 vin, 1 mid-rail, 2 and 3 the test-mode inputs
+    if (!$value$plusargs("tsel=%d", test_input)) test_input = 0;
+    if (test_input < 0 || test_input > 3) $fatal(1, "flands_model_tb: tsel %0d, expected 0 to 3", test_input);
+    {tsel1, tsel0} = test_input[1:0];
     handle = 0;
     if ($value$plusargs("bits=%s", bits_path)) begin
       handle = $fopen(bits_path, "w");

@@ -238,8 +238,10 @@ def test_capacitances_fail_on_missing_or_garbled_runs():
         model_parameters.capacitances(CAPACITANCE_OUTPUT.replace("current1 = 9.04e-06", "current1 = x"))
 
 
-def test_parameter_file_round_trip_and_failures(tmp_path):
+@pytest.mark.parametrize("sides, chop", [(1, 0), (2, 1)])
+def test_parameter_file_round_trip_and_failures(tmp_path, sides, chop):
     values = {name: 1.0 + index for index, name in enumerate(model_parameters.NAMES)}
+    values.update(sides=sides, chop=chop)
     path = tmp_path / "parameters.txt"
     model_parameters.write(path, values)
     assert model_parameters.read(path) == pytest.approx(values)
@@ -252,6 +254,28 @@ def test_parameter_file_round_trip_and_failures(tmp_path):
         model_parameters.read(tmp_path / "unknown.txt")
     with pytest.raises(model_parameters.ParameterError):
         model_parameters.write(tmp_path / "x.txt", dict(values, vdd=math.nan))
+    for name, value in (("sides", 3), ("sides", 0), ("chop", 0.5), ("chop", -1)):
+        with pytest.raises(model_parameters.ParameterError, match=name):
+            model_parameters.write(tmp_path / "x.txt", dict(values, **{name: value}))
+        (tmp_path / "choice.txt").write_text(path.read_text().replace(f"{name} {values[name]:.9e}",
+                                                                     f"{name} {value}"))
+        with pytest.raises(model_parameters.ParameterError, match=name):
+            model_parameters.read(tmp_path / "choice.txt")
+
+
+def test_single_ended_extraction_writes_one_side_unchopped(tmp_path, monkeypatch):
+    # every bench run stubbed with a fixed answer
+    monkeypatch.setattr(model_parameters, "run_deck", lambda folder, name, text: CAPACITANCE_OUTPUT)
+    monkeypatch.setattr(model_parameters, "error_fit", lambda *rest: ([-6e-4, -4.3e-3, -5.7e-4, -2.4e-3], None))
+    monkeypatch.setattr(model_parameters, "noise_fit", lambda *rest: {"thermal": 8e-6, "flicker": 3e-12})
+    monkeypatch.setattr(model_parameters, "step_fit",
+                        lambda *rest: {"slew": 2e7, "tau": 9e-9, "ratio": 3.5, "phase_time": 4.6e-7})
+    monkeypatch.setattr(model_parameters, "comparator_offset", lambda *rest: 3e-3)
+    parameters = model_parameters.extract(tmp_path, "header.spice", "cells.spice", 1.6, 85.0, log=lambda text: None)
+    assert parameters["sides"] == 1 and parameters["chop"] == 0 and parameters["reference"] == 0.5
+    model_parameters.write(tmp_path / "parameters.txt", parameters)
+    lines = (tmp_path / "parameters.txt").read_text().splitlines()
+    assert lines[:2] == ["sides 1.000000000e+00", "chop 0.000000000e+00"]
 
 
 # the model itself

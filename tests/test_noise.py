@@ -180,7 +180,7 @@ def test_faulty_capacitor_netlist_fails(case):
 def test_script_fails_on_a_garbled_netlist(tmp_path, monkeypatch):
     print("the whole estimate exits 1 on a garbled first integrator, and writes no report")
     monkeypatch.setattr(noise, "INT1", os.path.join(CASES, "noise_int1_garbled.spice"))
-    assert sizing.main(["sizing.py", "noise", TABLES, str(tmp_path)]) == 1
+    assert noise.main(["noise.py", TABLES, str(tmp_path)]) == 1
     assert not (tmp_path / "report.txt").exists()
 
 

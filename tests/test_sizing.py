@@ -365,3 +365,151 @@ def test_netlist_differences_names_a_changed_device():
     assert sizing.netlist_differences(path, "flands_ota2", changed) == ["M8"]
     garbled = os.path.join(CASES, "sizing_ota_garbled.spice")
     assert len(sizing.netlist_differences(garbled, "flands_ota_case", sizes)) == 1
+
+
+@pytest.mark.parametrize("name", sorted(sizing.FD_OTAS))
+def test_fd_netlist_carries_the_script_sizes(name):
+    print(f"{name}: netlist against sizes.json")
+    expected = read_sizes()[name]
+    netlist = sizing.read_subcircuit(os.path.join(ROOT, "circuits", f"{name}.spice"), name,
+                                     sizing.FD_NAMES)
+    assert netlist["ports"] == list(sizing.FD_PORTS)
+    for device_name in sizing.FD_NAMES:
+        device = netlist["devices"][device_name]
+        size = expected[device_name]
+        assert device["device"] == size["device"]
+        assert device["nodes"] == sizing.FD_NETS[device_name]
+        assert device["w"] == pytest.approx(size["w"], abs=1e-9)
+        assert device["l"] == pytest.approx(size["l"], abs=1e-9)
+        assert int(device["nf"]) == size["nf"]
+        area = tables.junction(size["w"], size["nf"])
+        for key in ("ad", "as", "pd", "ps"):
+            assert device[key] == pytest.approx(area[key], abs=1e-4)
+    assert sorted(netlist["capacitors"]) == sorted(sizing.FD_WIRE), "undrawn: estimated wire loads"
+
+
+@pytest.mark.parametrize("name", sorted(sizing.FD_OTAS))
+def test_fd_ratios_are_set_by_fingers(name):
+    print(f"{name}: copies, B, trim share and A from fingers of one width")
+    spec = sizing.FD_OTAS[name]
+    devices = sizing.read_subcircuit(os.path.join(ROOT, "circuits", f"{name}.spice"), name,
+                                     sizing.FD_NAMES)["devices"]
+
+    def finger(device_name):
+        return devices[device_name]["w"] / devices[device_name]["nf"]
+
+    copies = spec["copy_fingers"]
+    assert devices["M3"]["nf"] == copies and devices["M19"]["nf"] == 1
+    assert finger("M19") == pytest.approx(finger("M3"))
+    assert devices["M6"]["nf"] == spec["mirror_ratio"] * copies
+    assert devices["M8"]["nf"] + devices["M15"]["nf"] == spec["mirror_ratio"] * copies
+    assert devices["M7"]["nf"] == devices["M5"]["nf"] == spec["feed_fingers"]
+    assert finger("M20") == pytest.approx(finger("M7") * sizing.FD_DEAD_ZONE, abs=0.05)
+    assert devices["M22"]["nf"] / (devices["M21"]["nf"] * copies) == pytest.approx(
+        sizing.fd_adaptive_factor(spec))
+    for left, right in sizing.FD_PAIRS:
+        assert devices[left]["w"] == devices[right]["w"] and devices[left]["l"] == devices[right]["l"]
+
+
+def test_fd_adaptive_factor_and_fingers_known_answers():
+    print("A = tail fingers / (diode fingers x copy fingers); diode, sink and trim fingers")
+    one = {"adaptive_fingers": (2, 11), "copy_fingers": 8, "feed_fingers": 4, "mirror_ratio": 1}
+    two = {"adaptive_fingers": (4, 11), "copy_fingers": 4, "feed_fingers": 2, "mirror_ratio": 2}
+    assert sizing.fd_adaptive_factor(one) == pytest.approx(0.6875)
+    assert sizing.fd_adaptive_factor(dict(one, adaptive_fingers=(2, 9))) == pytest.approx(0.5625)
+    assert sizing.fd_lower_fingers(one) == (4, 7, 1)
+    assert sizing.fd_lower_fingers(two) == (2, 7, 1)
+
+
+def test_fd_slew_is_the_pull_down_at_the_ceiling():
+    print("slew: B x tail / (1 - A) x main share of the sink, B = 1 and 2")
+    spec = {"adaptive_fingers": (2, 11), "copy_fingers": 8, "mirror_ratio": 1}
+    sizes = {"M8": {"nf": 7}, "M15": {"nf": 1}}
+    assert sizing.fd_slew(spec, sizes, 40e-6) == pytest.approx(40e-6 / 0.3125 * 7 / 8)
+    assert sizing.fd_slew(dict(spec, mirror_ratio=2), sizes, 40e-6) == pytest.approx(
+        2 * 40e-6 / 0.3125 * 7 / 8)
+
+
+class FakeFdLookup(FakeLookup):
+    def __init__(self):
+        self.table = SimpleNamespace(vds=np.array([0.05]), vdd=1.6)
+
+
+def unit_fd_sizes():
+    fingers = {"M1": 12, "M2": 12, "M3": 8, "M4": 8, "M5": 4, "M11": 4, "M6": 8, "M12": 8,
+               "M7": 4, "M13": 4, "M8": 7, "M14": 7, "M15": 1, "M16": 1, "M9": 1, "M10": 8,
+               "M17": 1, "M18": 1, "M19": 1, "M24": 1, "M20": 1, "M25": 1, "M21": 2, "M26": 2,
+               "M22": 11, "M27": 11, "M23": 2, "M28": 2}
+    kinds = {"M1": "nfet_01v8_lvt", "M2": "nfet_01v8_lvt", "M23": "nfet_01v8_lvt",
+             "M28": "nfet_01v8_lvt"}
+    for name in ("M3", "M4", "M5", "M6", "M11", "M12", "M19", "M24"):
+        kinds[name] = "pfet_01v8"
+    return {name: {"device": kinds.get(name, "nfet_01v8"), "w": tables.WIDTH * count, "l": 1.0,
+                   "nf": count} for name, count in fingers.items()}
+
+
+def test_fd_evaluate_corner_known_answers():
+    print("fully differential operating point with fixed device points")
+    spec = sizing.FD_OTAS["flands_fd_ota1"]
+    result = sizing.fd_evaluate_corner(FakeFdLookup(), "ss_cold", unit_fd_sizes(), spec)
+    # tail from M10's look-up: 1 uA a W/L of 40; a pair current of 20 uA, feeds of half
+    assert result["tail"] == pytest.approx(40e-6)
+    assert result["copy"] == pytest.approx(2.5e-6)
+    supply = 40e-6 + 2 * 10e-6 + 2 * 20e-6 + 2 * sizing.FD_DEAD_ZONE * 2.5e-6 + 5e-6 + 2.5e-6
+    assert result["supply"] == pytest.approx(supply)
+    low = result["levels"][0]
+    assert low["outp"] == pytest.approx(0.45) and low["outn"] == pytest.approx(1.15)
+    assert low["margins"]["M1"] == pytest.approx(0.2)
+    assert low["margins"]["M8"] == pytest.approx(0.35)
+    assert low["margins"]["M14"] == pytest.approx(1.05)
+    assert low["margins"]["M6"] == pytest.approx(1.05)
+    assert low["margins"]["M12"] == pytest.approx(0.35)
+    # half-circuit Gm = 2 B gm1 gm3 / (gm3 + gds1 + gds3), with gm and gds scaled by fingers
+    share = 8 * 2e-4 / (8 * 2e-4 + 12 * 1e-6 + 8 * 1e-6)
+    assert result["transconductance"] == pytest.approx(2 * 12 * 1e-4 * share)
+    # follower gate at M9's VGS less its own: the clamp sits at 0 V with equal VGS
+    assert result["clamp"] == pytest.approx(0.0)
+
+
+def fake_fd_result(corner, gains, margin, tail, supply, clamp_gap):
+    levels = [{"gain_db": gain, "margins": {"M1": margin, "M20": margin + 0.01}} for gain in gains]
+    return {"corner": corner, "levels": levels, "vsg": 1.15, "gm1": 400e-6,
+            "poles": {"M3/M5": 200e6, "M4/M6": 200e6, "M7/M8": 150e6 + tail},
+            "loops": {loop: {"pole_ratio": 4.0, "phase_margin": 70.0}
+                      for loop in ("integrating", "hold")},
+            "slew": 2 * tail, "supply": supply, "input_capacitance": 0.1e-12,
+            "diode_vgs": 0.5, "clamp": 0.5 - clamp_gap,
+            "gmid": {"M1": 20.0, "M3": 10.0, "M7": 8.0}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fd_summarize_picks_the_worst_in_either_order(order):
+    print(f"fully differential worst figures, order {order}")
+    sizes = {name: {"device": "nfet_01v8", "w": 10.0, "l": 1.0} for name in sizing.FD_NAMES}
+    figures = {"ss_cold": ([45.0, 44.0], 0.09, 40e-6, 100e-6, 0.2),
+               "ss_hot": ([44.5, 44.2], 0.07, 39e-6, 105e-6, 0.15),
+               "tt": ([46.0, 43.5], 0.12, 38e-6, 112e-6, 0.1)}
+    corners = ["ss_cold", "ss_hot", "tt"] if order == 0 else ["tt", "ss_hot", "ss_cold"]
+    results = {corner: fake_fd_result(corner, *figures[corner]) for corner in corners}
+    summary = sizing.fd_summarize(sizing.FD_OTAS["flands_fd_ota1"], sizes, results)
+    assert summary["gain_db"] == pytest.approx(43.5)
+    assert summary["headroom"] == pytest.approx(0.09)
+    assert summary["slew"] == pytest.approx(76e-6)
+    assert summary["supply"] == pytest.approx(112e-6)
+    assert summary["clamp_gap"] == pytest.approx(0.1)
+    assert summary["least_pole"] == pytest.approx(150e6 + 38e-6)
+
+
+def test_fd_netlist_differences_and_faulty_reads():
+    print("fd netlist against sizes with M20 one finger wider; the single-ended file must fail")
+    sizes = read_sizes()["flands_fd_ota1"]
+    path = os.path.join(ROOT, "circuits", "flands_fd_ota1.spice")
+    assert sizing.netlist_differences(path, "flands_fd_ota1", sizes, sizing.FD_NAMES) == []
+    changed = dict(sizes, M20=dict(sizes["M20"], nf=2))
+    assert sizing.netlist_differences(path, "flands_fd_ota1", changed, sizing.FD_NAMES) == ["M20"]
+    with pytest.raises(sizing.SizingError):
+        sizing.read_subcircuit(os.path.join(ROOT, "circuits", "flands_ota1.spice"), "flands_ota1",
+                               sizing.FD_NAMES)
+    with pytest.raises(sizing.SizingError):
+        sizing.read_subcircuit(os.path.join(CASES, "absent.spice"), "flands_fd_ota1",
+                               sizing.FD_NAMES)

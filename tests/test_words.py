@@ -1,4 +1,5 @@
 """Tests of the decimator words' measurements."""
+import concurrent.futures
 import math
 import pathlib
 import shutil
@@ -309,7 +310,7 @@ def test_counted_words_refuse_a_shift_or_a_part_word(icarus, tmp_path, monkeypat
         model.counted_words(stream, 128, tmp_path)
 
 
-def in_band_share(ratio):
+def in_band_share(ratio, tone_bin=spectrum.TONE_BIN):
     """Share of white input noise's power in the words that falls in the band less the tone's lobe."""
     length = spectrum.SAMPLES // ratio
     word_rate = filter_response.CLOCK / ratio
@@ -322,7 +323,7 @@ def in_band_share(ratio):
     folded = np.sum(gain ** 6, axis=1)
     weight = np.ones(bins.size)
     weight[[0, -1]] = 0.5
-    band = (bins >= spectrum.BAND_BINS[0]) & (np.abs(bins - spectrum.TONE_BIN) > spectrum.TONE_HALF_WIDTH)
+    band = (bins >= spectrum.BAND_BINS[0]) & (np.abs(bins - tone_bin) > spectrum.TONE_HALF_WIDTH)
     return float(np.sum(folded[band]) / np.sum(weight * folded))
 
 
@@ -343,4 +344,75 @@ def test_model_words_with_white_noise_known_sndr(icarus, tmp_path):
     stream = model.read_stream(tmp_path / "stream.txt", bits=spectrum.read_bits(tmp_path / "bits.txt"))
     measured = spectrum.word_sndr_db(model.counted_words(stream, ratio, tmp_path), ratio)
     print(f"model with white noise, words at R = 128: {measured:.2f} dB, expected {expected:.2f} dB")
+    assert measured == pytest.approx(expected, abs=1.0)
+
+
+# words' SNDR against the tone's frequency
+
+def test_folded_bins():
+    assert sndr.folded_bin(306, 512) == 206
+    assert sndr.folded_bin(1004, 1024) == 20
+    assert sndr.folded_bin(256, 512) == 256
+    assert sndr.folded_bin(1536, 512) == 0
+
+
+@pytest.mark.parametrize("ratio, expected", [(64, [125, 251, 309]), (128, [61, 123, 155]), (256, [29, 59, 75])])
+def test_tone_bins_sit_near_their_fractions_with_their_harmonics_clear(ratio, expected):
+    bins = sndr.tone_bins(ratio)
+    length = spectrum.SAMPLES // ratio
+    top = length // 2
+    print(f"R = {ratio}: tone bins {bins} of {length}")
+    assert bins == expected
+    for fraction, position in zip(sndr.TONE_FRACTIONS, bins):
+        assert position % 2 == 1
+        assert abs(position / top - fraction) < 0.05
+        for order in range(2, sndr.HARMONICS + 1):
+            alias = sndr.folded_bin(order * position, length)
+            assert abs(alias - position) > 2 * spectrum.TONE_HALF_WIDTH
+            assert 2 * spectrum.TONE_HALF_WIDTH < alias < top - 2 * spectrum.TONE_HALF_WIDTH
+
+
+def test_tone_bins_of_garbled_requests_fail():
+    with pytest.raises(spectrum.SpectrumError, match="ratio"):
+        sndr.tone_bins(100)
+    for fraction in (0.0, 1.2, -0.25):
+        with pytest.raises(spectrum.SpectrumError, match="band"):
+            sndr.tone_bins(128, (fraction,))
+
+
+def test_tone_table_takes_the_mean_noise_power(monkeypatch):
+    # two seeds whose noise differs by 10 dB: the table gives the mean power, not the mean of dB
+    def fake_run(compiled, parameters, folder, name, tone_bin, seed, phase, ratios):
+        noise = 1e-9 if seed == 1 else 1e-8
+        return {ratio: {"tone": 0.1, "noise": noise, "sndr": 10 * math.log10(0.1 / noise)} for ratio in ratios}
+    monkeypatch.setattr(sndr, "tone_run", fake_run)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        rows = sndr.tone_table(pool, None, None, pathlib.Path("/nonexistent"), "tt", seeds=2)
+    assert [(row["ratio"], row["bin"]) for row in rows] == [
+        (ratio, position) for ratio in sndr.RATIOS for position in sndr.tone_bins(ratio)]
+    expected = 10 * math.log10(0.1 / 5.5e-9)
+    print(f"mean noise power of 80 and 70 dB: {rows[0]['mean']:.2f} dB, expected {expected:.2f} dB")
+    assert all(row["mean"] == pytest.approx(expected) for row in rows)
+    assert rows[4]["frequency"] == pytest.approx(123 * 1.024e6 / spectrum.SAMPLES)
+    assert rows[4]["fraction"] == pytest.approx(123 / 256)
+
+
+def test_model_words_at_a_high_tone_known_sndr(icarus, tmp_path):
+    # as at bin 67, but the tone on bin 155 of 512 loses the kernel's droop at 2,422 Hz
+    sigma = 0.4e-3 / 0.25
+    ratio = 128
+    tone_bin = 155
+    taps = decimator.kernel(ratio) / ratio ** 3
+    words_rms = sigma * math.sqrt(np.sum(taps ** 2) * in_band_share(ratio, tone_bin))
+    frequency = tone_bin * 1.024e6 / spectrum.SAMPLES
+    droop = filter_response.response_db(ratio, frequency)[0]
+    expected = 20 * math.log10(0.25 / math.sqrt(2) * 10 ** (droop / 20) / words_rms)
+    compiled = model.compile_model(tmp_path)
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text("int1_thermal 0.4e-3\n")
+    words = sndr.tone_run(compiled, parameters, tmp_path, "high", tone_bin, 1, 0.0, (ratio,))
+    measured = words[ratio]["sndr"]
+    print(f"model with white noise, words at R = 128, tone on bin {tone_bin} (droop {droop:.2f} dB): "
+          f"{measured:.2f} dB, expected {expected:.2f} dB")
+    assert words[ratio]["tone"] == pytest.approx(0.5 ** 2 / 2 * 10 ** (droop / 10), rel=0.03)
     assert measured == pytest.approx(expected, abs=1.0)

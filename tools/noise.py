@@ -544,7 +544,7 @@ def child_seconds():
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: sizing.py noise TABLES_FOLDER OUT_FOLDER", file=sys.stderr)
+        print("usage: noise.py TABLES_FOLDER OUT_FOLDER", file=sys.stderr)
         return 2
     source, out = argv[1], argv[2]
     started = time.time()
@@ -615,3 +615,7 @@ def main(argv):
         print(f"noise: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

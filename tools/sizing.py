@@ -482,7 +482,7 @@ def spice_number(text):
     return float(lowered)
 
 
-def read_subcircuit(path, name):
+def read_subcircuit(path, name, names=NAMES):
     """Ports, MOSFET instances and capacitors of one hand-written OTA subcircuit."""
     if not os.path.isfile(path):
         raise SizingError(f"netlist missing: {path}")
@@ -514,7 +514,7 @@ def read_subcircuit(path, name):
             continue
         if keyword.startswith("xm"):
             device_name = "M" + keyword[2:]
-            if device_name not in NAMES or device_name in devices or len(words) < 6:
+            if device_name not in names or device_name in devices or len(words) < 6:
                 raise SizingError(f"{where}: unexpected instance {words[0]}")
             kind = words[5]
             if not kind.startswith("sky130_fd_pr__"):
@@ -544,8 +544,8 @@ def read_subcircuit(path, name):
             raise SizingError(f"{where}: unexpected line {line!r}")
     if not found:
         raise SizingError(f"{path}: no subcircuit {name}")
-    if sorted(devices) != sorted(NAMES):
-        raise SizingError(f"{path}: {len(devices)} MOSFETs, expected exactly {len(NAMES)}")
+    if sorted(devices) != sorted(names):
+        raise SizingError(f"{path}: {len(devices)} MOSFETs, expected exactly {len(names)}")
     return {"ports": ports, "devices": devices, "capacitors": capacitors}
 
 
@@ -827,14 +827,14 @@ def trade_off(lookups, name, spec, chosen, fit, folder, log):
             f"{', '.join(broken) or 'all met'}")
 
 
-def netlist_differences(path, name, sizes):
+def netlist_differences(path, name, sizes, names=NAMES):
     """Devices of a netlist whose type, W, L or nf differ from the sizes, or the read error."""
     try:
-        devices = read_subcircuit(path, name)["devices"]
+        devices = read_subcircuit(path, name, names)["devices"]
     except SizingError as error:
         return [str(error)]
     differing = []
-    for device_name in NAMES:
+    for device_name in names:
         device, size = devices[device_name], sizes[device_name]
         if device["device"] != size["device"] or any(abs(device[key] - size[key]) > 1e-9
                                                      for key in ("w", "l", "nf")):
@@ -842,13 +842,492 @@ def netlist_differences(path, name, sizes):
     return differing
 
 
+# Fully differential family: both outputs of today's structure, an adaptive tail (Degrauwe,
+# Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers", IEEE JSSC 1982), trim sinks
+# for the common-mode feedback and a replica diode for their gate voltage
+FD_NAMES = tuple(f"M{index}" for index in range(1, 29))
+FD_NETS = {
+    "M1": ("d1", "inn", "tail", "vss"), "M2": ("d2", "inp", "tail", "vss"),
+    "M3": ("d1", "d1", "vdd", "vdd"), "M4": ("d2", "d2", "vdd", "vdd"),
+    "M5": ("d5", "d1", "vdd", "vdd"), "M6": ("outp", "d2", "vdd", "vdd"),
+    "M7": ("d5", "d5", "vss", "vss"), "M8": ("outp", "d5", "vss", "vss"),
+    "M9": ("ibias", "ibias", "vss", "vss"), "M10": ("tail", "ibias", "vss", "vss"),
+    "M11": ("d6", "d2", "vdd", "vdd"), "M12": ("outn", "d1", "vdd", "vdd"),
+    "M13": ("d6", "d6", "vss", "vss"), "M14": ("outn", "d6", "vss", "vss"),
+    "M15": ("outp", "cmfb", "vss", "vss"), "M16": ("outn", "cmfb", "vss", "vss"),
+    "M17": ("ibcm", "ibcm", "vss", "vss"), "M18": ("vbcm", "vdd", "ibcm", "vss"),
+    "M19": ("excess1", "d1", "vdd", "vdd"), "M20": ("excess1", "d6", "vss", "vss"),
+    "M21": ("excess1", "excess1", "vss", "vss"), "M22": ("tail", "excess1", "vss", "vss"),
+    "M23": ("vdd", "ibias", "excess1", "vss"),
+    "M24": ("excess2", "d2", "vdd", "vdd"), "M25": ("excess2", "d5", "vss", "vss"),
+    "M26": ("excess2", "excess2", "vss", "vss"), "M27": ("tail", "excess2", "vss", "vss"),
+    "M28": ("vdd", "ibias", "excess2", "vss"),
+}
+FD_PORTS = ("inp", "inn", "outp", "outn", "cmfb", "vbcm", "ibias", "ibcm", "vdd", "vss")
+# Each side's devices and its mirror image on the other side
+FD_PAIRS = (("M1", "M2"), ("M3", "M4"), ("M5", "M11"), ("M6", "M12"), ("M7", "M13"),
+            ("M8", "M14"), ("M15", "M16"), ("M19", "M24"), ("M20", "M25"), ("M21", "M26"),
+            ("M22", "M27"), ("M23", "M28"))
+FD_WIRE = {"tail": 3e-15, "d1": 4e-15, "d2": 4e-15, "d5": 3e-15, "d6": 3e-15,
+           "excess1": 2e-15, "excess2": 2e-15}
+# The nMOS copy into each subtraction node is this much wider than the pMOS copy it meets, so that
+# at balance both nodes lose and sit on their clamps: the pMOS copy's longer VDS and the nMOS
+# copy's shorter one would otherwise leave an excess of about 20 % in both, which the adaptive
+# tail would add to the quiescent current.
+FD_DEAD_ZONE = 1.5
+# Excess that the adaptive diode takes in the clamp check, as a share of a copy; the follower
+# must stay this far below the diode's VGS there
+FD_CLAMP_SHARE = 0.05
+FD_CLAMP_GAP = 0.05
+# least finger width of the kit (0.42 um) on the 0.05 um grid
+MIN_FINGER = 0.45
+FOLLOWER = "nfet_01v8_lvt"
+ADAPTIVE = "nfet_01v8"
+
+FD_OTAS = {
+    "flands_fd_ota1": {
+        "about": "fully differential, first integrator",
+        "mirror_ratio": 1,
+        "bias_current": 5e-6,
+        "bcm_current": 2.5e-6,
+        "tail_ratio": 8,
+        # copies of the pair currents are one finger of the mirror diodes
+        "copy_fingers": 8,
+        "feed_fingers": 4,
+        "adaptive_fingers": (2, 11),
+        "slew_min": 80e-6,
+        "loops": {
+            "integrating": {"feedback": 0.77, "mim": 4.2e-12, "other": 0.8e-12},
+            "hold": {"feedback": 0.96, "mim": 2.2e-12, "other": 0.8e-12},
+        },
+        "pole_floor_hz": 80e6,
+        "gain_floor_db": 43.0,
+        "gm_floor": 362e-6,
+        "supply_max": 140e-6,
+        "input_capacitance_max": 0.25e-12,
+        "choice": {"pair_length": 1.0, "pair_gmid": 19.0, "mirror_length": 0.5,
+                   "mirror_vsg": 1.18, "lower_device": "nfet_01v8", "lower_length": 1.0,
+                   "lower_gmid": 12.0, "tail_length": 2.0, "adaptive_length": 0.5,
+                   "tail_gmid": 16.0, "follower_length": 1.0, "follower_width": 10.0},
+    },
+    "flands_fd_ota2": {
+        "about": "fully differential, second integrator",
+        "mirror_ratio": 2,
+        "bias_current": 2.5e-6,
+        "bcm_current": 1.25e-6,
+        "tail_ratio": 2,
+        "copy_fingers": 4,
+        "feed_fingers": 2,
+        "adaptive_fingers": (4, 11),
+        "slew_min": 20e-6,
+        "loops": {
+            "integrating": {"feedback": 0.76, "mim": 1.15e-12, "other": 0.45e-12},
+            "hold": {"feedback": 0.94, "mim": 0.29e-12, "other": 0.41e-12},
+        },
+        "pole_floor_hz": None,
+        "gain_floor_db": 43.0,
+        "gm_floor": 47.5e-6,
+        "supply_max": 30e-6,
+        "input_capacitance_max": 0.1e-12,
+        "choice": {"pair_length": 1.0, "pair_gmid": 20.0, "mirror_length": 0.5,
+                   "mirror_vsg": 1.2, "lower_device": "nfet_01v8", "lower_length": 0.5,
+                   "lower_gmid": 12.0, "tail_length": 1.0, "adaptive_length": 0.5,
+                   "tail_gmid": 16.0, "follower_length": 1.0,
+                   "follower_width": 2.0},
+    },
+}
+
+
+def fd_adaptive_factor(spec):
+    """A: the copy's share of a pair current times the adaptive tail device's ratio."""
+    diode, tail = spec["adaptive_fingers"]
+    return tail / (diode * spec["copy_fingers"])
+
+
+def fd_lower_fingers(spec):
+    """Fingers of the nMOS diode, of each output's main sink and of its trim device.
+
+    The diode takes the feed, as many fingers of the pMOS diode as it has itself, so one of its
+    fingers is a copy like one finger of the pMOS diode; each output's sink carries B pair
+    currents, one finger of it the trim device.
+    """
+    diode = spec["feed_fingers"]
+    return diode, spec["mirror_ratio"] * spec["copy_fingers"] - 1, 1
+
+
+def fd_sizes(lookups, spec):
+    """Widths from ID/(W/L) at the chosen inversion levels, fingers set by the ratios."""
+    choice = spec["choice"]
+    ratio = spec["mirror_ratio"]
+    current = spec["bias_current"] * spec["tail_ratio"] / 2
+    hot = lookups[SPEED_CORNER]
+    cold = lookups[HEADROOM_CORNER]
+    copies = spec["copy_fingers"]
+
+    # pair at its gm/ID, speed corner
+    pair = hot.at(PAIR, choice["pair_length"], 0.2, "gmid", choice["pair_gmid"], vsb=0.2)
+    pair_width = current / pair["density"] * choice["pair_length"]
+
+    # pMOS diode at its VSG, headroom corner; a copy is one of its fingers
+    vsg = choice["mirror_vsg"]
+    mirror = cold.at(MIRROR, choice["mirror_length"], vsg, "vgs", vsg)
+    mirror_finger = max(MIN_FINGER, current / mirror["density"] * choice["mirror_length"] / copies)
+
+    # nMOS diode at its gm/ID, speed corner; each finger carries a copy's current
+    diode_fingers, sink_fingers, trim_fingers = fd_lower_fingers(spec)
+    vds = 0.7
+    for _ in range(4):
+        lower = hot.at(choice["lower_device"], choice["lower_length"], vds, "gmid",
+                       choice["lower_gmid"])
+        vds = lower["vgs"]
+    lower_finger = max(MIN_FINGER, current / lower["density"] * choice["lower_length"]
+                       / copies)
+
+    # bias diode at its gm/ID, headroom corner; adaptive devices are fingers of the same unit
+    tail = cold.at(TAIL, choice["tail_length"], 0.2, "gmid", choice["tail_gmid"])
+    bias_width = spec["bias_current"] / tail["density"] * choice["tail_length"]
+
+    sizes = {}
+    fingers = fingers_for(pair_width)
+    for name in ("M1", "M2"):
+        sizes[name] = device(PAIR, pair_width / fingers, choice["pair_length"], fingers)
+    feed = spec["feed_fingers"]
+    for name, count in (("M3", copies), ("M4", copies), ("M5", feed), ("M11", feed),
+                        ("M6", ratio * copies), ("M12", ratio * copies), ("M19", 1), ("M24", 1)):
+        sizes[name] = device(MIRROR, mirror_finger, choice["mirror_length"], count)
+    for name, count in (("M7", diode_fingers), ("M13", diode_fingers), ("M8", sink_fingers),
+                        ("M14", sink_fingers), ("M15", trim_fingers), ("M16", trim_fingers),
+                        ):
+        sizes[name] = device(choice["lower_device"], lower_finger, choice["lower_length"], count)
+    for name in ("M20", "M25"):
+        sizes[name] = device(choice["lower_device"], lower_finger * FD_DEAD_ZONE,
+                             choice["lower_length"], 1)
+
+    # replica diode at the trim device's nominal density on ibcm
+    replica = lower_finger * spec["bcm_current"] / (current / copies)
+    count = max(1, int(round(replica / lower_finger)))
+    sizes["M17"] = device(choice["lower_device"], replica / count, choice["lower_length"], count)
+    sizes["M18"] = device(TAIL, 1.0, 0.5, 1)
+    sizes["M9"] = device(TAIL, bias_width, choice["tail_length"], 1)
+    sizes["M10"] = device(TAIL, bias_width, choice["tail_length"], spec["tail_ratio"])
+    # The adaptive devices keep M9's W/L at a short length: their gates are the subtraction nodes,
+    # which only a copy's current charges, so a long gate would hold the adaptive tail back through a slew.
+    diode, tail_count = spec["adaptive_fingers"]
+    length = choice["adaptive_length"]
+    finger = max(MIN_FINGER, round_width(bias_width * length / choice["tail_length"]))
+    for name, count in (("M21", diode), ("M26", diode), ("M22", tail_count),
+                        ("M27", tail_count)):
+        sizes[name] = device(ADAPTIVE, finger, length, count)
+    width = choice["follower_width"]
+    for name in ("M23", "M28"):
+        sizes[name] = device(FOLLOWER, width / fingers_for(width), choice["follower_length"],
+                             fingers_for(width))
+    return sizes
+
+
+def fd_clamp_level(lookup, sizes, gate, current):
+    """Subtraction node held by the follower: its gate voltage less its VGS at the shortfall."""
+    size = sizes["M23"]
+    level = 0.2
+    for _ in range(12):
+        point = lookup.at(FOLLOWER, size["l"], lookup.table.vdd - level, "density",
+                          current / aspect(size), vsb=min(max(level, 0.0), 0.3))
+        previous = level
+        level = gate - point["vgs"]
+        if abs(level - previous) < 0.0005:
+            break
+    return level, point
+
+
+def fd_evaluate_corner(lookup, corner, sizes, spec):
+    """Operating point, margins, gain, poles, loops, currents of a fully differential OTA."""
+    vdd = tables.CORNERS[corner]["vdd"]
+    vcm = vdd / 2
+    ratio = spec["mirror_ratio"]
+    m = sizes
+    lower_kind = m["M7"]["device"]
+
+    # bias diode, tail current and tail node
+    point9 = lookup.diode(TAIL, m["M9"]["l"], spec["bias_current"] / aspect(m["M9"]))
+    tail = spec["bias_current"] * spec["tail_ratio"]
+    source = 0.2
+    for _ in range(8):
+        current = tail / 2
+        point3 = lookup.diode(MIRROR, m["M3"]["l"], current / aspect(m["M3"]))
+        drain = vdd - point3["vgs"]
+        point1 = lookup.at(PAIR, m["M1"]["l"], max(drain - source, 0.05), "density",
+                           current / aspect(m["M1"]), vsb=max(source, 0.0))
+        previous = source
+        source = vcm - point1["vgs"]
+        if source < float(lookup.table.vds[0]):
+            raise SizingError(f"{corner}: tail node at {source:.3f} V, below the table")
+        point10 = lookup.at(TAIL, m["M10"]["l"], source, "vgs", point9["vgs"])
+        tail = point10["density"] * aspect(m["M10"])
+        if abs(source - previous) < 0.0005:
+            break
+    current = tail / 2
+
+    # feed, nMOS diode, trim sinks and replica
+    feed = current * m["M5"]["nf"] / m["M3"]["nf"]
+    point7 = lookup.diode(lower_kind, m["M7"]["l"], feed / aspect(m["M7"]))
+    point5 = lookup.at(MIRROR, m["M5"]["l"], vdd - point7["vgs"], "density",
+                       feed / aspect(m["M5"]))
+    point17 = lookup.diode(lower_kind, m["M17"]["l"], spec["bcm_current"] / aspect(m["M17"]))
+
+    # subtraction nodes: the losing node sits at the clamp level
+    copy = current * m["M19"]["nf"] / m["M3"]["nf"]
+    shortfall = (FD_DEAD_ZONE - 1) * copy
+    clamp, point23 = fd_clamp_level(lookup, m, point9["vgs"], shortfall)
+    point20 = lookup.at(lower_kind, m["M20"]["l"], max(clamp, 0.05), "density",
+                        FD_DEAD_ZONE * copy / aspect(m["M20"]))
+    point19 = lookup.at(MIRROR, m["M19"]["l"], vdd - clamp, "density", copy / aspect(m["M19"]))
+    point21 = lookup.diode(ADAPTIVE, m["M21"]["l"], FD_CLAMP_SHARE * copy / aspect(m["M21"]))
+    point23["vsb"] = clamp
+    adaptive = fd_adaptive_factor(spec) * FD_CLAMP_SHARE * 2 * current
+    point22 = lookup.at(ADAPTIVE, m["M22"]["l"], source, "density", adaptive / aspect(m["M22"]))
+
+    levels = []
+    for level in OUTPUT_LEVELS:
+        outp, outn = vcm + level, vcm - level
+        entry = {"outp": outp, "outn": outn, "margins": {}}
+        for side, out in (("p", outp), ("n", outn)):
+            push = lookup.at(MIRROR, m["M6"]["l"], vdd - out, "density",
+                             ratio * current / aspect(m["M6"]))
+            sink = lookup.at(lower_kind, m["M8"]["l"], out, "density",
+                             ratio * current / (aspect(m["M8"]) + aspect(m["M15"])))
+            entry[side] = {"push": push, "sink": sink}
+        margins = {
+            "M1": drain - source - point1["vdsat"], "M3": point3["vgs"] - point3["vdsat"],
+            "M5": vdd - point7["vgs"] - point5["vdsat"],
+            "M6": vdd - outp - entry["p"]["push"]["vdsat"],
+            "M12": vdd - outn - entry["n"]["push"]["vdsat"],
+            "M7": point7["vgs"] - point7["vdsat"],
+            "M8": outp - entry["p"]["sink"]["vdsat"], "M15": outp - entry["p"]["sink"]["vdsat"],
+            "M14": outn - entry["n"]["sink"]["vdsat"], "M16": outn - entry["n"]["sink"]["vdsat"],
+            "M9": point9["vgs"] - point9["vdsat"], "M10": source - point10["vdsat"],
+            "M17": point17["vgs"] - point17["vdsat"],
+            "M19": vdd - clamp - point19["vdsat"], "M20": clamp - point20["vdsat"],
+            "M21": point21["vgs"] - point21["vdsat"], "M22": source - point22["vdsat"],
+        }
+        for left, right in FD_PAIRS:
+            if left in margins and right not in margins:
+                margins[right] = margins[left]
+            elif right in margins and left not in margins:
+                margins[left] = margins[right]
+        entry["margins"] = margins
+        levels.append(entry)
+
+    # half-circuit Gm and gain; gds1 and gds3 take a little of the pair's current at d1
+    gm1 = point1["gm"] * scale(m["M1"])
+    gm3 = point3["gm"] * scale(m["M3"])
+    gm7 = point7["gm"] * scale(m["M7"])
+    share = gm3 / (gm3 + point1["gds"] * scale(m["M1"]) + point3["gds"] * scale(m["M3"]))
+    transconductance = 2 * ratio * gm1 * share
+    for entry in levels:
+        gains = []
+        for side in ("p", "n"):
+            load = entry[side]["push"]["gds"] * scale(m["M6"]) \
+                + entry[side]["sink"]["gds"] * (scale(m["M8"]) + scale(m["M15"]))
+            gains.append(transconductance / load)
+        entry["gain"] = min(gains)
+        entry["gain_db"] = 20 * math.log10(entry["gain"])
+
+    # node capacitances and poles
+    middle = levels[OUTPUT_LEVELS.index(0.0)]
+    pair_drain = (point1["capbd"] + point1["cgdo"]) * scale(m["M1"])
+    gates = (point3["cgate"] * (scale(m["M3"]) + scale(m["M5"]) + scale(m["M19"]))
+             + middle["p"]["push"]["cgate"] * scale(m["M6"]))
+    sink_gate = middle["p"]["sink"]["cgate"]
+    capacitance = {
+        "d1": gates + point3["capbd"] * scale(m["M3"]) + pair_drain + FD_WIRE["d1"],
+        "d5": point7["cgate"] * scale(m["M7"]) + sink_gate * (scale(m["M8"]) + scale(m["M25"]))
+        + point7["capbd"] * scale(m["M7"]) + (point5["capbd"] + point5["cgdo"]) * scale(m["M5"])
+        + FD_WIRE["d5"],
+    }
+    output = (middle["p"]["push"]["capbd"] + middle["p"]["push"]["cgdo"]) * scale(m["M6"]) \
+        + (middle["p"]["sink"]["capbd"] + middle["p"]["sink"]["cgdo"]) \
+        * (scale(m["M8"]) + scale(m["M15"]))
+    poles = {
+        "M4/M6": gm3 / (2 * math.pi * capacitance["d1"]),
+        "M3/M5": gm3 / (2 * math.pi * capacitance["d1"]),
+        "M7/M8": gm7 / (2 * math.pi * capacitance["d5"]),
+    }
+    weakest = min(entry["gain"] for entry in levels)
+    loops = {}
+    for name, loop in spec["loops"].items():
+        load = loop_load(loop, corner) + output
+        unity = loop["feedback"] * transconductance / (2 * math.pi * load)
+        loops[name] = {
+            "feedback": loop["feedback"], "load": load, "unity": unity,
+            "pole_ratio": min(poles.values()) / unity,
+            "phase_margin": phase_margin(weakest, loop["feedback"], transconductance, load, poles),
+        }
+
+    # supply: tail, two feeds, two pushes, two copies from vdd, bias and replica
+    supply = tail + 2 * feed + 2 * ratio * current + 2 * FD_DEAD_ZONE * copy \
+        + spec["bias_current"] \
+        + spec["bcm_current"]
+    points = {"M1": point1, "M3": point3, "M5": point5, "M6": middle["p"]["push"],
+              "M7": point7, "M8": middle["p"]["sink"], "M9": point9, "M10": point10,
+              "M17": point17, "M19": point19, "M20": point20, "M21": point21, "M22": point22,
+              "M23": point23}
+    return {
+        "corner": corner, "vdd": vdd, "tail": tail, "source": source, "drain": drain,
+        "levels": levels, "gm1": gm1, "gm3": gm3, "gm7": gm7,
+        "transconductance": transconductance, "capacitance": capacitance, "poles": poles,
+        "loops": loops, "output_capacitance": output, "clamp": clamp,
+        "diode_vgs": point21["vgs"], "vbcm": point17["vgs"], "trim_vgs": point7["vgs"],
+        "copy": copy, "supply": supply, "slew": fd_slew(spec, m, tail),
+        "input_capacitance": INPUT_SHARE * point1["cgate"] * scale(m["M1"]),
+        "gmid": {name: point["gm"] / point["id"] for name, point in points.items()},
+        "vsg": point3["vgs"],
+    }
+
+
+def fd_slew(spec, sizes, tail):
+    """Least output current of a side at the adaptive ceiling: the pull-down, whose trim share
+    stays at its quiescent current."""
+    ceiling = tail / (1 - fd_adaptive_factor(spec))
+    main = sizes["M8"]["nf"] / (sizes["M8"]["nf"] + sizes["M15"]["nf"])
+    return spec["mirror_ratio"] * ceiling * main
+
+
+def fd_offset_sigma(sizes, result):
+    """Differential input offset sigma from VT mismatch: pair, pMOS mirrors, nMOS mirrors."""
+    def sigma(name):
+        size = sizes[name]
+        return MATCHING[size["device"]] / math.sqrt(size["w"] * size["l"])
+
+    gmid = result["gmid"]
+    mirror = gmid["M3"] / gmid["M1"]
+    lower = gmid["M7"] / gmid["M1"]
+    variance = sigma("M1") ** 2 + sigma("M2") ** 2
+    variance += mirror ** 2 * sum(sigma(name) ** 2 for name in ("M3", "M4", "M5", "M6", "M11",
+                                                                "M12")) / 2
+    variance += lower ** 2 * sum(sigma(name) ** 2 for name in ("M7", "M8", "M13", "M14")) / 2
+    return math.sqrt(variance)
+
+
+def fd_summarize(spec, sizes, results):
+    """The worst of every figure over corners and output levels."""
+    cold = results[HEADROOM_CORNER]
+    return {
+        "gain_db": min(entry["gain_db"] for result in results.values()
+                       for entry in result["levels"]),
+        "headroom": min(min(entry["margins"].values()) for entry in cold["levels"]),
+        "vsg": cold["vsg"],
+        "gm": results[SPEED_CORNER]["gm1"],
+        "least_pole": min(min(result["poles"].values()) for result in results.values()),
+        "pole_ratio": {loop: min(result["loops"][loop]["pole_ratio"]
+                                 for result in results.values()) for loop in spec["loops"]},
+        "phase_margin": {loop: min(result["loops"][loop]["phase_margin"]
+                                   for result in results.values()) for loop in spec["loops"]},
+        "slew": min(result["slew"] for result in results.values()),
+        "supply": results["tt"]["supply"] if "tt" in results else None,
+        "offset": max(fd_offset_sigma(sizes, result) for result in results.values()),
+        "input_capacitance": max(result["input_capacitance"] for result in results.values()),
+        "clamp_gap": min(result["diode_vgs"] - result["clamp"] for result in results.values()),
+    }
+
+
+def fd_violations(spec, summary):
+    """Design rules a fully differential sizing breaks, by name."""
+    broken = []
+    if summary["headroom"] < HEADROOM_DESIGN:
+        broken.append("headroom")
+    if summary["vsg"] > VSG_LIMIT:
+        broken.append("vsg")
+    if summary["gain_db"] < spec["gain_floor_db"]:
+        broken.append("gain")
+    if summary["gm"] < spec["gm_floor"]:
+        broken.append("gm")
+    if summary["slew"] < spec["slew_min"]:
+        broken.append("slew")
+    if summary["supply"] is not None and summary["supply"] > spec["supply_max"]:
+        broken.append("supply")
+    if summary["input_capacitance"] > spec["input_capacitance_max"]:
+        broken.append("input")
+    if summary["clamp_gap"] < FD_CLAMP_GAP:
+        broken.append("clamp")
+    floor = spec["pole_floor_hz"]
+    if floor is not None and summary["least_pole"] < floor:
+        broken.append("poles")
+    if summary["pole_ratio"]["hold"] < POLE_RATIO:
+        broken.append("poles_hold")
+    return broken
+
+
+def fd_report(name, spec, sizes, results, summary, log):
+    ratio = spec["mirror_ratio"]
+    choice = spec["choice"]
+    nominal = spec["bias_current"] * spec["tail_ratio"]
+    log(f"  choice: {describe_choice(choice)}, follower L {choice['follower_length']:g} um")
+    log(f"  currents: tail {nominal * 1e6:g} uA nominal (M10:M9 = {spec['tail_ratio']}), "
+        f"B = {ratio}, copies {sizes['M19']['nf']}/{sizes['M3']['nf']} of each pair current, "
+        f"A = {fd_adaptive_factor(spec):.4f} (ceiling {1 / (1 - fd_adaptive_factor(spec)):.2f} "
+        f"times the tail), trim share {sizes['M15']['nf']}/"
+        f"{sizes['M8']['nf'] + sizes['M15']['nf']}, replica on "
+        f"{spec['bcm_current'] * 1e6:g} uA")
+    cold = results[HEADROOM_CORNER]
+    hot = results[SPEED_CORNER]
+    log("  device  type            W um    L um  nf  finger   gm/ID hot/cold   "
+        "VDS-VDSAT mV at ss_cold, outp - vcm -0.35/0/+0.35 V (tables)")
+    for device_name in FD_NAMES:
+        size = sizes[device_name]
+        margins = "/".join(f"{entry['margins'][device_name] * 1e3:4.0f}"
+                           if device_name in entry["margins"] else "   -"
+                           for entry in cold["levels"])
+        gmid = (f"{hot['gmid'][device_name]:5.1f}/{cold['gmid'][device_name]:4.1f}"
+                if device_name in hot["gmid"] else "     -    ")
+        log(f"  {device_name:<6}  {size['device']:<14} {size['w']:6.2f}  {size['l']:5.2f}  "
+            f"{size['nf']:2d}  {size['finger']:5.2f}    {gmid}      {margins}")
+    log(f"  least VDS - VDSAT at ss_cold: {summary['headroom'] * 1e3:.0f} mV (design "
+        f"{HEADROOM_DESIGN * 1e3:.0f} mV, rule {HEADROOM_MIN * 1e3:.0f} mV); VSG(M3) "
+        f"{summary['vsg']:.3f} V, limit {VSG_LIMIT} V; M18 carries no DC current and the "
+        f"followers sit 1 V from saturation, so neither is listed")
+    log("  corner    gain dB -0.35/0/+0.35   gm1 uS  Gm uS  poles MHz d1 d5 | loop: fu MHz, "
+        "poles/fu, PM (estimate) | tail uA, slew uA, supply uA | clamp V, diode V, vbcm V")
+    for corner, result in results.items():
+        gains = "/".join(f"{entry['gain_db']:.1f}" for entry in result["levels"])
+        loops = " | ".join(
+            f"{loop}: {entry['unity'] / 1e6:4.1f}, {entry['pole_ratio']:.2f}, "
+            f"{entry['phase_margin']:.0f} deg" for loop, entry in result["loops"].items())
+        log(f"  {corner:<8}  {gains:<22}  {result['gm1'] * 1e6:5.0f}  "
+            f"{result['transconductance'] * 1e6:5.0f}  {result['poles']['M3/M5'] / 1e6:5.0f} "
+            f"{result['poles']['M7/M8'] / 1e6:5.0f} | {loops} | {result['tail'] * 1e6:5.1f}, "
+            f"{result['slew'] * 1e6:5.1f}, {result['supply'] * 1e6:5.1f} | "
+            f"{result['clamp']:.3f}, {result['diode_vgs']:.3f}, {result['vbcm']:.3f}")
+    log(f"  least gain {summary['gain_db']:.1f} dB (floor {spec['gain_floor_db']:g} dB); "
+        f"gm1 at {SPEED_CORNER} {summary['gm'] * 1e6:.0f} uS (floor {spec['gm_floor'] * 1e6:g} uS); "
+        f"pull-down at the ideal ceiling {summary['slew'] * 1e6:.1f} uA a side (floor "
+        f"{spec['slew_min'] * 1e6:g} uA; the tail reaches about 0.9 of the ceiling); "
+        f"supply at tt {summary['supply'] * 1e6:.1f} uA (budget {spec['supply_max'] * 1e6:g} uA)")
+    log(f"  least mirror pole {summary['least_pole'] / 1e6:.0f} MHz, "
+        f"{summary['pole_ratio']['hold']:.2f} times the hold loop's crossover; "
+        f"clamp below the adaptive diode by {summary['clamp_gap'] * 1e3:.0f} mV or more")
+    log(f"  offset sigma (VT mismatch): {summary['offset'] * 1e3:.2f} mV; input capacitance "
+        f"per input (estimate): {summary['input_capacitance'] * 1e15:.0f} fF")
+    broken = fd_violations(spec, summary)
+    log(f"  design rules: {', '.join(broken) + ' broken' if broken else 'all met'}")
+
+
+def fd_family(lookups, log):
+    """Sizes, figures and netlist comparison of the fully differential OTAs."""
+    family = {}
+    for name, spec in FD_OTAS.items():
+        log(f"{name} ({spec['about']}), B = {spec['mirror_ratio']}")
+        sizes = fd_sizes(lookups, spec)
+        results = {corner: fd_evaluate_corner(lookup, corner, sizes, spec)
+                   for corner, lookup in lookups.items()}
+        summary = fd_summarize(spec, sizes, results)
+        fd_report(name, spec, sizes, results, summary, log)
+        family[name] = {"sizes": sizes, "summary": summary}
+    return family
+
+
 def main(argv):
-    if len(argv) > 1 and argv[1] == "noise":
-        import noise
-        return noise.main(argv[1:])
     if len(argv) != 3:
-        print("usage: sizing.py TABLES_FOLDER OUT_FOLDER\n"
-              "       sizing.py noise TABLES_FOLDER OUT_FOLDER", file=sys.stderr)
+        print("usage: sizing.py TABLES_FOLDER OUT_FOLDER", file=sys.stderr)
         return 2
     source, out = argv[1], argv[2]
     started = time.time()
@@ -877,11 +1356,23 @@ def main(argv):
         log(f"{os.path.relpath(path, tables.PROJECT)}: "
             + (f"differs at {', '.join(differing)}" if differing else "carries these sizes"))
 
+    # size the fully differential family and compare its netlists
+    family = fd_family(lookups, log)
+    for name, entry in family.items():
+        path = os.path.join(tables.PROJECT, "circuits", f"{name}.spice")
+        differing = netlist_differences(path, name, entry["sizes"], FD_NAMES)
+        log(f"{os.path.relpath(path, tables.PROJECT)}: "
+            + (f"differs at {', '.join(differing)}" if differing else "carries these sizes"))
+
     os.makedirs(out, exist_ok=True)
     sizes = {name: {device_name: {key: entry["sizes"][device_name][key]
                                   for key in ("device", "w", "l", "nf")}
                     for device_name in NAMES}
              for name, entry in everything.items()}
+    sizes.update({name: {device_name: {key: entry["sizes"][device_name][key]
+                                       for key in ("device", "w", "l", "nf")}
+                         for device_name in FD_NAMES}
+                  for name, entry in family.items()})
     with open(os.path.join(out, "sizes.json"), "w") as handle:
         json.dump(sizes, handle, indent=2)
     log(f"Sizes written to {os.path.join(out, 'sizes.json')}; {time.time() - started:.0f} s, "

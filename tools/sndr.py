@@ -36,6 +36,10 @@ DC_WORDS = 8192
 DC_SEED = 1
 MEAN_BATCHES = 16
 FULL_SCALE_VOLTS = 0.5
+# tones at these fractions of each ratio's band, at -6 dBFS
+TONE_FRACTIONS = (0.25, 0.5, 0.6)
+TONE_SEEDS = SEEDS
+HARMONICS = 5
 
 
 def corner_parameters(corner, out):
@@ -166,6 +170,92 @@ def seeds_table(pool, compiled, parameters, out, corner):
               f"{decimated[ratio]['mean']:.2f} dB (single runs {min(single):.2f} to {max(single):.2f} dB)",
               flush=True)
     return {"mean": mean, "each": each, "first": runs[0], "decimated": decimated}
+
+
+def folded_bin(position, length):
+    """The bin of a record of length samples that a bin of any whole position aliases to."""
+    position %= length
+    return min(position, length - position)
+
+
+def tone_bins(ratio, fractions=TONE_FRACTIONS, harmonics=HARMONICS):
+    """A tone bin near each fraction of the words' band at a ratio, on a whole bin of both records.
+
+    A bin of the 65,536-cycle run is the same bin of the words' record, so each tone is the odd bin
+    nearest its fraction (the lower on a tie) whose harmonics up to the given order fold into the words'
+    band clear of the tone's lobe, of DC and of the Nyquist bin.
+    """
+    if ratio not in RATIOS:
+        raise spectrum.SpectrumError(f"decimation ratio {ratio} is not one of {', '.join(map(str, RATIOS))}")
+    length = spectrum.SAMPLES // ratio
+    top = length // 2
+    clearance = 2 * spectrum.TONE_HALF_WIDTH + 1
+    low = spectrum.BAND_BINS[0] + spectrum.TONE_HALF_WIDTH
+    high = top - spectrum.TONE_HALF_WIDTH
+    bins = []
+    for fraction in fractions:
+        if not 0 < fraction < 1:
+            raise spectrum.SpectrumError(f"tone at {fraction} of the band, expected between 0 and 1")
+        target = fraction * top
+        candidates = sorted(range(low | 1, high + 1, 2), key=lambda position: (abs(position - target), position))
+        for position in candidates:
+            folded = [folded_bin(order * position, length) for order in range(2, harmonics + 1)]
+            if all(abs(alias - position) >= clearance and clearance <= alias <= top - clearance
+                   for alias in folded):
+                bins.append(position)
+                break
+        else:
+            raise spectrum.SpectrumError(f"no tone bin near {fraction} of the band at R = {ratio}")
+    return bins
+
+
+def tone_run(compiled, parameters, folder, name, tone_bin, seed, phase, ratios):
+    """Tone and noise power and SNDR of the RTL's words at each ratio given, from one 65,536-cycle run
+    at -6 dBFS with its tone on a bin of the run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    bits_path = folder / f"{name}.txt"
+    stream_path = folder / f"{name}_stream.txt"
+    model.run_model(compiled, parameters, counted=spectrum.SAMPLES, samples=spectrum.SAMPLES,
+                    settle_cycles=model.SETTLE_CYCLES, amplitude=0.5, tone_bin=tone_bin, phase=phase,
+                    flands_seed=seed, bits=bits_path, stream=stream_path)
+    stream = model.read_stream(stream_path, bits=spectrum.read_bits(bits_path))
+    words = {}
+    for ratio in ratios:
+        record = model.counted_words(stream, ratio, folder / f"{name}_words{ratio}")
+        tone, noise = spectrum.word_tone_and_noise(record, ratio, tone_bin)
+        words[ratio] = {"tone": tone, "noise": noise, "sndr": 10 * math.log10(tone / noise)}
+    stream_path.unlink()
+    return words
+
+
+def tone_table(pool, compiled, parameters, out, corner, seeds=TONE_SEEDS):
+    """The words' SNDR at -6 dBFS against the tone's frequency, TONE_FRACTIONS of each ratio's band, from
+    the mean noise power over seeds; ratios that want the same bin share its runs."""
+    wanted = {ratio: tone_bins(ratio) for ratio in RATIOS}
+    runs_by_bin = {}
+    for ratio, bins in wanted.items():
+        for position in bins:
+            runs_by_bin.setdefault(position, []).append(ratio)
+    generator = np.random.default_rng(20261226)
+    phases = 2 * np.pi * (np.arange(seeds) + generator.uniform(0, 1, seeds)) / seeds
+    jobs = {(position, seed): pool.submit(tone_run, compiled, parameters, out / corner / "tones",
+                                          f"bin{position}_seed{seed}", position, seed, phase, ratios)
+            for position, ratios in sorted(runs_by_bin.items())
+            for seed, phase in zip(range(1, seeds + 1), phases)}
+    rows = []
+    for ratio in RATIOS:
+        for position in wanted[ratio]:
+            words = [jobs[(position, seed)].result()[ratio] for seed in range(1, seeds + 1)]
+            mean = 10 * math.log10(np.mean([w["tone"] for w in words]) / np.mean([w["noise"] for w in words]))
+            each = [w["sndr"] for w in words]
+            frequency = position * filter_response.CLOCK / spectrum.SAMPLES
+            fraction = position / (spectrum.SAMPLES // ratio // 2)
+            rows.append({"ratio": ratio, "fraction": fraction, "bin": position, "frequency": frequency,
+                         "mean": mean, "each": each})
+            print(f"  {corner} R = {ratio}, tone on bin {position} ({frequency:.0f} Hz, {fraction:.2f} of the band): "
+                  f"mean noise power of {seeds} seeds gives {mean:.2f} dB (single runs {min(each):.2f} to "
+                  f"{max(each):.2f} dB)" + ("; under the limit" if mean < LIMIT_DB else ""), flush=True)
+    return rows
 
 
 def mean_error(words, reference, batches=MEAN_BATCHES):
@@ -347,16 +437,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("--docs", type=pathlib.Path, default=ROOT / "doc")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--only", choices=("tones",), help="run only the words' table against tone frequency")
     arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error("--workers must be 1 or more")
     out = arguments.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     started = time.time()
     try:
         compiled = model.compile_model(out)
         results = {}
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
             for corner in CORNERS:
                 parameters = corner_parameters(corner, out)
+                print(f"sndr: {corner}, the decimator's RTL words at -6 dBFS against the tone's frequency, "
+                      f"{TONE_SEEDS} seeds a tone, " + "; ".join(
+                          f"R = {ratio} on bins " + ", ".join(map(str, tone_bins(ratio))) for ratio in RATIOS),
+                      flush=True)
+                tones = tone_table(pool, compiled, parameters, out, corner)
+                if arguments.only == "tones":
+                    results[corner] = {"tones": tones}
+                    continue
                 print(f"sndr: {corner}, {SEEDS} seeds and start phases at -6 dBFS", flush=True)
                 seeds = seeds_table(pool, compiled, parameters, out, corner)
                 print(f"sndr: {corner}, input level from {LEVELS_DBFS[0]} dBFS to full scale and "
@@ -369,15 +471,29 @@ def main(argv=None):
                       f"{DC_RATIO} each, all on seed {DC_SEED} so that the noise sources' own means fall into the "
                       f"offset; full scale is 2^23 steps, 0.5 V", flush=True)
                 dc = dc_table(pool, compiled, parameters, out, corner)
-                results[corner] = {"seeds": seeds, "levels": levels, "distortion": distortion, "dc": dc}
-        print("sndr: the decimator's frequency response, from the sinc3 kernel", flush=True)
-        response = filter_response.report(log=lambda text: print(text, flush=True))
-        plots(results, out, arguments.docs)
+                results[corner] = {"seeds": seeds, "levels": levels, "distortion": distortion, "dc": dc,
+                                   "tones": tones}
+        if arguments.only != "tones":
+            print("sndr: the decimator's frequency response, from the sinc3 kernel", flush=True)
+            response = filter_response.report(log=lambda text: print(text, flush=True))
+            plots(results, out, arguments.docs)
     except (model.ModelError, spectrum.SpectrumError, model_parameters.ParameterError, decimator.DecimatorError,
             filter_response.FilterError, OSError) as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1
     print("sndr: summary", flush=True)
+    for corner in CORNERS:
+        rows = results[corner]["tones"]
+        under = [row for row in rows if row["mean"] < LIMIT_DB]
+        print(f"  {corner} RTL words from the model, -6 dBFS, {TONE_SEEDS} seeds a tone, against the tone's "
+              "frequency: " + "; ".join(f"R = {row['ratio']} {row['frequency']:.0f} Hz {row['mean']:.2f} dB"
+                                        for row in rows), flush=True)
+        print(f"  {corner}: under {LIMIT_DB:g} dB at " + (", ".join(
+            f"R = {row['ratio']} {row['frequency']:.0f} Hz ({row['fraction']:.2f} of the band)" for row in under)
+            if under else "no tone"), flush=True)
+    if arguments.only == "tones":
+        print(f"sndr: {time.strftime('%Y-%m-%d')}, {time.time() - started:.0f} s", flush=True)
+        return 0
     for corner in CORNERS:
         high = [row for row in results[corner]["levels"] if row[1] == HIGH_LEVEL][0]
         print(f"  {corner}: mean of {SEEDS} seeds {results[corner]['seeds']['mean']:.2f} dB at -6 dBFS; "

@@ -1,0 +1,56 @@
+* FLANDS fully differential OTA of the first integrator
+.subckt flands_fd_ota1 inp inn outp outn cmfb vbcm ibias ibcm vdd vss
+* input pair: gm/ID 19 at ss_hot gives gm 370 uS a device, half-circuit Gm 720 uS; L = 1 um holds each input near 0.19 pF
+xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=59.4 l=1 nf=12 ad=8.613 as=10.0485 pd=62.88 ps=73.36
+xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=59.4 l=1 nf=12 ad=8.613 as=10.0485 pd=62.88 ps=73.36
+* pMOS diodes and pushes of 8 fingers, B = 1, so that one finger is a copy; feeds of 4 fingers, half a side,
+* to save current; VSG 1.18 V at ss_cold, L = 0.5 um puts the diode-node pole near 250 MHz at ss_hot
+* (chopping removes the 1/f noise that set L = 1 um)
+xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
+xm4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
+xm5 d5 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44
+xm6 outp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
+xm11 d6 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44
+xm12 outn d1 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
+* nMOS mirrors: 4-finger diodes on the feeds, gm/ID 12 at ss_hot for a pole near 250 MHz; L = 1 um for the
+* Early voltage; each output's sink is 7 fingers on the diode and 1 trim finger on cmfb
+xm7 d5 d5 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 nf=4 ad=0.667 as=1.0005 pd=5.76 ps=8.64
+xm8 outp d5 vss vss sky130_fd_pr__nfet_01v8 w=8.05 l=1 nf=7 ad=1.334 as=1.334 pd=11.52 ps=11.52
+xm13 d6 d6 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 nf=4 ad=0.667 as=1.0005 pd=5.76 ps=8.64
+xm14 outn d6 vss vss sky130_fd_pr__nfet_01v8 w=8.05 l=1 nf=7 ad=1.334 as=1.334 pd=11.52 ps=11.52
+xm15 outp cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xm16 outn cmfb vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+* bias diode on 5 uA and an 8-finger tail for 40 uA; gm/ID 16 keeps the tail 100 mV out of triode at ss_cold
+xm9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=2 nf=1 ad=1.3195 as=1.3195 pd=9.68 ps=9.68
+xm10 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=36.4 l=2 nf=8 ad=5.278 as=6.5975 pd=38.72 ps=48.4
+* replica of one trim finger on ibcm = 2.5 uA, the trim finger's nominal current, so vbcm is its gate voltage;
+* M18, always on, ties vbcm to the replica and carries no DC current
+xm17 ibcm ibcm vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xm18 vbcm vdd ibcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* subtraction node excess1 takes i1 - i2: one-finger copies of i1 (pMOS) and i2 (nMOS), each 1/8 of a side;
+* the nMOS copy's finger is 1.5 times wider, a dead zone that keeps both nodes on their clamps at balance
+xm19 excess1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.95 l=0.5 nf=1 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
+xm20 excess1 d6 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+* adaptive diode and tail device at M9's W/L and L = 0.5 um, so that a copy's current charges their gates within
+* a few ns of a phase edge: 11 fingers on 2 of a copy of 1/8 give A = 0.69, so that
+* the pull-down, 7/8 of the mirror while the trim finger holds its quiescent current, reaches 80 uA at ss_cold
+xm21 excess1 excess1 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 nf=2 ad=0.3335 as=0.667 pd=2.88 ps=5.76
+xm22 tail excess1 vss vss sky130_fd_pr__nfet_01v8 w=12.65 l=0.5 nf=11 ad=2.001 as=2.001 pd=17.28 ps=17.28
+* clamp follower from vdd on M9's gate: W/L = 10 holds the losing node near 0.2 V at ss_cold, about 100 mV above
+* the sink's VDSAT, and at least 150 mV below the adaptive diode's VGS at any corner
+xm23 vdd ibias excess1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* subtraction node excess2 takes i2 - i1, as excess1
+xm24 excess2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.95 l=0.5 nf=1 ad=0.8555 as=0.8555 pd=6.48 ps=6.48
+xm25 excess2 d5 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xm26 excess2 excess2 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 nf=2 ad=0.3335 as=0.667 pd=2.88 ps=5.76
+xm27 tail excess2 vss vss sky130_fd_pr__nfet_01v8 w=12.65 l=0.5 nf=11 ad=2.001 as=2.001 pd=17.28 ps=17.28
+xm28 vdd ibias excess2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* estimated wire loads
+ctail tail vss 3f
+cd1 d1 vss 4f
+cd2 d2 vss 4f
+cd5 d5 vss 3f
+cd6 d6 vss 3f
+cexcess1 excess1 vss 2f
+cexcess2 excess2 vss 2f
+.ends flands_fd_ota1

@@ -206,7 +206,7 @@ The same run passes each seed's bits through the decimator's RTL in Icarus at ea
 | INL from −0.9 to +0.9 of full scale, ppm of full scale | −410 to +378 | −425 to +375 |
 | rms noise at mid-rail in 24-bit steps (noise-free bits), R = 64, 128, 256 | 431 (12.5), 243 (13.4), 201 (13.6) | 460 (12.4), 262 (13.2), 217 (13.5) |
 
-At R = 128 the words read about 1 dB above the bits, because the filter's droop removes shaped noise near 4 kHz. R = 64 keeps a band up to 8 kHz that holds the modulator's shaped noise above 4 kHz, so it gives about 75 dB. The INL stays within about ±150 ppm up to ±0.63 of full scale and steepens past ±0.72, where a steady input drives the model's integrators beyond the swing the loop is scaled for (`doc/design_notes.rst`).
+At R = 128 the words read about 1 dB above the bits, because the filter's droop removes shaped noise near 4 kHz. The datasheet's table of the words' SNDR against the tone's frequency (Decimator, Decimated words; model, `make sndr`, 2026-12-26) shows the same droop costing the tone: at ss_hot the words fall under 80 dB at R = 128 from about 0.6 of the band (79.07 dB at 2,422 Hz), and at every tone at R = 64. R = 64 keeps a band up to 8 kHz that holds the modulator's shaped noise above 4 kHz, so it gives about 75 dB. The INL stays within about ±150 ppm up to ±0.63 of full scale and steepens past ±0.72, where a steady input drives the model's integrators beyond the swing the loop is scaled for (`doc/design_notes.rst`).
 
 ## Crossings and DC range
 
