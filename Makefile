@@ -7,8 +7,12 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
 # cores of each configuration run side by side
-# The models configuration holds the long transients and takes every core; each drawn block takes one.
-CORES_flands := $(shell nproc)
+# The two models configurations hold the long transients and share the cores, three eighths and five eighths,
+# because the fully differential one carries the longer transients and the more mismatch runs; each drawn
+# block takes one.
+CORES := $(shell nproc)
+CORES_flands := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
+CORES_flands_fd := $(shell echo $$(( $(CORES) * 5 / 8 > 0 ? $(CORES) * 5 / 8 : 1 )))
 
 .PHONY: all tables sizing test signoff modulator pilot clean layout extracted $(RUNS)
 
@@ -70,7 +74,7 @@ fd-pilot:
 
 .PHONY: sndr
 
-# model SNDR: eight seeds at both slow corners, the level sweep and 0.9 of full scale; the decimator's words at each R, at 21 DC inputs and at mid-rail, and its frequency response; outside CI
+# model SNDR: eight seeds at both slow corners, the level sweep and 0.9 of full scale; the decimator's words at each R, at three tone frequencies in each band, at 21 DC inputs and at mid-rail, and its frequency response; outside CI
 sndr:
 	$(PYTHON) tools/sndr.py build/sndr
 

@@ -60,6 +60,9 @@ xload outp outn vcm vrefp vrefn y2p y2n y2p y2n y2sump y2sumn cmfb2 vbcm2 ibias2
 + p2 p2b lo hi hi lo vdd 0 flands_fd_int2
 xcmp y2p y2n p1 q qb vdd 0 flands_comparator
 
+* start each operating point from its output levels: the closed loops also hold an all-off solution
+.nodeset v(outp)={vcm+shift} v(outn)={vcm-shift} v(cmfb)=0.65
+
 .control
 foreach phase 2 1
   if $phase = 2

@@ -55,6 +55,9 @@ lcm cmset cmfb 1g
 * next stage: the comparator, strobed in phi1
 xload outp outn p1 q qb vdd 0 flands_comparator
 
+* start each operating point from its output levels: the closed loops also hold an all-off solution
+.nodeset v(outp)={vcm+shift} v(outn)={vcm-shift} v(cmfb)=0.65
+
 .control
 foreach phase 2 1
   if $phase = 2

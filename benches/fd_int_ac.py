@@ -16,7 +16,9 @@ MODES = {"d": 1, "c": 2}
 # Devices whose gate or source sits on a subtraction node (the adaptive diodes, their tail devices
 # and the clamp followers) carry current only while the pair is unbalanced or a clamp catches a
 # shortfall, so they may fall under the 1 % filter at one operating point and not at another.
+# The device that ties vbcm to the replica diode carries no DC current at all.
 SUBTRACTION_NODES = ("excess1", "excess2")
+GATE_ONLY_NET = "vbcm"
 
 
 def half(run, mode):
@@ -52,7 +54,8 @@ def ota_counts(deck_text):
         tokens = line.split()
         if tokens and tokens[0].lower().startswith("x") and re.search(r"sky130_fd_pr__[np]fet", line):
             devices += 1
-            conditional += tokens[2] in SUBTRACTION_NODES or tokens[3] in SUBTRACTION_NODES
+            conditional += (tokens[2] in SUBTRACTION_NODES or tokens[3] in SUBTRACTION_NODES
+                            or tokens[1] == GATE_ONLY_NET)
     if devices == 0:
         raise SystemExit(f"fd_int_ac: no transistor in circuits/{ota}.spice")
     return devices - conditional, devices
@@ -64,7 +67,7 @@ def main():
 
     # saturation margin over every operating point
     least, most = ota_counts((folder / "run.sp").read_text())
-    print(f"OTA of {most} devices, {most - least} of them conducting only under imbalance")
+    print(f"OTA of {most} devices, {most - least} of them conducting only under imbalance or not at all")
     parts = measure.sections(log)
     if len(parts) != 2 * len(LEVELS):
         raise SystemExit(f"fd_int_ac: found {len(parts)} operating points in run.log, expected {2 * len(LEVELS)}")

@@ -11,8 +11,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import fd_model
 import measure
-import model
-import model_parameters
 import modulator
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -142,19 +140,7 @@ def main():
     print(f"cm_error_mv = {common * 1e3:.2f}", flush=True)
 
     # the model over the same cycles, with this corner's parameters
-    try:
-        path, _ = fd_model.corner_parameters(folder, lambda text: print(text, flush=True))
-        compiled = model.compile_model(folder)
-        figures = model.run_model(compiled, path, reset_cycles=RESET_CYCLES, settle_cycles=SETTLE_CYCLES,
-                                  counted=counted, input=fraction)
-    except (model_parameters.ParameterError, model.ModelError, OSError) as error:
-        raise SystemExit(f"fd_modulator: model failed: {error}")
-    if int(figures["cycles"]) != counted:
-        raise SystemExit(f"fd_modulator: model counted {figures['cycles']:.0f} cycles, expected {counted}")
-    model_ones = int(figures["ones"])
-    print(f"ones_model = {model_ones}")
-    print(f"ones_gap = {abs(model_ones - ones)}")
-
+    modulator.model_ones(folder, ones, counted, fraction, fd_model.corner_parameters, "fd_modulator")
 
 if __name__ == "__main__":
     main()

@@ -32,11 +32,11 @@ xdut vinp vinn vcm vrefp vrefn y2p y2n outp outn outp outn sump sumn cmfb vbcm i
 + p1 p1b lo hi p2 p2b lo hi
 + hi lo lo hi lo hi vdd 0 flands_fd_int1
 
-* unity feedback at DC from each output to its summing node
-lclose_p outp closep 1g
-vshift_p closep sump 0
-lclose_n outn closen 1g
-vshift_n closen sumn 0
+* differential unity feedback at DC, the summing nodes' common mode at vcm as their charge holds it
+bclose_p closep 0 v = v(vcm) + (v(outp) - v(outn))/2
+lclose_p closep sump 1g
+bclose_n closen 0 v = v(vcm) - (v(outp) - v(outn))/2
+lclose_n closen sumn 1g
 
 * common-mode DC closure: Cc's steady charge, vcm - vbcm, applied through 1 GH
 rave_p outp average 1g
@@ -61,15 +61,18 @@ xint2 y1p2 y1n2 vcm vrefp vrefn out2p out2n out2p out2n sum2p sum2n cmfb2u vbcm2
 + lo hi lo hi lo hi vdd 0 flands_fd_int2
 ry1p2 vcm y1p2 1k
 ry1n2 vcm y1n2 1k
-lclose2_p out2p close2p 1g
-vshift2_p close2p sum2p 0
-lclose2_n out2n close2n 1g
-vshift2_n close2n sum2n 0
+bclose2_p close2p 0 v = v(vcm) + (v(out2p) - v(out2n))/2
+lclose2_p close2p sum2p 1g
+bclose2_n close2n 0 v = v(vcm) - (v(out2p) - v(out2n))/2
+lclose2_n close2n sum2n 1g
 rave2_p out2p average2 1g
 rave2_n out2n average2 1g
 bcm2 cmset2 0 v = v(vbcm2u) + v(average2) - v(vcm)
 lcm2 cmset2 cmfb2u 1g
 xcmp2 out2p out2n p1 q2 qb2 vdd 0 flands_comparator
+
+* start the operating point from mid-rail outputs: the closed loops also hold an all-off solution
+.nodeset v(outp)={vcm} v(outn)={vcm} v(out2p)={vcm} v(out2n)={vcm}
 
 .control
 op

@@ -349,36 +349,48 @@ def comparator_offset(folder, header, netlist):
     return values[0] * 1e-3
 
 
-def extract(folder, header, netlist, vdd, temperature, log=print):
-    """Every model parameter at one corner, from the block benches."""
-    parameters = {"sides": 1, "chop": 0, "vdd": vdd, "reference": 0.5, "temperature": temperature + CELSIUS}
+def block_parameters(parameters, folder, header, netlist, vdd, log, version):
+    """The integrators' and the comparator's parameters from one version's block benches, added to parameters.
 
-    log("model parameters: capacitances at 100 kHz")
-    parameters.update(capacitances(run_deck(folder, "capacitance",
-                                            with_includes(capacitance_deck(vdd), header, netlist))))
+    version maps "label", "capacitance" (deck text and reader), "benches" (AC and step deck of each
+    integrator) and the "error", "noise" and "step" fits.
+    """
+    label = version["label"]
+    deck, reader = version["capacitance"]
+    log(f"{label}: capacitances at 100 kHz")
+    parameters.update(reader(run_deck(folder, "capacitance", with_includes(deck(vdd), header, netlist))))
 
-    for index, (ac, step) in enumerate((("int1_ac.sp", "int1_step.sp"), ("int2_ac.sp", "int2_step.sp")), 1):
+    for index, (ac, step) in enumerate(version["benches"], 1):
         prefix = f"int{index}"
-        log(f"model parameters: {prefix} summing-node error at {len(LEVELS)} output levels")
-        coefficients, _ = error_fit(folder, f"{prefix}_error", ac, header, netlist)
+        log(f"{label}: {prefix} summing-node error at {len(LEVELS)} output levels")
+        coefficients, _ = version["error"](folder, f"{prefix}_error", ac, header, netlist)
         for order, value in enumerate(coefficients):
             parameters[f"{prefix}_error{order}"] = float(value)
-        log(f"model parameters: {prefix} summing-node noise")
-        noise = noise_fit(folder, f"{prefix}_noise", ac, header, netlist)
+        log(f"{label}: {prefix} summing-node noise")
+        noise = version["noise"](folder, f"{prefix}_noise", ac, header, netlist)
         parameters[f"{prefix}_thermal"] = noise["thermal"]
         parameters[f"{prefix}_flicker"] = noise["flicker"]
-        log(f"model parameters: {prefix} step")
-        steps = step_fit(folder, f"{prefix}_step", step, header, netlist, vdd)
+        log(f"{label}: {prefix} step")
+        steps = version["step"](folder, f"{prefix}_step", step, header, netlist, vdd)
         parameters[f"{prefix}_slew"] = steps["slew"]
         parameters[f"{prefix}_tau"] = steps["tau"]
         parameters[f"{prefix}_slew_ratio"] = steps["ratio"]
         if index == 1:
             parameters["phase_time"] = steps["phase_time"]
 
-    log("model parameters: comparator offset")
+    log(f"{label}: comparator offset")
     parameters["comparator_offset"] = comparator_offset(folder, header, netlist)
     parameters["comparator_noise"] = COMPARATOR_NOISE
     return parameters
+
+
+def extract(folder, header, netlist, vdd, temperature, log=print):
+    """Every model parameter at one corner, from the block benches."""
+    parameters = {"sides": 1, "chop": 0, "vdd": vdd, "reference": 0.5, "temperature": temperature + CELSIUS}
+    return block_parameters(parameters, folder, header, netlist, vdd, log, {
+        "label": "model parameters", "capacitance": (capacitance_deck, capacitances),
+        "benches": (("int1_ac.sp", "int1_step.sp"), ("int2_ac.sp", "int2_step.sp")),
+        "error": error_fit, "noise": noise_fit, "step": step_fit})
 
 
 def check_choices(parameters, where):
@@ -555,31 +567,8 @@ def extract_fd(folder, header, netlist, vdd, temperature, log=print):
 
     Capacitances are side p's; levels, errors, noise and steps are differential.
     """
-    parameters = {"vdd": vdd, "reference": 1.0, "temperature": temperature + CELSIUS, "sides": 2, "chop": 1}
-
-    log("fd model parameters: side p's capacitances at 100 kHz")
-    parameters.update(fd_capacitances(run_deck(folder, "capacitance",
-                                               with_includes(fd_capacitance_deck(vdd), header, netlist))))
-
-    for index, (ac, step) in enumerate((("fd_int1_ac.sp", "fd_int1_step.sp"), ("fd_int2_ac.sp", "fd_int2_step.sp")), 1):
-        prefix = f"int{index}"
-        log(f"fd model parameters: {prefix} differential summing-node error at {len(LEVELS)} output levels")
-        coefficients, _ = fd_error_fit(folder, f"{prefix}_error", ac, header, netlist)
-        for order, value in enumerate(coefficients):
-            parameters[f"{prefix}_error{order}"] = float(value)
-        log(f"fd model parameters: {prefix} differential noise, chopper held")
-        noise = fd_noise_fit(folder, f"{prefix}_noise", ac, header, netlist)
-        parameters[f"{prefix}_thermal"] = noise["thermal"]
-        parameters[f"{prefix}_flicker"] = noise["flicker"]
-        log(f"fd model parameters: {prefix} differential step")
-        steps = fd_step_fit(folder, f"{prefix}_step", step, header, netlist, vdd)
-        parameters[f"{prefix}_slew"] = steps["slew"]
-        parameters[f"{prefix}_tau"] = steps["tau"]
-        parameters[f"{prefix}_slew_ratio"] = steps["ratio"]
-        if index == 1:
-            parameters["phase_time"] = steps["phase_time"]
-
-    log("fd model parameters: comparator offset")
-    parameters["comparator_offset"] = comparator_offset(folder, header, netlist)
-    parameters["comparator_noise"] = COMPARATOR_NOISE
-    return parameters
+    parameters = {"sides": 2, "chop": 1, "vdd": vdd, "reference": 1.0, "temperature": temperature + CELSIUS}
+    return block_parameters(parameters, folder, header, netlist, vdd, log, {
+        "label": "fd model parameters", "capacitance": (fd_capacitance_deck, fd_capacitances),
+        "benches": (("fd_int1_ac.sp", "fd_int1_step.sp"), ("fd_int2_ac.sp", "fd_int2_step.sp")),
+        "error": fd_error_fit, "noise": fd_noise_fit, "step": fd_step_fit})

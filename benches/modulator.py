@@ -137,18 +137,23 @@ def main():
     print(f"supply_ua = {current * 1e6:.2f}", flush=True)
 
     # the model over the same cycles, with this corner's parameters
+    model_ones(folder, ones, counted, fraction, model.corner_parameters, "modulator")
+
+
+def model_ones(folder, ones, counted, fraction, parameters_at_corner, bench):
+    """Print the model's ones over the counted cycles, with this corner's parameters, and its gap to ones."""
     try:
-        path, _ = model.corner_parameters(folder, lambda text: print(text, flush=True))
+        path, _ = parameters_at_corner(folder, lambda text: print(text, flush=True))
         compiled = model.compile_model(folder)
         figures = model.run_model(compiled, path, reset_cycles=RESET_CYCLES, settle_cycles=SETTLE_CYCLES,
                                   counted=counted, input=fraction)
     except (model_parameters.ParameterError, model.ModelError, OSError) as error:
-        raise SystemExit(f"modulator: model failed: {error}")
+        raise SystemExit(f"{bench}: model failed: {error}")
     if int(figures["cycles"]) != counted:
-        raise SystemExit(f"modulator: model counted {figures['cycles']:.0f} cycles, expected {counted}")
-    model_ones = int(figures["ones"])
-    print(f"ones_model = {model_ones}")
-    print(f"ones_gap = {abs(model_ones - ones)}")
+        raise SystemExit(f"{bench}: model counted {figures['cycles']:.0f} cycles, expected {counted}")
+    found = int(figures["ones"])
+    print(f"ones_model = {found}")
+    print(f"ones_gap = {abs(found - ones)}")
 
 
 if __name__ == "__main__":

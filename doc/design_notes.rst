@@ -293,3 +293,61 @@ First fully differential integrator settling 1.26 % at ss_cold
 -------------------------------------------------------------
 
 The first ``fd_int1_step`` at every corner (``signoff sim signoff/flands_fd.toml fd_int1_step``, schematic, 2026-12-26) settled to 1.26 % at ss_cold and 0.43 % at ss_hot against 0.1 %. Two causes showed in the waveforms. The adaptive tail's diode and tail devices were fingers of M9's unit at L = 2 um, about 1 pF on each subtraction node, which a copy of an eighth of a side charged at about 5 mV/ns, so the adaptive current arrived some 100 ns into the slew. They now keep M9's W/L at L = 0.5 um, a sixteenth of the gate area, and the slew reaches about 82 uA a side within a few ns (0.67 % at ss_cold). The switches were then the rest. The first integrator's capacitors are twice the single-ended ones while its switches were single ``flands_tg`` gates, so each switch's RC in the integrating loop had doubled, and the settling tail ran with a 34 ns time constant. The bottom-plate and top-plate switches are now ``flands_fd_tg`` gates of twice the width (0.111 % at ss_cold, 0.053 % at ss_hot), and the summing-node side of the top plate takes three of them (0.060 % at ss_cold).
+
+The same setting on the fully differential modulator
+----------------------------------------------------
+
+``fd_modulator`` builds its deck with the same option line. Before it was adopted there, each corner ran once with it (in ``signoff run signoff/flands_fd.toml -j 4``) and once at the configuration's ``reltol=1e-4`` (the same bench through a scratch copy of the configuration whose command left the option line out), 2026-12-26, schematic, 10 us supply ramp, then 260 cycles at +0.25 of the differential full scale. The eight runs and the rest of the configuration shared the 8-core machine (load average 7.4 to 8.1), so the CPU times compare with each other only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ones, ``reltol=1e-4``
+     - CPU-s, ``reltol=1e-4``
+     - Ones, ``reltol=1e-3 method=gear klu``
+     - CPU-s, ``reltol=1e-3 method=gear klu``
+   * - tt
+     - 160
+     - 2125
+     - 160
+     - 1083
+   * - ss_cold
+     - 160
+     - 2188
+     - 160
+     - 1173
+   * - ss_hot
+     - 160
+     - 1967
+     - 160
+     - 1011
+   * - ff_hot
+     - 160
+     - 1925
+     - 161
+     - 1148
+
+Every count lies within one of the ``reltol=1e-4`` run. The common-mode figure ``cm_error_mv`` moves by up to 6 mV between the two settings (52.38 against 57.61 mV at ss_hot), because it is read at single instants of a waveform that each setting steps differently; read it with that spread in mind.
+
+Fully differential pilot
+------------------------
+
+``make fd-pilot`` (16 cycles after the 10 us ramp, schematic, 2026-12-26, the two corners side by side on an otherwise idle machine) took 66 CPU-s of ngspice at ss_cold and 56 CPU-s at ff_hot, and 3.6 and 3.1 minutes in all with the model's block benches. The whole 260 cycles then took 1011 to 1173 CPU-s under a load of eight (table above), about twice the single-ended transient under the same setting. ``fd_modulator`` allows 60 minutes a corner.
+
+Operating points of the closed fully differential benches
+---------------------------------------------------------
+
+In ``signoff run signoff/flands_fd.toml`` three of the 30 offset samples at tt and 10 of the 30 samples of ``fd_int2_ac`` at 1.55 V failed their operating point ("Transient op failed"), and ngspice's transient fallback carried others. With both outputs fed back to the inputs through the 1 GH closures, the benches also hold an all-off solution, with the outputs and the tail near 0 V. ``fd_ota_offset`` now starts from ``.nodeset`` values at mid-rail on the outputs, and ``fd_int1_ac`` and ``fd_int2_ac`` from the outputs' levels and 0.65 V on ``cmfb``; the 30 offset samples converge (sigma 2.86 mV for ota1 at tt), and so do all 60 samples of ``fd_int1_ac``.
+
+This is not yet mended for ``fd_int2_ac``: three of its 30 samples at ss_cold (sample 13 among them, at 1.6 and at 1.55 V) still land on the all-off solution, where only M9 conducts, and the saturation-margin reader refuses them, so ``fd_int2_mc_saturation`` and ``fd_int2_mc_gain`` have no figure. In the circuit the switched-capacitor feedback is precharged to vcm during reset and cannot reach that state; the state belongs to the bench's DC closures, which tie the summing nodes' common mode to the outputs'. A closure that held the summing nodes' common mode at vcm through behavioural sources was tried and dropped: it converged at the nominal point but left 25 of 30 samples on railed, non-physical operating points (outputs above vdd), a sign that ngspice's gmin stepping failed on it.
+
+Second fully differential OTA out of common-mode trim
+-----------------------------------------------------
+
+In the same run 16 of 30 mismatch samples of ``fd_int2_ac`` at ss_cold stopped in the saturation-margin reader, which found only 20 or 21 of ota2's always-on devices conducting. The two trim fingers had fallen to about 1 % of the largest current: with one finger in eight on ``cmfb``, the common-mode loop had used up its range against the push and sink mismatch that the pMOS and nMOS mirrors' differing VDS leave at L = 0.5 um, and the output common mode sat 26 to 45 mV low at the four corners even without mismatch (``fd_ota_offset``'s ``common2_mv``). A quarter of each sink now trims (six fingers on the mirror, two on ``cmfb``, one 8-finger sink in all). The common mode sits 12 to 21 mV low at ff_hot and ss_hot, and ``fd_int2_step`` still settles to 0.040 % at ss_cold, where the smaller mirror share slows the pull-down.
+
+Second fully differential OTA's offset over its row
+---------------------------------------------------
+
+``fd_ota_offset`` gives ota2 an offset of 8.45 mV sigma over 30 samples at tt (``signoff run signoff/flands_fd.toml``, schematic, 2026-12-26) against the project's 4 mV row, which the single-ended ota2 meets at 2.74 mV. The fully differential ota2 runs a 5 uA tail, half of the single-ended one's, and its pair of 11.5 um by 1 um was sized for gm and its mirrors at L = 0.5 um for their poles, so both the pair's and the mirrors' mismatch grow. The offset only shifts y2's centre, which the comparator's own 25 mV row bounds at the same node, and ota1 carries the offset row of the specification (2.85 mV). The row stays open in ``signoff/pending`` with its figure; a pair of four times the area would halve the pair's share.

@@ -68,10 +68,9 @@ def test_ota_gain_known_answer():
 
 
 def test_ota_counts_of_the_first_integrator():
-    print("fd_int_ac: ota1's devices, six of them on the subtraction nodes")
+    print("fd_int_ac: ota1's devices, six of them on the subtraction nodes and one with no DC current")
     least, most = fd_int_ac.ota_counts("xdut a b c flands_fd_int1\n")
-    assert most - least == 6
-    assert least >= 20
+    assert (least, most) == (21, 28)
 
 
 def test_ota_counts_without_the_instance_fail():

@@ -413,12 +413,12 @@ def test_fd_ratios_are_set_by_fingers(name):
 
 def test_fd_adaptive_factor_and_fingers_known_answers():
     print("A = tail fingers / (diode fingers x copy fingers); diode, sink and trim fingers")
-    one = {"adaptive_fingers": (2, 11), "copy_fingers": 8, "feed_fingers": 4, "mirror_ratio": 1}
-    two = {"adaptive_fingers": (4, 11), "copy_fingers": 4, "feed_fingers": 2, "mirror_ratio": 2}
+    one = {"adaptive_fingers": (2, 11), "copy_fingers": 8, "feed_fingers": 4, "mirror_ratio": 1, "trim_fingers": 1}
+    two = {"adaptive_fingers": (4, 11), "copy_fingers": 4, "feed_fingers": 2, "mirror_ratio": 2, "trim_fingers": 2}
     assert sizing.fd_adaptive_factor(one) == pytest.approx(0.6875)
     assert sizing.fd_adaptive_factor(dict(one, adaptive_fingers=(2, 9))) == pytest.approx(0.5625)
     assert sizing.fd_lower_fingers(one) == (4, 7, 1)
-    assert sizing.fd_lower_fingers(two) == (2, 7, 1)
+    assert sizing.fd_lower_fingers(two) == (2, 6, 2)
 
 
 def test_fd_slew_is_the_pull_down_at_the_ceiling():

@@ -894,6 +894,7 @@ FD_OTAS = {
         # copies of the pair currents are one finger of the mirror diodes
         "copy_fingers": 8,
         "feed_fingers": 4,
+        "trim_fingers": 1,
         "adaptive_fingers": (2, 11),
         "slew_min": 80e-6,
         "loops": {
@@ -918,6 +919,9 @@ FD_OTAS = {
         "tail_ratio": 2,
         "copy_fingers": 4,
         "feed_fingers": 2,
+        # A quarter of each sink trims: with an eighth, mismatch at ss_cold drove the trim fingers
+        # to nearly nothing and left the output common mode tens of mV low
+        "trim_fingers": 2,
         "adaptive_fingers": (4, 11),
         "slew_min": 20e-6,
         "loops": {
@@ -949,10 +953,11 @@ def fd_lower_fingers(spec):
 
     The diode takes the feed, as many fingers of the pMOS diode as it has itself, so one of its
     fingers is a copy like one finger of the pMOS diode; each output's sink carries B pair
-    currents, one finger of it the trim device.
+    currents, trim_fingers of it the trim device.
     """
     diode = spec["feed_fingers"]
-    return diode, spec["mirror_ratio"] * spec["copy_fingers"] - 1, 1
+    trim = spec["trim_fingers"]
+    return diode, spec["mirror_ratio"] * spec["copy_fingers"] - trim, trim
 
 
 def fd_sizes(lookups, spec):

@@ -1,6 +1,8 @@
 # FLANDS
 
-FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout. Both integrators are drawn, and their rows are judged on their extracted layouts. A real-number SystemVerilog model (`model/`), whose parameters come from the block benches at each corner, judges the SNDR. In SystemVerilog, a sinc3 decimator (`rtl/flands_decimator.sv`) turns the bits into 24-bit words at R = 64, 128 or 256, and a test-mode controller (`rtl/flands_test_ctrl.sv`) screens a die in 3,162 cycles; together they form the digital block `flands_digital`, which a chip team takes as RTL. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user's guide to the IP; [doc/test_mode.rst](doc/test_mode.rst) is the test engineer's.
+FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It comes in two versions that share the loop, clock, band, test mode, comparator, clock generator, switch control and decimator. The single-ended version, `flands_modulator`, is signed off and described first. The fully differential version, `flands_fd_modulator`, takes its input as vinp − vinn and aims at 86 dB; it is built as first-cut transistors and shown at the typical corner, and the rows it does not meet yet are listed in `signoff/pending` (see its results under Results and its design under Fully differential version).
+
+The single-ended version converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout. Both integrators are drawn, and their rows are judged on their extracted layouts. A real-number SystemVerilog model (`model/`), whose parameters come from the block benches at each corner, judges the SNDR. In SystemVerilog, a sinc3 decimator (`rtl/flands_decimator.sv`) turns the bits into 24-bit words at R = 64, 128 or 256, and a test-mode controller (`rtl/flands_test_ctrl.sv`) screens a die in 3,162 cycles; together they form the digital block `flands_digital`, which a chip team takes as RTL. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user's guide to the IP; [doc/test_mode.rst](doc/test_mode.rst) is the test engineer's.
 
 ```
  vin ──►[tsel mux]──►(+)─► z⁻¹/(1−z⁻¹) ─y1─►(+)─► z⁻¹/(1−z⁻¹) ─y2─┬─►[ StrongARM + SR ]──► dout
@@ -8,6 +10,17 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
                        │ └── g = 8.1·10⁻⁴ (resonator Cr) ◄──────────┘                         │
                        └─────── DAC: vrefp if bit, else vrefn ◄───────────────────────────────┘
  clk ──► clock generator ──► p1 p1d p2 p2d (+ inverses)      iref ──► bias ──► ibias1, ibias2
+```
+
+The fully differential version:
+
+```
+ vinp ─►[tsel]─►(+)─► int1 (chopped ota1) ─y1p─►(+)─► int2 (ota2) ─y2p─┬─►[ StrongARM + SR ]──► dout
+ vinn ─►[tsel]─►(+)─► Cs1 8, Ci1 32 units ─y1n─►(+)─► Cs2 4, Ci2 16  ─y2n─┤     inp = y2p, inn = y2n
+                 −▲ ▲− resonator Cr a side ◄───────────────────────────────┤
+                  └── DAC: ±(vrefp − vrefn) by the bit ◄───────────────────┘
+ clk ──► clock generator ──► p1 p1d p2 p2d ──► chopper clock (toggles on p2's fall) ──► ch1, ch2
+ iref ──► fd bias ──► ibias1, ibcm1, ibias2, ibcm2        each OTA: adaptive tail, trim sinks on cmfb
 ```
 
 ## Results
@@ -61,6 +74,48 @@ The project adds these rows to `signoff/flands.toml`:
 | comparator_delay | ≤ 20 ns | 5.79 ns | ss_hot | schematic | comparator_tran |
 | comparator_offset_sigma | ≤ 25 mV | 3.33 mV | tt | schematic | comparator_offset, 30 samples |
 | dout_delay | ≤ 50 ns | 30.68 ns | ss_hot | schematic | comparator_tran |
+
+### Fully differential version
+
+`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Every figure below is from the schematic with estimated wire loads (the SNDR rows from the model, with parameters from the fd block benches on that schematic), printed by `signoff run signoff/flands_fd.toml -j 8` on 2026-12-26 at the commit that added this section; CI ran the same configuration (Run times). The rows that are not met are in `signoff/pending` with their figures.
+
+| Row | Limit | Worst figure | At | Source | Bench |
+|---|---|---|---|---|---|
+| fd_function_tt | ≤ 5 counts from 160 | 0 (160 ones) | tt | schematic | fd_modulator |
+| fd_ones_count | ≤ 5 counts from 160 | 3 (163 ones) | ff_hot | schematic | fd_modulator |
+| fd_model_agreement | ≤ 4 counts | 3 | ff_hot | model against the schematic | fd_modulator |
+| fd_startup | ≤ 50 mV | 47.83 mV | ff_hot | schematic | fd_modulator |
+| fd_supply_current | ≤ 300 µA | 153.7 µA | tt | schematic | fd_modulator |
+| fd_int1_gain | ≥ 40 dB | 43.63 dB | ss_hot | schematic | fd_int1_ac |
+| fd_int2_gain | ≥ 40 dB | 41.66 dB | ss_hot | schematic | fd_int2_ac |
+| fd_int1_pm | ≥ 55° | 93.2° | ff_hot | schematic | fd_int1_ac |
+| fd_int2_pm | ≥ 55° | 84.9° | ff_hot | schematic | fd_int2_ac |
+| fd_int1_pm_hold | ≥ 45° | 72.2° | ss_cold | schematic | fd_int1_ac |
+| fd_int2_pm_hold | ≥ 45° | 71.3° | ff_hot | schematic | fd_int2_ac |
+| fd_int1_cm_pm | ≥ 45° | 99.2° | ss_cold | schematic | fd_int1_ac |
+| fd_int2_cm_pm | ≥ 45° | 94.2° | ff_hot | schematic | fd_int2_ac |
+| fd_int1_settling | ≤ 0.1 % | 0.060 % | ss_cold | schematic | fd_int1_step |
+| fd_int2_settling | ≤ 0.1 % | 0.040 % | ss_cold | schematic | fd_int2_step |
+| fd_int1_mc_saturation | ≥ 0 mV | 36.5 mV | ss_cold, sample 13 | schematic | fd_int1_ac, 30 samples |
+| fd_int2_mc_saturation | ≥ 0 mV | open: 3 of 30 samples give no figure (the other 27: 33.2 mV) | ss_cold | schematic | fd_int2_ac, 30 samples |
+| fd_int1_mc_gain | ≥ 40 dB | 44.45 dB | ss_cold, sample 25 | schematic | fd_int1_ac, 30 samples |
+| fd_int2_mc_gain | ≥ 40 dB | open: 3 of 30 samples give no figure (the other 27: 41.95 dB) | ss_cold | schematic | fd_int2_ac, 30 samples |
+| fd_int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 19.3 mV | ss_cold, 1.55 V, sample 13 | schematic | fd_int1_ac, 30 samples |
+| fd_int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 44.18 dB | ss_cold, 1.55 V, sample 25 | schematic | fd_int1_ac, 30 samples |
+| fd_int2_mc_saturation_1v55, fd_int2_mc_gain_1v55 | (stretch) | not measured, as the 1.6 V rows | ss_cold, 1.55 V | schematic | fd_int2_ac, 30 samples |
+| fd_offset_sigma | ≤ 4 mV | 2.85 mV | tt | schematic | fd_ota_offset, 30 samples |
+| fd_sndr | ≥ 80 dB | 86.58 dB (87.89 dB at ss_cold) | ss_hot | model | fd_model |
+| fd_sndr_stretch | ≥ 86 dB (stretch) | 86.58 dB, one seed | ss_hot | model | fd_model |
+
+The project adds these rows to `signoff/flands_fd.toml`:
+
+| Row | Limit | Worst figure | At | Source | Bench |
+|---|---|---|---|---|---|
+| fd_ota2_offset_sigma | ≤ 4 mV | 8.45 mV, open | tt | schematic | fd_ota_offset, 30 samples |
+| fd_chop_function | 0 failures | 0 | all | schematic | fd_chop_tran |
+| fd_chop_gap | ≥ 1 ns | 1.61 ns | ff_hot | schematic | fd_chop_tran |
+
+The stretch row gives 86.58 dB for the CI seed at ss_hot; the plan judges the 86 dB aim on the mean of eight seeds at both slow corners, which `make sndr` does not run for this version yet. fd_startup holds with 2.2 mV to spare at ff_hot; the common-mode figure moves by up to 6 mV between simulator settings (`doc/design_notes.rst`). The whole-modulator transient runs from a 10 µs supply ramp with every node discharged, then 2 cycles of reset, 2 more, and 256 counted at +0.25 of the differential full scale. The fd benches and their design failures are in `doc/design_notes.rst`, and the faults that the plan's review found (22 to 26) in `doc/design_review.rst`. The version itself is described under [Fully differential version](#fully-differential-version-1).
 
 Each drawn integrator also has its own configuration, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, whose one row (the integrating-phase phase margin at every corner, on Magic's own extraction) gives 76.9° and 77.3° worst at ff_hot. Both end `SIGNOFF PASS`.
 
@@ -130,6 +185,32 @@ The first 64 cycles of the whole modulator at tt with the input at +0.25 of full
 | dout | out | the bit, valid from 50 ns after clk rises until the next rising edge (row `dout_delay`, see Results) |
 | vdd, vss | supply | 1.6 to 1.98 V |
 
+## Fully differential version
+
+`flands_fd_modulator` is the second modulator of the IP. It keeps the loop, clock, band, test mode, comparator, clock generator, switch control and decimator of the single-ended version, and makes both integrators fully differential. Its input is vinp − vinn, each side vcm ± 0.5 V in antiphase, so full scale is ±1 V differential and the DAC levels are ±(vrefp − vrefn). Choose it when you need more than 80 dB: it aims at 86 dB on the model at both slow corners. It is built as first-cut transistors and simulated on the schematic with estimated wire loads; its integrators are not drawn yet.
+
+
+The diagram at the top of this page shows its loop. Three changes aim at 86 dB. Twice the signal on two sides gains 3 dB on every thermal share and cancels the even harmonics. ota1 is chopped at fs/2 by four switch pairs on its inputs and outputs, which moves its 1/f noise and offset out of the band. The first integrator's capacitors are twice the single-ended ones on each side (a unit of 0.76 pF). Each OTA keeps the symmetrical current-mirror structure on both outputs, with an adaptive tail (Degrauwe, Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers", IEEE JSSC 1982) that raises the tail up to about three times its quiescent current while the pair is unbalanced, so that the slewing current grows without raising the hold loop's crossover. The common mode is set by switched-capacitor feedback on a trim share of each output's nMOS sink, precharged to vcm − vbcm while rst is high.
+
+| Block | File | Contents |
+|---|---|---|
+| flands_fd_ota1 | circuits/flands_fd_ota1.spice | differential OTA, B = 1, 38 uA quiescent tail, adaptive tail with clamped subtraction nodes, trim an eighth of each sink, replica diode for vbcm |
+| flands_fd_ota2 | circuits/flands_fd_ota2.spice | the same structure, B = 2, 5 uA quiescent tail, trim a quarter of each sink |
+| flands_fd_int1 | circuits/flands_fd_int1.spice | ota1, on each side Cs1 = 8 units (groups of 5 and 3), Ci1 = 32 units, Cr; double-width switches; input and output choppers; common-mode feedback and its precharge |
+| flands_fd_int2 | circuits/flands_fd_int2.spice | ota2, on each side Cs2 = 4 units of 0.3 pF, Ci2 = 16 units, 2 units of output load; common-mode feedback and its precharge |
+| flands_fd_switch | circuits/flands_fd_switch.spice | chopper switch of ten times flands_tg's width, about 640 Ω at ss_cold |
+| flands_fd_tg | circuits/flands_fd_tg.spice | transmission gate of twice flands_tg's width, for the doubled capacitors |
+| flands_fd_chop | circuits/flands_fd_chop.spice | kit flip-flop toggled on p2's falling edge, two non-overlapping chopper phases and their inverses |
+| flands_fd_bias | circuits/flands_fd_bias.spice | pFET mirror from iref to each OTA's bias diode and replica diode |
+| flands_fd_modulator | circuits/flands_fd_modulator.spice | the top level, with flands_clockgen, flands_control and flands_comparator as they are |
+
+Its ports are the single-ended version's, with vinp and vinn in place of vin:
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | input, each vcm ± 0.5 V in antiphase; full scale ±1 V differential |
+| vcm, vrefp, vrefn, iref, clk, rst, tsel1, tsel0, dout, vdd, vss | | as the single-ended version; tsel = 10 gives +0.25 and 11 −0.25 of the differential full scale |
+
 ## Documents
 
 | Document | For |
@@ -157,9 +238,11 @@ make test
 | Target | What it runs | Record |
 |---|---|---|
 | `make modulator` | the whole modulator at tt, 260 cycles, and the model over the same cycles | this page, run times |
-| `make sndr` | the model at both slow corners: eight seeds at −6 dBFS, SNDR against level, 0.9 of full scale, ota1's allowed gain variation; the decimator's words at each R, at 21 DC inputs and at mid-rail; writes the datasheet's plots and the filter's response | this page, SNDR on the model; `doc/datasheet.rst` |
+| `make sndr` | the model at both slow corners: eight seeds at −6 dBFS, SNDR against level, 0.9 of full scale, ota1's allowed gain variation; the decimator's words at each R, at three tone frequencies inside each mode's band, at 21 DC inputs and at mid-rail; writes the datasheet's plots and the filter's response | this page, SNDR on the model; `doc/datasheet.rst` |
 | `make supply` | the whole modulator at tt with one supply a block (after `make extracted`) | `doc/supply.rst` |
 | `make pilot` | the 16-cycle pilot at ss_cold and ff_hot | this page, run times |
+| `make fd-modulator` | the fully differential modulator from its supply ramp at tt, 260 cycles, and the model over the same cycles | `doc/design_notes.rst` |
+| `make fd-pilot` | the fully differential 16-cycle pilot at ss_cold and ff_hot, side by side | `doc/design_notes.rst` |
 | `make noise` | the noise estimate at ss_cold and ss_hot, in `build/noise/report.txt` | this page, noise estimate |
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/flands_crossings.toml` | `doc/crossings.rst` |
 | `make dcrange` | the whole modulator at DC inputs across the range, 512 counted cycles | `doc/crossings.rst` |
