@@ -5,7 +5,7 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
 
 Two delaying integrators with bottom-plate sampling make the loop (a1 = 1/4, a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor from the second integrator's output into the first integrator's sampling node moves the two noise-transfer zeros from DC into the band. A StrongARM comparator with an SR latch, strobed at the start of φ1, closes the loop, and a non-overlapping clock generator makes the early (top-plate) and delayed (bottom-plate) phases. Both integrators are drawn and their figures below come from their extracted layouts. The bias, comparator, clock generator and switch control are schematic.
 
-Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 77cf89e, 2026-12-26, 1151 s on a quiet 8-core machine, ``SIGNOFF PASS``).
+Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit a0cf5f3, 2026-12-26, 1911 s on a quiet 8-core machine with the fully differential version's configuration beside it, ``SIGNOFF PASS``).
 
 Operating conditions
 --------------------
@@ -91,10 +91,10 @@ int2_mc_gain              ≥ 40 dB            ..           42.37 dB            
 saturation at 1.55 V      ≥ 0 mV (stretch)   ..           77.7 and 61.6 mV     ss_cold, 1.55 V           extracted
 gain at 1.55 V            ≥ 40 dB (stretch)  ..           45.36 and 42.06 dB   ss_cold, 1.55 V           extracted
 offset_sigma              ≤ 4 mV             1.44 mV      ..                   tt, 30 samples            extracted (``ota_offset``)
-function_tt               ≤ 5 counts         1            ..                   tt                        extracted integrators
-ones_count                ≤ 5 counts         1            1                    tt, ff_hot                extracted integrators
-supply_current            ≤ 300 µA           125.8 µA     128.1 µA (ff_hot)    tt                        extracted integrators
-model_agreement           ≤ 4 counts         1            1                    tt, ff_hot                model against transistors
+function_tt               ≤ 5 counts         0            ..                   tt                        extracted integrators
+ones_count                ≤ 5 counts         0            1                    tt, ff_hot                extracted integrators
+supply_current            ≤ 300 µA           125.8 µA     129.6 µA (ff_hot)    tt                        extracted integrators
+model_agreement           ≤ 4 counts         0            1                    tt, ff_hot                model against transistors
 sndr                      ≥ 80 dB            ..           82.43 dB             ss_hot (83.69 at ss_cold) model
 sndr_stretch              ≥ 86 dB (stretch)  ..           82.43 dB, missed     ss_hot                    model
 logic_bench               0 failures         0            ..                   RTL                       Icarus, controller and decimator
@@ -114,7 +114,7 @@ comparator_delay          ≤ 20 ns            3.53 ns      5.79 ns             
 dout_delay                ≤ 50 ns            19.17 ns     30.68 ns             ss_hot                    schematic
 ========================= ================== ============ ==================== ========================= ==================================
 
-A ".." marks a row with no figure of that kind (mismatch rows run only at ss_cold, sigma rows and the test-mode rows at one corner, SNDR only at the slow corners). The supply row's limit applies at tt; the ff_hot figure is the modulator bench's print there. The model's ones count equals the ideal 160 at every corner, one more than the transistors' 159 at tt and ff_hot. The stretch row of 86 dB is missed; it gates nothing.
+A ".." marks a row with no figure of that kind (mismatch rows run only at ss_cold, sigma rows and the test-mode rows at one corner, SNDR only at the slow corners). The supply row's limit applies at tt; the ff_hot figure is the modulator bench's print there. The model's ones count equals the ideal 160 at every corner, one more than the transistors' 159 at ff_hot. The stretch row of 86 dB is missed; it gates nothing.
 
 SNDR on the model
 -----------------
@@ -275,7 +275,7 @@ The words fall under 80 dB at every tone at R = 64, whose band holds the modulat
 Supply current
 --------------
 
-The whole modulator draws 125.8 µA at tt (the CI run's ``supply_current``), 128.1 µA at ff_hot. ``make supply`` runs the whole modulator at tt with one supply a block (``supply/flands_supply.toml``, integrators extracted, the rest schematic, 2026-12-25):
+The whole modulator draws 125.8 µA at tt (the CI run's ``supply_current``), 129.6 µA at ff_hot. ``make supply`` runs the whole modulator at tt with one supply a block (``supply/flands_supply.toml``, integrators extracted, the rest schematic, 2026-12-25):
 
 ===================================================== ========= ==================
 Block                                                 Current   Budget of the plan
