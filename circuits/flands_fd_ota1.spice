@@ -4,7 +4,8 @@
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=59.4 l=1 nf=12 ad=8.613 as=10.0485 pd=62.88 ps=73.36
 xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=59.4 l=1 nf=12 ad=8.613 as=10.0485 pd=62.88 ps=73.36
 * pMOS diodes and pushes of 8 fingers, B = 1, so that one finger is a copy; feeds of 4 fingers, half a side,
-* to save current; VSG 1.18 V at ss_cold, L = 0.5 um puts the diode-node pole near 250 MHz at ss_hot
+* to save current; VSG 1.18 V at ss_cold, L = 0.5 um puts the diode-node pole near 180 MHz at ss_hot,
+* four times the hold loop's crossover
 * (chopping removes the 1/f noise that set L = 1 um)
 xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
 xm4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
@@ -12,7 +13,7 @@ xm5 d5 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 p
 xm6 outp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
 xm11 d6 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44
 xm12 outn d1 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
-* nMOS mirrors: 4-finger diodes on the feeds, gm/ID 12 at ss_hot for a pole near 250 MHz; L = 1 um for the
+* nMOS mirrors: 4-finger diodes on the feeds, gm/ID 12 at ss_hot for a pole near 200 MHz; L = 1 um for the
 * Early voltage; each output's sink is 7 fingers on the diode and 1 trim finger on cmfb
 xm7 d5 d5 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 nf=4 ad=0.667 as=1.0005 pd=5.76 ps=8.64
 xm8 outp d5 vss vss sky130_fd_pr__nfet_01v8 w=8.05 l=1 nf=7 ad=1.334 as=1.334 pd=11.52 ps=11.52

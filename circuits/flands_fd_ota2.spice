@@ -4,15 +4,15 @@
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=11.5 l=1 nf=2 ad=1.6675 as=3.335 pd=12.08 ps=24.16
 xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=11.5 l=1 nf=2 ad=1.6675 as=3.335 pd=12.08 ps=24.16
 * pMOS diodes of 4 fingers, so that one finger is a copy; pushes of 8 fingers for B = 2 and feeds of 2 fingers,
-* half a side, to keep the diode node light; VSG 1.2 V at ss_cold, L = 0.5 um for a pole near 180 MHz at ss_hot,
-* more than three times the hold loop's crossover
+* half a side, to keep the diode node light; VSG 1.2 V at ss_cold, L = 0.5 um for a pole near 130 MHz at ss_hot,
+* three times the hold loop's crossover
 xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 nf=4 ad=0.319 as=0.4785 pd=3.36 ps=5.04
 xm4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5 nf=4 ad=0.319 as=0.4785 pd=3.36 ps=5.04
 xm5 d5 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.5 nf=2 ad=0.1595 as=0.319 pd=1.68 ps=3.36
 xm6 outp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 nf=8 ad=0.638 as=0.7975 pd=6.72 ps=8.4
 xm11 d6 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.5 nf=2 ad=0.1595 as=0.319 pd=1.68 ps=3.36
 xm12 outn d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 nf=8 ad=0.638 as=0.7975 pd=6.72 ps=8.4
-* nMOS mirrors: 2-finger diodes on the feeds, 0.45 um fingers, L = 0.5 um for a pole near 140 MHz;
+* nMOS mirrors: 2-finger diodes on the feeds, 0.45 um fingers, L = 0.5 um for a pole near 190 MHz;
 * each output's sink is 6 fingers on the diode and 2 trim fingers on cmfb, a quarter, so that the common-mode
 * feedback keeps its hold on the outputs in every mismatch sample
 xm7 d5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96

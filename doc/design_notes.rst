@@ -351,3 +351,8 @@ Second fully differential OTA's offset over its row
 ---------------------------------------------------
 
 ``fd_ota_offset`` gives ota2 an offset of 8.45 mV sigma over 30 samples at tt (``signoff run signoff/flands_fd.toml``, schematic, 2026-12-26) against the project's 4 mV row, which the single-ended ota2 meets at 2.74 mV. The fully differential ota2 runs a 5 uA tail, half of the single-ended one's, and its pair of 11.5 um by 1 um was sized for gm and its mirrors at L = 0.5 um for their poles, so both the pair's and the mirrors' mismatch grow. The offset only shifts y2's centre, which the comparator's own 25 mV row bounds at the same node, and ota1 carries the offset row of the specification (2.85 mV). The row stays open in ``signoff/pending`` with its figure; a pair of four times the area would halve the pair's share.
+
+Fully differential bench slips
+------------------------------
+
+Two slips in the first fd benches were caught on their first runs at tt (schematic, 2026-12-26). ``fd_int1_ac`` stopped on "vector d is not available": ngspice's control language reads ``if $mode = d`` as a comparison with a vector named d, so the probe modes are now numbered (1 differential, 2 common mode). ``fd_ota_offset`` printed an output common mode 214 mV under vcm because, with the AC bench's probe sources removed, nothing tied each output to its integrating capacitor's feedback node; the deck now passes the outputs as the fb ports, and the common mode reads 25 mV under vcm at tt.
