@@ -74,9 +74,10 @@ fd-pilot:
 
 .PHONY: sndr
 
-# model SNDR: eight seeds at both slow corners, the level sweep and 0.9 of full scale; the decimator's words at each R, at three tone frequencies in each band, at 21 DC inputs and at mid-rail, and its frequency response; outside CI
+# model SNDR: eight seeds at both slow corners, the level sweep and 0.9 of full scale; the decimator's words at each R, at three tone frequencies in each band, at 21 DC inputs and at mid-rail, and its frequency response; then the fully differential version's seeds, levels, harmonics and words; outside CI
 sndr:
 	$(PYTHON) tools/sndr.py build/sndr
+	$(PYTHON) tools/sndr.py build/sndr_fd --version fd
 
 .PHONY: crossings dcrange
 
@@ -88,20 +89,32 @@ crossings:
 dcrange:
 	$(PYTHON) crossings/dcrange.py
 
+.PHONY: fd-crossings fd-dcrange
+
+# every fully differential block's shortest bench at the crossing corners, outside CI
+fd-crossings:
+	$(PYTHON) crossings/run_crossings.py --config crossings/flands_fd_crossings.toml --out build/fd_crossings -j 2
+
+# the fully differential modulator at four DC inputs, ss_cold and ff_hot, 512 counted cycles against the model
+fd-dcrange:
+	$(PYTHON) crossings/fd_dcrange.py -j 2
+
 .PHONY: supply
 
-# the whole modulator at tt with one supply a block, outside CI; needs make extracted
+# both whole modulators at tt with one supply a block, outside CI; needs make extracted
 supply:
 	signoff sim supply/flands_supply.toml supply --corner tt --samples 0 -j 1 --out build/supply
+	signoff sim supply/flands_fd_supply.toml fd_supply --corner tt --samples 0 -j 1 --out build/fd_supply
 
-# both integrator layouts; PYTHON_EXE is a Python with the klayout module
+# the integrator layouts of both versions; PYTHON_EXE is a Python with the klayout module
 layout:
 	$${PYTHON_EXE:-python3} layout/flands_layout.py build/layout
+	$${PYTHON_EXE:-python3} layout/flands_fd_layout.py build/layout
 
-# Magic's extraction of both integrators, each device's fingers merged into one instance
+# Magic's extraction of the four integrators, each device's fingers merged into one instance
 # The whole-modulator transient spends a quarter less time in BSIM4 and the solver this way.
 extracted: layout
-	for cell in flands_int1 flands_int2; do \
+	for cell in flands_int1 flands_int2 flands_fd_int1 flands_fd_int2; do \
 	  signoff extract signoff/$$cell.toml || exit 1; \
 	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done

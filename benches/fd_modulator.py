@@ -23,6 +23,9 @@ FULL_SCALE = 1.0
 SAMPLE_OFFSET = modulator.SAMPLE_OFFSET
 # the common mode is read this long before each bench clock edge, inside the phase that the edge ends
 PHASE_END = 3e-9
+# Gear integration at reltol 1e-3 held the comparator's latch at its balance point through whole phases on
+# inputs of a few millivolts, which no real latch does; 3e-4 resolves it (doc/design_notes.rst).
+TRANSIENT_OPTIONS = ".option reltol=3e-4 method=gear klu"
 
 
 def deck(header, netlist, vdd, cycles, fraction=modulator.INPUT_FRACTION):
@@ -39,7 +42,7 @@ def deck(header, netlist, vdd, cycles, fraction=modulator.INPUT_FRACTION):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/circuits/flands_fd_modulator.spice"
-{modulator.TRANSIENT_OPTIONS}
+{TRANSIENT_OPTIONS}
 
 * supplies, references and inputs ramped from 0 V through their source impedances
 vdd vdd 0 {ramped(vdd)}

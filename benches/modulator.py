@@ -21,9 +21,10 @@ COUNTED_CYCLES = 256
 INPUT_FRACTION = 0.25
 FULL_SCALE = 0.5
 SAMPLE_OFFSET = 300e-9
-# The whole-modulator transients take KLU with gear integration at reltol 1e-3, about half the CPU time of
+# The single-ended whole-modulator transient takes KLU with gear integration at reltol 1e-3, about half the CPU time of
 # reltol 1e-4, after each corner counted within one of the reltol 1e-4 run (doc/design_notes.rst).
-# Never loosen reltol without gear: trapezoidal integration at 1e-3 put y1 0.5 V off.
+# Never loosen reltol without gear: trapezoidal integration at 1e-3 put y1 0.5 V off. The fully differential
+# transient needs 3e-4 (benches/fd_modulator.py).
 TRANSIENT_OPTIONS = ".option reltol=1e-3 method=gear klu"
 
 

@@ -115,7 +115,7 @@ xci31_n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 xci32_n sumn fbn sky130_fd_pr__cap_mim_m3_1 w=19.35 l=19.35
 
 * resonator on each side: Cr = g Ci1 with g = 8.1e-4 is 19.7 fF; the kit's whole MIM model gives 18.2 fF at 2.87 um
-* and the estimated coupling from rbot to top the rest
+* and the drawn coupling from rbot to top the rest (g = 8.8e-4 on the extraction at ss_hot)
 xcr_p topp rbotp sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87
 xcr_n topn rbotn sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87
 
@@ -186,31 +186,4 @@ xsc_cmfb_n cmfb rbotcmn p1 p1b vdd vss flands_tg
 xsp_out_p vcm fbp rst_q rst_qb vdd vss flands_tg
 xsp_out_n vcm fbn rst_q rst_qb vdd vss flands_tg
 xsp_cmfb vbcm cmfb rst_q rst_qb vdd vss flands_tg
-
-* estimated wire loads: MIM bottom plates to substrate, about 7.4 fF a unit, and routing
-c_botap botap vss 47f
-c_botbp botbp vss 30f
-c_botan botan vss 47f
-c_botbn botbn vss 30f
-c_topp topp vss 20f
-c_topn topn vss 20f
-c_rbotp rbotp vss 2f
-c_rbotn rbotn vss 2f
-c_rcoupling_p topp rbotp 1.5f
-c_rcoupling_n topn rbotn 1.5f
-c_sump sump vss 15f
-c_sumn sumn vss 15f
-c_inp_ota inp_ota vss 10f
-c_inn_ota inn_ota vss 10f
-c_fbp fbp vss 260f
-c_fbn fbn vss 260f
-c_outp_ota outp_ota vss 15f
-c_outn_ota outn_ota vss 15f
-c_outp outp vss 25f
-c_outn outn vss 25f
-c_cmfb cmfb vss 5f
-c_rtopp rtopp vss 3f
-c_rtopn rtopn vss 3f
-c_rbotcmp rbotcmp vss 3f
-c_rbotcmn rbotcmn vss 3f
 .ends flands_fd_int1

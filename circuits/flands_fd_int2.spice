@@ -113,23 +113,4 @@ xsc_cmfb_n cmfb rbotcmn p1 p1b vdd vss flands_tg
 xsp_out_p vcm fbp rst_q rst_qb vdd vss flands_tg
 xsp_out_n vcm fbn rst_q rst_qb vdd vss flands_tg
 xsp_cmfb vbcm cmfb rst_q rst_qb vdd vss flands_tg
-
-* estimated wire loads: MIM bottom plates to substrate, about 3 fF a unit, and routing
-c_botap botap vss 12f
-c_botbp botbp vss 12f
-c_botan botan vss 12f
-c_botbn botbn vss 12f
-c_topp topp vss 10f
-c_topn topn vss 10f
-c_sump sump vss 10f
-c_sumn sumn vss 10f
-c_fbp fbp vss 60f
-c_fbn fbn vss 60f
-c_outp outp vss 20f
-c_outn outn vss 20f
-c_cmfb cmfb vss 3f
-c_rtopp rtopp vss 2f
-c_rtopn rtopn vss 2f
-c_rbotcmp rbotcmp vss 2f
-c_rbotcmn rbotcmn vss 2f
 .ends flands_fd_int2

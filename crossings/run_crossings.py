@@ -12,9 +12,19 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "crossings/flands_crossings.toml"
-LIMIT_FILES = ["signoff/flands.limits.toml", "signoff/flands.toml"]
 CROSSINGS = ["ss_cold", "ff_hot_1v6", "ff_cold_1v98", "ss_cold_rc_low", "ff_cold_rc_high"]
-BENCHES = ["int1_ac", "int2_ac", "int1_step", "int2_step", "comparator_tran", "clockgen_tran", "control_tran", "modulator"]
+# each configuration's benches, and the files that hold the rows those benches feed
+CONFIGURATIONS = {
+    "crossings/flands_crossings.toml": {
+        "limits": ["signoff/flands.limits.toml", "signoff/flands.toml"],
+        "benches": ["int1_ac", "int2_ac", "int1_step", "int2_step", "comparator_tran", "clockgen_tran", "control_tran",
+                    "modulator"],
+    },
+    "crossings/flands_fd_crossings.toml": {
+        "limits": ["signoff/flands_fd.limits.toml", "signoff/flands_fd.toml"],
+        "benches": ["fd_int1_ac", "fd_int2_ac", "fd_int1_step", "fd_int2_step", "fd_chop_tran", "fd_ota_offset"],
+    },
+}
 PILOT_CYCLES = 16
 
 
@@ -81,11 +91,24 @@ def figure_rows(bench, figures, rows, corner):
     return lines
 
 
+def read_usage(text):
+    """CPU seconds of a run and the load average when it started, from its .usage file."""
+    cpu = re.findall(r"(?m)^cpu_s = ([0-9.]+)$", text)
+    load = re.findall(r"(?m)^load = ([0-9.]+)$", text)
+    if len(cpu) != 1 or len(load) != 1:
+        raise ValueError("expected one 'cpu_s = ' and one 'load = ' line")
+    return float(cpu[0]), float(load[0])
+
+
 def collect(bench, corner, out, status=0):
     folder = out / f"{bench}_{corner}"
     result = {"bench": bench, "corner": corner, "status": status}
     try:
         result["figures"] = parse_summary((out / f"{bench}_{corner}.log").read_text(), bench, corner)
+        # runs made before the driver kept their CPU time have no usage file
+        usage = out / f"{bench}_{corner}.usage"
+        if usage.exists():
+            result["run_cpu_s"], result["load"] = read_usage(usage.read_text())
     except (OSError, ValueError) as error:
         result["failure"] = str(error)
     if bench == "modulator":
@@ -97,16 +120,34 @@ def collect(bench, corner, out, status=0):
     return result
 
 
-def run(bench, corner, out):
+def circuit_state():
+    """git's summary of the circuits' changes since the last commit, empty when there are none."""
+    done = subprocess.run(["git", "diff", "--stat", "circuits/"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        return f"circuits/ state unknown: git diff exited {done.returncode}\n"
+    return done.stdout
+
+
+def run(bench, corner, out, config=CONFIG):
     folder = out / f"{bench}_{corner}"
     environment = dict(os.environ, FLANDS_CYCLES=str(PILOT_CYCLES)) if bench == "modulator" else dict(os.environ)
     environment.pop("FLANDS_INPUT", None)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
-    print(f"crossings: start {bench} at {corner}", flush=True)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
+    state = circuit_state()
+    load = os.getloadavg()[0]
+    print(f"crossings: start {bench} at {corner} (load {load:.2f}; circuits/ {'changed' if state else 'as committed'})",
+          flush=True)
     started = time.time()
-    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    (out / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
-    result = collect(bench, corner, out, done.returncode)
+
+    # the run's own CPU time, with the ngspice runs it waited for
+    with open(out / f"{bench}_{corner}.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(wait_status)
+    (out / f"{bench}_{corner}.usage").write_text(
+        f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}\nload = {load:.2f}\n"
+        f"started = {time.strftime('%Y-%m-%d %H:%M:%S', time.localtime(started))}\n{state or 'circuits/ as committed'}\n")
+    result = collect(bench, corner, out, process.returncode)
     print(f"crossings: done {bench} at {corner} after {time.time() - started:.0f} s: {result.get('failure', 'read')}", flush=True)
     return result
 
@@ -120,6 +161,8 @@ def pivot(results, rows, corners):
             continue
         for bench, name, value, row, limit, status in figure_rows(result["bench"], result["figures"], rows, result["corner"]):
             table.setdefault((bench, name, row, limit), {})[result["corner"]] = (f"{value:g}", status)
+        if "run_cpu_s" in result:
+            table.setdefault((result["bench"], "run_cpu_s", "no row", ""), {})[result["corner"]] = (f"{result['run_cpu_s']:.0f}", "")
     header = ["Bench", "Figure", "Row", "Limit"] + corners + ["Status"]
     lines = []
     for (bench, name, row, limit), values in table.items():
@@ -141,26 +184,28 @@ def pivot(results, rows, corners):
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--config", default=CONFIG, choices=sorted(CONFIGURATIONS))
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--corners", default=",".join(CROSSINGS))
-    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--benches", help="some benches only, with commas between them")
     parser.add_argument("--report", action="store_true", help="read the runs already in the out folder")
     arguments = parser.parse_args()
     if not 1 <= arguments.jobs <= 3:
         raise SystemExit("crossings: use 1 to 3 jobs")
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
-    rows = load_rows(LIMIT_FILES)
+    rows = load_rows(CONFIGURATIONS[arguments.config]["limits"])
+    benches = arguments.benches.split(",") if arguments.benches else CONFIGURATIONS[arguments.config]["benches"]
 
     # every bench at every crossing
     corners = arguments.corners.split(",")
-    runs = [(bench, corner) for corner in corners for bench in arguments.benches.split(",")]
+    runs = [(bench, corner) for corner in corners for bench in benches]
     if arguments.report:
         results = [collect(bench, corner, out) for bench, corner in runs]
     else:
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            results = list(pool.map(lambda item: run(*item, out), runs))
+            results = list(pool.map(lambda item: run(*item, out, arguments.config), runs))
 
     # figures against the rows
     failed = 0
@@ -175,6 +220,9 @@ def main():
             lines.append(f"| {result['corner']} | {bench} | {name} | {value:g} | {row} | {limit} | {status} |")
         if "cpu_s" in result:
             lines.append(f"| {result['corner']} | {result['bench']} | cpu_s | {result['cpu_s']:g} | no row | | |")
+        if "run_cpu_s" in result:
+            lines.append(f"| {result['corner']} | {result['bench']} | run_cpu_s | {result['run_cpu_s']:.0f} | no row | | "
+                         f"load {result['load']:.2f} at start |")
     table = "\n".join(lines)
     (out / "table.md").write_text(table + "\n")
     (out / "table.rst").write_text(pivot(results, rows, corners))

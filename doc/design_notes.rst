@@ -356,3 +356,95 @@ Fully differential bench slips
 ------------------------------
 
 Two slips in the first fd benches were caught on their first runs at tt (schematic, 2026-12-26). ``fd_int1_ac`` stopped on "vector d is not available": ngspice's control language reads ``if $mode = d`` as a comparison with a vector named d, so the probe modes are now numbered (1 differential, 2 common mode). ``fd_ota_offset`` printed an output common mode 214 mV under vcm because, with the AC bench's probe sources removed, nothing tied each output to its integrating capacitor's feedback node; the deck now passes the outputs as the fb ports, and the common mode reads 25 mV under vcm at tt.
+
+Fully differential integrators' layout
+--------------------------------------
+
+``layout/flands_fd_layout.py`` draws ``flands_fd_int1`` and ``flands_fd_int2`` with the single-ended script's rows, rings and blocks. The notes below are the failures met while drawing them, each with its cause and fix. Unless a note says otherwise, the runs are ``signoff run`` on copies of ``signoff/flands_fd_int1.toml`` and ``signoff/flands_fd_int2.toml`` whose OTA and integrator schematics lack the estimated wire loads, and whose post script reads the extracted netlist (both open points are below).
+
+.. list-table:: Drawn fully differential integrators (2026-12-26)
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Devices (LVS)
+     - Wiring capacitance
+     - ``pm_deg`` on the merged extraction: tt, ss_cold, ss_hot, ff_hot
+   * - flands_fd_int1
+     - 227.9 x 382.0 um
+     - 179
+     - 8379 fF
+     - 90.72, 102.15, 95.12, 87.94 deg
+   * - flands_fd_int2
+     - 196.2 x 252.8 um
+     - 125
+     - 3164 fF
+     - 74.56, 82.64, 77.73, 73.45 deg
+
+Latch-up distance in the switch rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout of ``flands_fd_int1`` broke Magic's LU.2 in 80 places and LU.3 in 63, all in the switch block (``signoff run signoff/flands_fd_int1.toml --only drc,lvs``, 2026-12-26). Each ring held one row of all 69 switch fingers, with 13 gate tracks above it and 25 strip tracks below, so the diffusion lay more than 15 um from every tap. Side p's switches now take one row and side n's the next, mirrored, with a tap strip between them.
+
+Gates of a row tied to ground by a second dummy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first LVS of ``flands_fd_int2`` found ``cmfb``, ``ibcm`` and ``vss`` one net (``--only drc,lvs``, 2026-12-26). A row of ota2's mirrors began and ended with two dummies to centre it under the row above. The row drawer ties the gate of any dummy that is not its island's first finger to the island's last strip, so the second dummy's local-interconnect tie ran the length of the row across every gate pad. Each island now has at most one dummy at each end.
+
+Coupling between the sides in the channels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extraction of ``flands_fd_int1`` (pex, 2026-12-26) coupled ``rbotn`` to ``sump`` by 3.6 fF against 0.5 fF from ``rbotp`` to ``sumn``: the array's channel ended with the resonator's buses, 3.2 um above the first bus of the blocks' channel, ``sump``. The top channel put ``fbn`` beside ``sump`` (28.4 fF, against 5.0 fF from ``fbp`` to ``sumn``). Each channel now keeps each pair of buses together and lets neighbouring pairs meet on the same side, with the resonator's and the bottom plates' buses between driven nodes. Each resonator bottom plate now couples 0.8 to 0.9 fF to its own summing node and 0.6 to 0.8 fF to the other one, and fb 4.0 and 13.7 fF to the other side's summing node, 0.06 % of Ci1 at most.
+
+Hold margin of the second integrator on its extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted ``flands_fd_int2`` gave ``pm_hold_deg`` of 55.8 deg at ff_hot in ``fd_int2_ac``, against 71.3 deg on the schematic. ota2's mirror fingers are 0.45 and 0.55 um wide, and the block's third-metal verticals and second-metal tracks, which ran its whole height and width, put 70 fF on each diode node against a few fF of gates. The verticals now stop at their lowest via (``draw_block``'s ``trim``), which leaves 54 fF on each diode node and 56.9 deg at ff_hot; the row of 45 deg holds. Tracks cut to the fingers they serve would win more.
+
+Wire loads and the saturation reader on the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``signoff run signoff/flands_fd_int1.toml --only drc,lvs`` (2026-12-26) failed LVS, and so did the second integrator's: "the schematic holds ideal elements, which can't be drawn". ``circuits/flands_fd_int1.spice``, ``flands_fd_ota1.spice``, ``flands_fd_int2.spice`` and ``flands_fd_ota2.spice`` still carried their estimated wire loads, which a drawn block loses; they are gone, and both layouts match.
+
+``benches/fd_int_ac.py`` then stopped at every corner on the extraction ("no device name starts with 'm.xdut.xota.'"), because the flat extracted netlist names the OTA's devices ``m.xdut.x508`` and lists each finger apart. Like ``int_ac.py`` for the single-ended blocks, it now takes the prefix ``m.xdut.`` where the OTA's names are absent, and accepts the count of conducting devices in devices or in fingers (106 to 141 for ota1).
+
+First fully differential integrator settling on its extraction
+--------------------------------------------------------------
+
+The drawn ``flands_fd_int1`` settled to 0.107 % at ss_cold in ``fd_int1_step`` against 0.1 % (``signoff sim signoff/flands_fd.toml fd_int1_step --corner ss_cold``, merged extraction, 2026-12-26), against 0.060 % on the schematic with estimated wire loads. The waveform showed both parts of the settling grown: the differential output slewed until about 100 ns after the phase edge and then settled with a time constant of about 21 ns, with the extracted bottom-plate and wiring capacitance on every node of the loop. The adaptive tail's ratio was the cheap lever, since it costs no quiescent current: 13 tail fingers on the adaptive diode's 2 (A = 0.81, a ceiling of 5.3 times the tail) instead of 11 (A = 0.69) gave 0.077 % at ss_cold, 0.051 % at ss_hot and 0.020 % at ff_hot on the extraction with the OTA's netlist changed alike, and 0.079 % at ss_cold once redrawn and re-extracted. 15 fingers (A = 0.94) gave 0.064 %, but leave the adaptive loop too near its gain of one.
+
+Second fully differential OTA's offset: contributors and resizing
+-----------------------------------------------------------------
+
+The 8.45 mV of ota2's offset row (see "Second fully differential OTA's offset over its row") came mostly from its mirrors, not its pair. A deck of ota2 as ``fd_ota_offset`` closes it, at tt without mismatch, with a 1 mV source in series with each gate, gave each device's offset per volt of threshold shift: 0.99 for the pair, 0.53 for the pMOS diodes, 0.31 for the pushes, 0.24 for the feeds, 0.34 and 0.35 for the nMOS diodes and sinks, 0.10 for the trim fingers, and nothing from the adaptive tail, clamps or bias. With the kit's threshold mismatch the shares of the variance were: pMOS diodes 35 %, nMOS diodes 28 %, feeds 14 %, pair 10 %, pushes and sinks 6 % each, trim fingers 2 %. The kit scales nfet_01v8's mismatch by the width and length factors of its corner shift, which makes a 0.9 um by 0.5 um device's sigma 7.8 mV instead of the 5.0 mV that 3.356 mV um over the square root of its area gives; ``tools/sizing.py`` now takes that factor and each device's path into its offset estimate. The same sensitivities, times each device's threshold shift read from the 30 samples' netlists (``delvto``), reproduce every sample's offset within 1.3 mV (8.70 mV sigma against 8.45 mV), so the candidates below were ranked on the fixed samples before they were simulated.
+
+The mirrors' poles set the trade. At a given ratio of the diode-node pole to the hold loop's crossover, the pMOS mirrors' share of the variance depends on the ratio of the mirrors' gm/ID to the pair's, on B, and on the diode node's gate load relative to the diode (1 + B + feed + copy), and not on the current; VSG stays at 1.2 V at ss_cold for the headroom, so lengthening the mirrors at B = 2 traded the offset against the hold margin nearly one for one. The attempts, each on a copy of the project with the candidate's netlist (``signoff sim signoff/flands_fd.toml fd_int2_ac fd_int2_step --corner tt,ss_cold,ss_hot,ff_hot --samples 0``, ``signoff sim signoff/flands_fd.toml fd_ota_offset --corner tt --samples 30``, and ``fd_int2_ac --corner ss_cold --samples 30`` for the last, schematic, 2026-12-26):
+
+#. B = 2, the pMOS mirrors at L = 0.75 um and at L = 1 um, the rest as before: offset 7.07 and 6.40 mV (29 and 28 of 30 samples; ``fd_ota_offset`` found no operating point for the others), least gain 44.06 and 44.37 dB at ss_hot, ``pm_deg`` 80.2 and 74.0 deg, ``pm_hold_deg`` 61.5 and 51.0 deg and ``cm_pm_deg`` 92.7 and 92.6 deg at ff_hot. The nMOS mirrors and the pair kept the offset far over 4 mV.
+#. B = 2, pMOS mirrors at L = 1 um, nMOS mirrors at L = 1.5 um with the pair at 15.75 um by 1.5 um, and at L = 2 um with the pair at 20.2 um by 2 um: offset 4.14 mV (29 of 30) and 3.67 mV, least gain 44.38 and 45.65 dB, ``pm_deg`` 69.5 and 66.1 deg, ``pm_hold_deg`` 44.1 and 40.4 deg at ff_hot, under the 45 deg row, with settling 0.030 and 0.028 % at ss_cold.
+#. B = 1 on a 10 uA tail (M10:M9 = 4), the pair at 23 um by 1 um, pMOS mirrors at L = 1 um, nMOS mirrors, trim and replica at L = 1.5 um, one trim finger of four, clamp followers 4 um wide: offset 3.34 mV, least gain 48.05 dB (ss_hot), ``pm_deg`` 76.1 deg, ``pm_hold_deg`` 55.2 deg and ``cm_pm_deg`` 92.5 deg at worst, settling 0.027 % at ss_cold, least saturation margin 68.6 mV (ss_hot), and over the 30 samples at ss_cold 70.7 mV and 48.88 dB (65.5 mV and 48.57 dB at 1.55 V). B = 1 on twice the pair current keeps Gm near 190 uS at ss_hot and puts a third of B = 2's gate load on the diode node per unit of Gm. With the followers at 2 um, the longer nMOS copies into the subtraction nodes came within 35.6 mV of triode at ss_hot; 4 um lifts the clamp to 68.6 mV of margin and keeps it 164 mV under the adaptive diode's VGS.
+
+The third is the design. Its hold-loop pole sits at 1.2 times the tables' crossover estimate, under the script's 3x rule, which stands for ota1; the tables put ota2's hold crossover near 48 MHz against 30 MHz in ``fd_int2_ac``, so ota2's hold loop is held to its simulated margin (``hold_pole_ratio`` 1). Its share of the supply rises from 18.3 to 27.4 uA from vdd at tt (``fd_int2_ac``'s operating point), and the sizing script's estimate with the bias and replica currents from 22.5 to 31.6 uA, over the plan's 30 uA for ota2; ``fd_modulator`` at tt takes 163.0 uA against 153.7 uA, inside the plan's 190 uA. The mirrors' gates now hold about 186 fF on each diode node, so the 54 fF of wiring that the drawn block put there (see "Hold margin of the second integrator on its extraction") lowers the diode-node pole by about a fifth instead of 2.6 times.
+
+The whole modulator with the resized ota2 (``signoff sim signoff/flands_fd.toml fd_modulator --corner tt,ff_hot --samples 0`` on the schematic, then ``--corner ss_cold,ss_hot`` with the first integrator's extraction, which the configuration took up between the two runs, 2026-12-26) counts 160, 159, 160 and 165 ones at tt, ss_cold, ss_hot and ff_hot against the model's 160, takes 163.0, 158.4, 164.4 and 167.6 uA, and keeps the output common modes within 32.8, 17.8, 23.8 and 42.5 mV of vcm (47.8 mV at ff_hot before). ``fd_model`` on both integrators' extractions, the second drawn with the resized ota2, gives 87.69 dB at ss_cold and 87.53 dB at ss_hot. The five counts at ff_hot miss ``fd_model_agreement`` (at most 4; three counts before the change) and are each a cycle in which ``dout`` changes about 489 ns after the clock edge instead of 17 ns, at the next phase edge; see "Late comparator decisions at ff_hot: the integration method
+-----------------------------------------------------------
+
+In the ``fd_modulator`` runs at ff_hot some cycles left ``dout`` at 1 through phi1 while the first integrator's DAC applied a 0 in phi2: three cycles in the CI run of a0cf5f3 and five in the run above, which were every count of their ones errors. In each, ``y2p - y2n`` stood between 2 and 7 mV at the strobe, and ``dout`` changed about 489 ns after the clock edge, when the strobe ended. A NAND latch holds both outputs at 1 while both of its inputs are low, so both latch nodes of the StrongARM staying low together read as a 1 on ``dout`` and leave the decision to the race at reset, which the DAC then uses. With both integrators drawn, the resized ota2 and the first OTA's adaptive ratio at 0.81, the same run at ff_hot (``signoff sim signoff/flands_fd.toml fd_modulator --corner ff_hot``, 2026-12-26) counted 254 ones against the model's 160: the latch stayed balanced in nearly every cycle.
+
+A real latch leaves its balance point within nanoseconds, so the simulator was suspected. The comparator alone at ff (1.98 V, 85 C, plain ngspice, inputs of +2, -2, +4, -4, +7, -7, +1, -1, +3 and -3 mV through 20 kOhm and 0.5 pF, 50 mV and 0 mV above vcm) held ``on`` and ``op`` at 0.914 V together 250 ns into phi1 under ``reltol=1e-3 method=gear`` in the first cycle, and in five of ten cycles with the time step held under 0.3 ns, while ``reltol=1e-4`` (trapezoidal or gear), ``reltol=3e-4`` (trapezoidal or gear) decided every cycle within a few ns and correctly. Gear's second-order formula damps a growing mode once the step is long against its time constant, and at a loose tolerance it keeps the latch on its balance point. Trapezoidal integration at 1e-3 decided every cycle but took +1 and -1 mV the wrong way. The fully differential transient (and ``make supply``'s fully differential deck) now runs at ``reltol=3e-4 method=gear klu``; the single-ended transient keeps 1e-3, whose counts agreed within one of ``reltol=1e-4`` at every corner (see "Whole-modulator transient at half the CPU time"); its runs were not searched for such cycles.
+
+Fully differential DC range: counts over ideal at ff_hot
+--------------------------------------------------------
+
+``make fd-dcrange`` (``crossings/fd_dcrange.py``, 516 cycles after the 10 us ramp, 512 counted, 2026-12-26) counted 9 and 10 ones over ideal at -0.5 and +0.5 of the differential full scale at ff_hot on the circuits of commit 677f661, and 4 and 12 on the working tree's circuits of that day, where the model counted within one of ideal: a gap of up to 12 counts against ``fd_model_agreement``'s 4. At ff_hot the ends of the range gave +1 (-0.9) and +3 (+0.9), and every ss_cold run lay within one of ideal and of the model. The transients ran at the bench's ``reltol=1e-3 method=gear klu``.
+
+Every extra one is a late comparator decision. In each run at ff_hot, ``dout`` read 1 at the bench's sample point, 300 ns after the clock edge, and fell to 0 later in the same cycle in as many cycles as the count's excess (5 for +4, 1, 12, 3, 10 and 9 at -0.5, -0.9, +0.5 and +0.9 on the working tree and at -0.5 and +0.5 on commit 677f661); no ss_cold run had such a cycle. This is the latch held at its balance point by the integration method (see "Late comparator decisions at ff_hot: the integration method"). Half the full scale shows it most because it leaves the comparator more small decisions: 91 ns before the bench clock edge whose bit is read (where the sign of ``y2p - y2n`` best matches the bits), y2 lay within 7 mV of zero in 14 to 23 of the 512 cycles at -0.5 and +0.5 at ff_hot, and in 4 and 5 at -0.9 and +0.9.
+
+DIAG_RESULT
+
+The DC-range runs were not repeated at the bench's new setting for the whole set; the table in the README (Crossings and DC range) gives the runs as made.
+
+First fully differential integrator's output common mode at ff_hot
+-----------------------------------------------------------------
+
+With both integrators drawn, ``fd_modulator`` at ff_hot kept y1's common mode 42 mV under vcm at the end of phi2 and 55 mV under it at the end of phi1, against 50 mV for ``fd_startup`` (56.68 mV; ``signoff sim signoff/flands_fd.toml fd_modulator --corner ff_hot``, merged extractions, 2026-12-26). The error was steady from the tenth cycle on and did not move with the adaptive ratio: 48-cycle runs at A = 11, 12 and 13 fingers gave 56.45, 56.8 and 56.36 mV. With two trim fingers in eight instead of one (the same total sink) it fell to 28.26 mV, so it is static: the one trim finger's current, an eighth of a side's, has too little transconductance for the push and sink mismatch of the drawn block. But two trim fingers in eight leave six to slew the pull-down, and ``fd_int1_step`` settled to 0.160 % at ss_cold (0.143 and 0.134 % with A raised to 14 and 15 fingers). The pushes now take a ninth finger (B = 9/8), which carries the second trim finger's current, so that the seven mirrored sink fingers still slew as before while two fingers trim; ota1 draws 5 uA more.

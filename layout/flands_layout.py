@@ -156,7 +156,7 @@ def fingers_of(pattern, devices):
     return islands
 
 
-def row_nets(islands):
+def row_nets(islands, order=None):
     strips, gates = [], []
     for island in islands:
         for device, left, gate, right in island:
@@ -165,7 +165,8 @@ def row_nets(islands):
                     strips.append(net)
             if device != "dummy" and gate not in gates:
                 gates.append(gate)
-    strips.sort(key=lambda net: SWITCH_TRACKS.index(net) if net in SWITCH_TRACKS else -1)
+    order = SWITCH_TRACKS if order is None else order
+    strips.sort(key=lambda net: order.index(net) if net in order else -1)
     return strips, gates
 
 
@@ -173,9 +174,9 @@ def row_width(islands, length):
     return sum(len(island) * (GAP + length) + GAP for island in islands) + 0.6 * (len(islands) - 1)
 
 
-def draw_row(drawing, x0, y0, islands, kind, width, length, gate_tracks):
+def draw_row(drawing, x0, y0, islands, kind, width, length, gate_tracks, order=None):
     """One row of gates over diffusion at (x0, y0), the diffusion's lower left; returns the track y of each net."""
-    strips, gates = row_nets(islands)
+    strips, gates = row_nets(islands, order)
     sd_y = {net: y0 - 0.9 - k * TRACK for k, net in enumerate(strips)}
     gate_y = {net: y0 + width + 1.3 + k * TRACK for k, net in enumerate(gates)} if gate_tracks else {}
     pad_y = y0 + width + 0.435
@@ -233,8 +234,8 @@ def draw_row(drawing, x0, y0, islands, kind, width, length, gate_tracks):
     return {**{(net, "sd"): y for net, y in sd_y.items()}, **{(net, "g"): y for net, y in gate_y.items()}}, pads, top, bottom
 
 
-def row_height(islands, width, gate_tracks):
-    strips, gates = row_nets(islands)
+def row_height(islands, width, gate_tracks, order=None):
+    strips, gates = row_nets(islands, order)
     above = width + 1.3 + (len(gates) - 1) * TRACK + 0.2 if gate_tracks and gates else width + 0.735
     below = 0.9 + (len(strips) - 1) * TRACK + 0.2
     return above, below
@@ -266,10 +267,12 @@ def draw_ring(drawing, x1, y1, x2, y2, kind):
         drawing.box("nwell", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
 
 
-def draw_block(drawing, x0, y0, groups, verticals, supply):
+def draw_block(drawing, x0, y0, groups, verticals, supply, order=None, trim=False):
     """Groups of rows, each in its own tap ring, stacked top down from y0, with third-metal verticals at the left.
 
     groups: list of (kind, rows), each row (islands, type, finger width, length, gate tracks).
+    order: the strip tracks' nets, nearest the row first (default: the single-ended switch tracks).
+    trim: each vertical stops at its lowest via instead of the block's bottom.
     Returns the x of each vertical, the block's box and the gate pads.
     """
     columns = {net: x0 + 1.5 + 0.2 + k * TRACK for k, net in enumerate(verticals)}
@@ -278,6 +281,7 @@ def draw_block(drawing, x0, y0, groups, verticals, supply):
     right = rows_x + inner + 1.0
     y = y0
     pads = []
+    lowest = {}
     for kind, rows in groups:
         ring_top = y
         y -= 1.5
@@ -286,15 +290,16 @@ def draw_block(drawing, x0, y0, groups, verticals, supply):
                 # a tap between rows keeps every diffusion within the latch-up distance of a tap
                 tap_strip(drawing, x0 + 0.25, y - 0.5, right + 0.25, y, kind, 1.0)
                 y -= 1.5
-            above, below = row_height(islands, width, gate_tracks)
+            above, below = row_height(islands, width, gate_tracks, order)
             base = y - above
             tracks, row_pads, top, bottom = draw_row(drawing, rows_x, base, islands, device, width, length,
-                                                     gate_tracks)
+                                                     gate_tracks, order)
             pads += row_pads
             for (net, _), ty in tracks.items():
                 drawing.box("m2", x0 + 1.5, ty - 0.2, right - 1.0, ty + 0.2)
                 if net in columns:
                     drawing.via("m2", columns[net], ty)
+                    lowest[net] = min(lowest.get(net, ty), ty)
                 elif net not in [gate for gate, _, _ in row_pads]:
                     raise SystemExit(f"net {net} has a track but no vertical")
             y = base - below - 1.0
@@ -303,10 +308,11 @@ def draw_block(drawing, x0, y0, groups, verticals, supply):
         net = supply[kind]
         for ry in (ring_bottom + 0.25, ring_top - 0.25):
             drawing.stack("m1", "m3", columns[net], ry)
+            lowest[net] = min(lowest.get(net, ry), ry)
         y = ring_bottom - (2.5 if kind == "p" else 1.5)
     top, bottom = y0, y + 1.0
     for net, cx in columns.items():
-        drawing.box("m3", cx - 0.2, bottom, cx + 0.2, top)
+        drawing.box("m3", cx - 0.2, lowest.get(net, bottom) - 0.25 if trim else bottom, cx + 0.2, top)
     return columns, (x0 - 0.4, bottom, right + 0.9, top + 0.4), pads
 
 

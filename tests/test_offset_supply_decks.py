@@ -87,3 +87,38 @@ def test_missing_cell_fails(tmp_path):
     print("supply: a stand-in left out")
     with pytest.raises(AssertionError):
         run_supply(tmp_path, {".subckt flands_int2 ": ".subckt flands_int2_missing "})
+
+
+def run_fd_supply(folder, replace=None):
+    return figures(run_deck(folder, "supply/flands_fd_supply.sp", "fd_supply_stubs.spice", replace,
+                            ["circuits/flands_fd_bias.spice"]))
+
+
+def test_fd_supply_known_currents(tmp_path):
+    print("fd supply: stand-in blocks with known currents around the four-output bias mirror")
+    found = run_fd_supply(tmp_path)
+    expected = {"int1_ua": 110, "int2_ua": 20, "chop_ua": 1.4, "comparator_ua": 0.25, "clockgen_ua": 1.6,
+                "control_ua": 0.5}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+    # the bench's 10 uA and 0.1 uA into its 10 Mohm, mirrored by a half, a quarter, a quarter and an eighth
+    assert found["ibias1_ua"] == pytest.approx(5.05, rel=0.01)
+    assert found["ibcm1_ua"] == pytest.approx(2.525, rel=0.01)
+    assert found["ibias2_ua"] == pytest.approx(2.525, rel=0.01)
+    assert found["ibcm2_ua"] == pytest.approx(1.2625, rel=0.01)
+    assert found["bias_ua"] == pytest.approx(21.46, rel=0.01)
+    assert found["total_ua"] == pytest.approx(sum(expected.values()) + 21.46, rel=0.01)
+    assert found["ones"] == 16
+    assert found["undecided_bits"] == 0
+
+
+def test_fd_supply_undecided_bits_counted(tmp_path):
+    print("fd supply: dout held at mid-rail")
+    found = run_fd_supply(tmp_path, {"pulse(0 {vdd}": "pulse({vdd/2} {vdd/2}"})
+    assert found["undecided_bits"] == 32
+
+
+def test_fd_supply_missing_cell_fails(tmp_path):
+    print("fd supply: a stand-in left out")
+    with pytest.raises(AssertionError):
+        run_fd_supply(tmp_path, {".subckt flands_fd_chop ": ".subckt flands_fd_chop_missing "})

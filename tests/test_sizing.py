@@ -385,7 +385,7 @@ def test_fd_netlist_carries_the_script_sizes(name):
         area = tables.junction(size["w"], size["nf"])
         for key in ("ad", "as", "pd", "ps"):
             assert device[key] == pytest.approx(area[key], abs=1e-4)
-    assert sorted(netlist["capacitors"]) == sorted(sizing.FD_WIRE), "undrawn: estimated wire loads"
+    assert netlist["capacitors"] == {}, "a drawn OTA's netlist carries no estimated wire loads"
 
 
 @pytest.mark.parametrize("name", sorted(sizing.FD_OTAS))
@@ -450,13 +450,16 @@ def unit_fd_sizes():
 
 def test_fd_evaluate_corner_known_answers():
     print("fully differential operating point with fixed device points")
-    spec = sizing.FD_OTAS["flands_fd_ota1"]
+    spec = dict(sizing.FD_OTAS["flands_fd_ota1"], mirror_ratio=1)
     result = sizing.fd_evaluate_corner(FakeFdLookup(), "ss_cold", unit_fd_sizes(), spec)
     # tail from M10's look-up: 1 uA a W/L of 40; a pair current of 20 uA, feeds of half
     assert result["tail"] == pytest.approx(40e-6)
     assert result["copy"] == pytest.approx(2.5e-6)
     supply = 40e-6 + 2 * 10e-6 + 2 * 20e-6 + 2 * sizing.FD_DEAD_ZONE * 2.5e-6 + 5e-6 + 2.5e-6
     assert result["supply"] == pytest.approx(supply)
+    # pushes of B = 9/8 carry an eighth of a pair current more in each output branch
+    wider = sizing.fd_evaluate_corner(FakeFdLookup(), "ss_cold", unit_fd_sizes(), dict(spec, mirror_ratio=1.125))
+    assert wider["supply"] - result["supply"] == pytest.approx(2 * 2.5e-6)
     low = result["levels"][0]
     assert low["outp"] == pytest.approx(0.45) and low["outn"] == pytest.approx(1.15)
     assert low["margins"]["M1"] == pytest.approx(0.2)
@@ -485,7 +488,7 @@ def fake_fd_result(corner, gains, margin, tail, supply, clamp_gap):
 @pytest.mark.parametrize("order", [0, 1])
 def test_fd_summarize_picks_the_worst_in_either_order(order):
     print(f"fully differential worst figures, order {order}")
-    sizes = {name: {"device": "nfet_01v8", "w": 10.0, "l": 1.0} for name in sizing.FD_NAMES}
+    sizes = {name: {"device": "nfet_01v8", "w": 10.0, "l": 1.0, "nf": 1} for name in sizing.FD_NAMES}
     figures = {"ss_cold": ([45.0, 44.0], 0.09, 40e-6, 100e-6, 0.2),
                "ss_hot": ([44.5, 44.2], 0.07, 39e-6, 105e-6, 0.15),
                "tt": ([46.0, 43.5], 0.12, 38e-6, 112e-6, 0.1)}
@@ -498,6 +501,57 @@ def test_fd_summarize_picks_the_worst_in_either_order(order):
     assert summary["supply"] == pytest.approx(112e-6)
     assert summary["clamp_gap"] == pytest.approx(0.1)
     assert summary["least_pole"] == pytest.approx(150e6 + 38e-6)
+
+
+def test_kit_vt_sigma_known_answers():
+    print("kit VT sigma: nfet_01v8 with its width and length factors, pfet_01v8 without")
+    narrow = sizing.kit_vt_sigma({"device": "nfet_01v8", "w": 0.9, "l": 0.5})
+    # 3.356 mV um / sqrt(0.45 um2) = 5.003 mV, times 1.120 x 1.237 x 1.123
+    assert narrow == pytest.approx(7.788e-3, rel=1e-3)
+    assert sizing.kit_vt_sigma({"device": "pfet_01v8", "w": 4.0, "l": 1.0}) == pytest.approx(
+        2.928e-3, rel=1e-9)
+    assert sizing.kit_vt_sigma({"device": "nfet_01v8_lvt", "w": 4.0, "l": 1.0}) == pytest.approx(
+        2.728e-3, rel=1e-9)
+    with pytest.raises(KeyError):
+        sizing.kit_vt_sigma({"device": "nokit_nfet", "w": 1.0, "l": 1.0})
+    with pytest.raises(KeyError):
+        sizing.kit_vt_sigma({"device": "pfet_01v8", "w": 1.0})
+
+
+def unit_offset_sizes():
+    sizes = {name: {"device": "pfet_01v8", "w": 1.0, "l": 1.0, "nf": 1} for name in sizing.FD_NAMES}
+    sizes["M8"]["nf"] = sizes["M14"]["nf"] = 3
+    return sizes
+
+
+def test_fd_offset_sigma_weights_each_path():
+    print("fd offset: diode at gm3/gm1, push 1/(1+m), feed and nMOS m/(1+m), trim (1-m)/(1+m), m = 3/4")
+    result = {"gmid": {"M1": 20.0, "M3": 10.0, "M7": 10.0}}
+    # sigma 5.856 mV each; weights 1, 0.5, 0.2857, 0.2143 three times, 0.0714: sum of squares 1.4745
+    assert sizing.fd_offset_sigma(unit_offset_sizes(), result) == pytest.approx(10.056e-3, rel=1e-4)
+    push, feed = unit_offset_sizes(), unit_offset_sizes()
+    push["M6"]["w"] = push["M12"]["w"] = 4.0
+    feed["M5"]["w"] = feed["M11"]["w"] = 4.0
+    # a push four times larger removes more than a feed four times larger
+    assert sizing.fd_offset_sigma(push, result) == pytest.approx(9.845e-3, rel=1e-4)
+    assert sizing.fd_offset_sigma(feed, result) == pytest.approx(9.938e-3, rel=1e-4)
+    with pytest.raises(KeyError):
+        sizing.fd_offset_sigma(unit_offset_sizes(), {"gmid": {"M1": 20.0, "M3": 10.0}})
+
+
+def test_fd_hold_pole_rule_follows_each_spec():
+    print("hold poles at 1.1 times the crossover: broken under ota1's 3x, met under ota2's 1x")
+    summary = {"headroom": 0.1, "vsg": 1.1, "gain_db": 50.0, "gm": 1.0, "slew": 1.0,
+               "supply": None, "input_capacitance": 0.0, "clamp_gap": 1.0, "least_pole": 1e9,
+               "pole_ratio": {"hold": 1.1}}
+    assert sizing.fd_violations(sizing.FD_OTAS["flands_fd_ota1"], summary) == ["poles_hold"]
+    assert sizing.fd_violations(sizing.FD_OTAS["flands_fd_ota2"], summary) == []
+    assert sizing.fd_violations(sizing.FD_OTAS["flands_fd_ota2"],
+                                dict(summary, pole_ratio={"hold": 0.9})) == ["poles_hold"]
+    unruled = {key: value for key, value in sizing.FD_OTAS["flands_fd_ota2"].items()
+               if key != "hold_pole_ratio"}
+    with pytest.raises(KeyError):
+        sizing.fd_violations(unruled, summary)
 
 
 def test_fd_netlist_differences_and_faulty_reads():

@@ -40,14 +40,20 @@ FULL_SCALE_VOLTS = 0.5
 TONE_FRACTIONS = (0.25, 0.5, 0.6)
 TONE_SEEDS = SEEDS
 HARMONICS = 5
+# each version's configuration and model bench; the fully differential one has its own aim
+VERSIONS = {
+    "se": {"config": "signoff/flands.toml", "bench": "model", "aim": AIM_DB},
+    "fd": {"config": "signoff/flands_fd.toml", "bench": "fd_model", "aim": 86.0},
+}
 
 
-def corner_parameters(corner, out):
+def corner_parameters(corner, out, version="se"):
     """Parameters that the model bench writes at a corner, from its own signoff run."""
     folder = out / corner
-    path = folder / "spec" / "model" / corner / "model_parameters.txt"
-    print(f"sndr: model bench at {corner} (block benches and one seed), into {folder}", flush=True)
-    done = subprocess.run(["signoff", "sim", "signoff/flands.toml", "model", "--corner", corner,
+    config, bench = VERSIONS[version]["config"], VERSIONS[version]["bench"]
+    path = folder / "spec" / bench / corner / "model_parameters.txt"
+    print(f"sndr: {bench} bench at {corner} (block benches and one seed), into {folder}", flush=True)
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner,
                            "--samples", "0", "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
     (out / f"{corner}_signoff.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not path.is_file():
@@ -140,7 +146,7 @@ def distortion_limit(pool, compiled, parameters, out, corner):
     return {"harmonics": harmonics, "limit": limit, "measured": measured, "allowed": allowed}
 
 
-def seeds_table(pool, compiled, parameters, out, corner):
+def seeds_table(pool, compiled, parameters, out, corner, aim=AIM_DB):
     """SNDR at -6 dBFS over SEEDS seeds and start phases, and that of the mean noise power."""
     generator = np.random.default_rng(20261225)
     phases = 2 * np.pi * (np.arange(SEEDS) + generator.uniform(0, 1, SEEDS)) / SEEDS
@@ -153,7 +159,7 @@ def seeds_table(pool, compiled, parameters, out, corner):
     mean = 10 * math.log10(np.mean([r["tone"] for r in runs]) / np.mean([r["noise"] for r in runs]))
     each = [r["sndr"] for r in runs]
     print(f"  {corner}: mean noise power over {SEEDS} seeds gives {mean:.2f} dB (single runs "
-          f"{min(each):.2f} to {max(each):.2f} dB); aim {AIM_DB:g} dB, limit {LIMIT_DB:g} dB", flush=True)
+          f"{min(each):.2f} to {max(each):.2f} dB); aim {aim:g} dB, limit {LIMIT_DB:g} dB", flush=True)
 
     # the same runs' words
     decimated = {}
@@ -361,12 +367,8 @@ def level_table(pool, compiled, parameters, out, corner):
     return rows
 
 
-def plots(results, out, docs):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    # spectrum at -6 dBFS, ss_hot seed 1
+def spectrum_plot(plt, results, path, title):
+    """Spectrum at -6 dBFS of the ss_hot run of seed 1, in dBFS per bin."""
     bits = results["ss_hot"]["seeds"]["first"]["bits"]
     power = spectrum.power_spectrum(2.0 * bits - 1.0)
     frequency = np.arange(power.size) * 1.024e6 / spectrum.SAMPLES
@@ -375,27 +377,42 @@ def plots(results, out, docs):
     axis.axvline(4e3, color="gray", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("power (dBFS per bin)")
-    axis.set_title(f"Model at ss_hot, -6 dBFS: SNDR {results['ss_hot']['seeds']['each'][0]:.1f} dB in 4 kHz")
+    axis.set_title(title)
     axis.set_ylim(-160, 5)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(docs / "datasheet_spectrum.png")
+    figure.savefig(path)
     plt.close(figure)
 
-    # SNDR against level
+
+def level_plot(plt, results, path, title, xlabel, lines=(LIMIT_DB,)):
+    """SNDR against input level at both slow corners, with dashed lines at the given figures."""
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     for corner in CORNERS:
         rows = [row for row in results[corner]["levels"] if row[1] <= 1.0]
         axis.plot([r[0] for r in rows], [r[2] for r in rows], marker="o", markersize=3, label=corner)
-    axis.axhline(LIMIT_DB, color="gray", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("input level (dBFS)")
+    for value in lines:
+        axis.axhline(value, color="gray", linestyle="--", linewidth=0.8)
+    axis.set_xlabel(xlabel)
     axis.set_ylabel("SNDR in 4 kHz (dB)")
-    axis.set_title("Model, seed 1, tone on bin 67 of 65,536")
+    axis.set_title(title)
     axis.legend()
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(docs / "datasheet_sndr_level.png")
+    figure.savefig(path)
     plt.close(figure)
+
+
+def plots(results, out, docs):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # spectrum at -6 dBFS and SNDR against level
+    spectrum_plot(plt, results, docs / "datasheet_spectrum.png",
+                  f"Model at ss_hot, -6 dBFS: SNDR {results['ss_hot']['seeds']['each'][0]:.1f} dB in 4 kHz")
+    level_plot(plt, results, docs / "datasheet_sndr_level.png", "Model, seed 1, tone on bin 67 of 65,536",
+               "input level (dBFS)")
 
     # peak swings against level
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
@@ -433,12 +450,60 @@ def plots(results, out, docs):
     print(f"sndr: plots written to {docs}", flush=True)
 
 
+def fd_plots(results, out, docs):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    spectrum_plot(plt, results, docs / "datasheet_fd_spectrum.png",
+                  f"Fully differential model, ss_hot, -6 dBFS: {results['ss_hot']['seeds']['each'][0]:.1f} dB")
+    level_plot(plt, results, docs / "datasheet_fd_sndr_level.png",
+               "Fully differential model, seed 1, tone on bin 67 of 65,536",
+               "input level (dBFS of the differential full scale)", (LIMIT_DB, VERSIONS["fd"]["aim"]))
+    print(f"sndr: fd plots written to {docs}", flush=True)
+
+
+def fd_main(pool, compiled, out, docs):
+    """The fully differential version: eight seeds with the words at each R, the level sweep with 0.9 of full
+    scale, and the harmonics with every noise source off, at both slow corners."""
+    aim = VERSIONS["fd"]["aim"]
+    results = {}
+    for corner in CORNERS:
+        parameters = corner_parameters(corner, out, "fd")
+        print(f"sndr: fd {corner}, {SEEDS} seeds and start phases at -6 dBFS", flush=True)
+        seeds = seeds_table(pool, compiled, parameters, out, corner, aim)
+        print(f"sndr: fd {corner}, input level from {LEVELS_DBFS[0]} dBFS to full scale and "
+              f"{HIGH_LEVEL:g} of full scale", flush=True)
+        levels = level_table(pool, compiled, parameters, out, corner)
+        print(f"sndr: fd {corner}, harmonics at -6 dBFS with every noise source off", flush=True)
+        harmonics = model.distortion_run(compiled, parameters, out / corner)
+        print(f"  fd {corner}: harmonics {harmonics * 1e6:.2f} uV rms at the input", flush=True)
+        results[corner] = {"seeds": seeds, "levels": levels, "harmonics": harmonics}
+    fd_plots(results, out, docs)
+    print("sndr: fd summary", flush=True)
+    for corner in CORNERS:
+        seeds = results[corner]["seeds"]
+        high = [row for row in results[corner]["levels"] if row[1] == HIGH_LEVEL][0]
+        verdict = "met" if seeds["mean"] >= aim else f"missed by {aim - seeds['mean']:.2f} dB"
+        print(f"  fd {corner}: mean of {SEEDS} seeds {seeds['mean']:.2f} dB at -6 dBFS (single runs "
+              f"{min(seeds['each']):.2f} to {max(seeds['each']):.2f} dB), aim {aim:g} dB {verdict}; at "
+              f"{HIGH_LEVEL:g} of full scale SNDR {high[2]:.2f} dB, peak y1 {high[3]:.3f} V, y2 {high[4]:.3f} V; "
+              f"harmonics {results[corner]['harmonics'] * 1e6:.2f} uV without noise", flush=True)
+        decimated = seeds["decimated"]
+        print(f"  fd {corner} RTL words from the model, -6 dBFS, {SEEDS} seeds, each R over its Nyquist band: "
+              + "; ".join(f"R = {ratio} mean {decimated[ratio]['mean']:.2f} dB ({min(decimated[ratio]['each']):.2f} "
+                          f"to {max(decimated[ratio]['each']):.2f})" for ratio in RATIOS), flush=True)
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("--docs", type=pathlib.Path, default=ROOT / "doc")
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--only", choices=("tones",), help="run only the words' table against tone frequency")
+    parser.add_argument("--version", choices=tuple(VERSIONS), default="se",
+                        help="se, the single-ended version, or fd, the fully differential one")
     arguments = parser.parse_args(argv)
     if arguments.workers < 1:
         parser.error("--workers must be 1 or more")
@@ -448,6 +513,11 @@ def main(argv=None):
     try:
         compiled = model.compile_model(out)
         results = {}
+        if arguments.version == "fd":
+            with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
+                fd_main(pool, compiled, out, arguments.docs)
+            print(f"sndr: {time.strftime('%Y-%m-%d')}, {time.time() - started:.0f} s", flush=True)
+            return 0
         with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
             for corner in CORNERS:
                 parameters = corner_parameters(corner, out)

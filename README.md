@@ -187,15 +187,14 @@ The first 64 cycles of the whole modulator at tt with the input at +0.25 of full
 
 ## Fully differential version
 
-`flands_fd_modulator` is the second modulator of the IP. It keeps the loop, clock, band, test mode, comparator, clock generator, switch control and decimator of the single-ended version, and makes both integrators fully differential. Its input is vinp − vinn, each side vcm ± 0.5 V in antiphase, so full scale is ±1 V differential and the DAC levels are ±(vrefp − vrefn). Choose it when you need more than 80 dB: it aims at 86 dB on the model at both slow corners. It is built as first-cut transistors and simulated on the schematic with estimated wire loads; its integrators are not drawn yet.
+`flands_fd_modulator` is the second modulator of the IP. It keeps the loop, clock, band, test mode, comparator, clock generator, switch control and decimator of the single-ended version, and makes both integrators fully differential. Its input is vinp − vinn, each side vcm ± 0.5 V in antiphase, so full scale is ±1 V differential and the DAC levels are ±(vrefp − vrefn). Choose it when you need more than 80 dB: it aims at 86 dB on the model at both slow corners. Both its integrators are drawn (`layout/flands_fd_layout.py`) and its rows are judged on their extracted layouts with merged fingers; the chopper clock and the bias are schematic with estimated wire loads, and it shares the single-ended version's comparator, clock generator and control as schematics.
 
-
-The diagram at the top of this page shows its loop. Three changes aim at 86 dB. Twice the signal on two sides gains 3 dB on every thermal share and cancels the even harmonics. ota1 is chopped at fs/2 by four switch pairs on its inputs and outputs, which moves its 1/f noise and offset out of the band. The first integrator's capacitors are twice the single-ended ones on each side (a unit of 0.76 pF). Each OTA keeps the symmetrical current-mirror structure on both outputs, with an adaptive tail (Degrauwe, Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers", IEEE JSSC 1982) that raises the tail up to about three times its quiescent current while the pair is unbalanced, so that the slewing current grows without raising the hold loop's crossover. The common mode is set by switched-capacitor feedback on a trim share of each output's nMOS sink, precharged to vcm − vbcm while rst is high.
+The diagram at the top of this page shows its loop. Three changes aim at 86 dB. Twice the signal on two sides gains 3 dB on every thermal share and cancels the even harmonics. ota1 is chopped at fs/2 by four switch pairs on its inputs and outputs, which moves its 1/f noise and offset out of the band. The first integrator's capacitors are twice the single-ended ones on each side (a unit of 0.76 pF). Each OTA keeps the symmetrical current-mirror structure on both outputs, with an adaptive tail (Degrauwe, Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers", IEEE JSSC 1982) that raises the tail up to about five times (ota1) and three times (ota2) its quiescent current while the pair is unbalanced, so that the slewing current grows without raising the hold loop's crossover. The common mode is set by switched-capacitor feedback on a trim share of each output's nMOS sink, precharged to vcm − vbcm while rst is high.
 
 | Block | File | Contents |
 |---|---|---|
-| flands_fd_ota1 | circuits/flands_fd_ota1.spice | differential OTA, B = 1, 38 uA quiescent tail, adaptive tail with clamped subtraction nodes, trim an eighth of each sink, replica diode for vbcm |
-| flands_fd_ota2 | circuits/flands_fd_ota2.spice | the same structure, B = 2, 5 uA quiescent tail, trim a quarter of each sink |
+| flands_fd_ota1 | circuits/flands_fd_ota1.spice | differential OTA, pushes B = 9/8, 40 µA quiescent tail, adaptive tail (A = 0.81) with clamped subtraction nodes, two trim fingers of each sink's nine, replica diode for vbcm |
+| flands_fd_ota2 | circuits/flands_fd_ota2.spice | the same structure, B = 1, 10 µA quiescent tail (A = 0.69), trim a quarter of each sink, mirrors at L = 1 and 1.5 µm for its offset |
 | flands_fd_int1 | circuits/flands_fd_int1.spice | ota1, on each side Cs1 = 8 units (groups of 5 and 3), Ci1 = 32 units, Cr; double-width switches; input and output choppers; common-mode feedback and its precharge |
 | flands_fd_int2 | circuits/flands_fd_int2.spice | ota2, on each side Cs2 = 4 units of 0.3 pF, Ci2 = 16 units, 2 units of output load; common-mode feedback and its precharge |
 | flands_fd_switch | circuits/flands_fd_switch.spice | chopper switch of ten times flands_tg's width, about 640 Ω at ss_cold |
@@ -233,19 +232,21 @@ Run the tests, then `signoff run` on each configuration in `signoff/`:
 make test
 ```
 
-`make test` first builds the device tables (`make tables`), the OTA sizing report (`make sizing`, in `build/sizing/report.txt`), both layouts (`make layout`) and their merged extractions (`make extracted`). The longer runs are make targets of their own, outside CI:
+`make test` first builds the device tables (`make tables`), the OTA sizing report (`make sizing`, in `build/sizing/report.txt`), the four integrator layouts (`make layout`) and their merged extractions (`make extracted`). The longer runs are make targets of their own, outside CI:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make modulator` | the whole modulator at tt, 260 cycles, and the model over the same cycles | this page, run times |
-| `make sndr` | the model at both slow corners: eight seeds at −6 dBFS, SNDR against level, 0.9 of full scale, ota1's allowed gain variation; the decimator's words at each R, at three tone frequencies inside each mode's band, at 21 DC inputs and at mid-rail; writes the datasheet's plots and the filter's response | this page, SNDR on the model; `doc/datasheet.rst` |
-| `make supply` | the whole modulator at tt with one supply a block (after `make extracted`) | `doc/supply.rst` |
+| `make sndr` | the model at both slow corners: eight seeds at −6 dBFS, SNDR against level, 0.9 of full scale, ota1's allowed gain variation; the decimator's words at each R, at three tone frequencies inside each mode's band, at 21 DC inputs and at mid-rail; then the fully differential version's eight seeds with their words at each R, SNDR against level, 0.9 of full scale and the harmonics with the noise off; writes the datasheet's plots and the filter's response | this page, SNDR on the model; `doc/datasheet.rst` |
+| `make supply` | both whole modulators at tt with one supply a block (after `make extracted`) | `doc/supply.rst` |
 | `make pilot` | the 16-cycle pilot at ss_cold and ff_hot | this page, run times |
 | `make fd-modulator` | the fully differential modulator from its supply ramp at tt, 260 cycles, and the model over the same cycles | `doc/design_notes.rst` |
 | `make fd-pilot` | the fully differential 16-cycle pilot at ss_cold and ff_hot, side by side | `doc/design_notes.rst` |
 | `make noise` | the noise estimate at ss_cold and ss_hot, in `build/noise/report.txt` | this page, noise estimate |
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/flands_crossings.toml` | `doc/crossings.rst` |
 | `make dcrange` | the whole modulator at DC inputs across the range, 512 counted cycles | `doc/crossings.rst` |
+| `make fd-crossings` | each fully differential block's shortest bench at the crossing corners | `doc/crossings.rst` |
+| `make fd-dcrange` | the fully differential modulator at ±0.5 and ±0.9 of the differential full scale, ss_cold and ff_hot, 512 counted cycles, against the model | `doc/crossings.rst` |
 
 ## Noise estimate
 
@@ -294,6 +295,81 @@ At R = 128 the words read about 1 dB above the bits, because the filter's droop 
 ## Crossings and DC range
 
 `doc/crossings.rst` gives every figure of each block's shortest bench at five crossings of process, supply, temperature and passives, and the whole modulator's ones count over 512 cycles at DC inputs of ±0.9 of full scale at ss_cold and ff_hot. These ran on the schematic, with the integrators' estimated wire loads, before the integrators were drawn. The DC runs at mid-rail ran on the drawn integrators. Every row holds at every crossing, and each DC count lies within one count of ideal. The runs at ±0.5 of full scale were not run.
+
+### Fully differential crossings and DC range
+
+`crossings/flands_fd_crossings.toml` crosses the fully differential version at the same corners as `crossings/flands_crossings.toml` (a test keeps the two lists equal), with the cells and benches of `signoff/flands_fd.toml` and no rows of its own. `make fd-crossings` runs `fd_int1_ac`, `fd_int2_ac`, `fd_int1_step`, `fd_int2_step`, `fd_chop_tran` and `fd_ota_offset` once at each of the five crossings, two at a time, and judges every figure against the row that holds it in `signoff/flands_fd.limits.toml` or `signoff/flands_fd.toml` (`python3 crossings/run_crossings.py --config crossings/flands_fd_crossings.toml --out build/fd_crossings -j 2`). `make fd-dcrange` runs the whole modulator from its 10 µs supply ramp for 516 cycles (2 in reset, 2 to settle, 512 counted) at −0.9, +0.9, −0.5 and +0.5 of the differential full scale at ss_cold and ff_hot, two at a time, and sets each count against the ideal and against the model's count of the same 512 cycles with that corner's parameters (`python3 crossings/fd_dcrange.py -j 2`, tables in `build/fd_dcrange/table.md`; `--runs ff_hot:0.5` runs one, `--report` reads the runs already made). A gap to the model of more than `fd_model_agreement`'s 4 counts fails the run, although that row counts only 256 cycles. Both drivers write the state of `circuits/` (`git diff --stat`) and the load average beside each run.
+
+The runs of 2026-12-26 used two sets of circuits. Commit 677f661 is the committed fully differential schematic, with the integrators' estimated wire loads. The working tree of that day had those loads taken out of `flands_fd_int1` and `flands_fd_int2` for their layout (not extracted in these runs, so those runs lack the wire loads), ota1's adaptive tail at 13 fingers (A = 0.81) in place of 11, and a resized ota2 (23 µm by 1 µm pair, B = 1, mirrors at L = 1 and 1.5 µm). Each run folder keeps the netlist that it simulated (`cells.spice`).
+
+Crossings, 2026-12-26. Every row holds at every crossing, on both sets of circuits. The figures are from commit 677f661 (a clean export, `python3 crossings/run_crossings.py --config crossings/flands_fd_crossings.toml -j 2`, 09:30 to 09:38, 923 CPU-s for the 30 runs, load average 3.1 to 7.6 at their starts); in brackets are the working tree's where they differ (the same command in the work tree, 08:52 to 09:00, 958 CPU-s, load average 8.0 to 9.9). A run takes 3 to 31 CPU-s for an AC bench, 36 to 86 for a step bench, 43 to 51 for `fd_chop_tran` and 2 to 5 for `fd_ota_offset`. A dash is a figure that no row holds at these corners; the offset rows are mismatch rows and were left out (`--samples 0`), so `fd_ota_offset` gives the nominal offset, zero by symmetry, and the outputs' common mode.
+
+| Bench | Figure | Row | Limit | ss_cold | ff_hot_1v6 | ff_cold_1v98 | ss_cold_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| fd_int1_ac | gain_db | fd_int1_gain | ≥ 40 dB | 44.7 | 43.219 (43.218) | 45.488 | 44.7 | 45.488 |
+| fd_int1_ac | gain_spread_db | — | — | 0.903 | 1.212 | 0.446 | 0.903 | 0.446 |
+| fd_int1_ac | pm_deg | fd_int1_pm | ≥ 55° | 111.97 (114.68) | 94.93 (96.03) | 93.7 (94.67) | 107.49 (110.26) | 96.24 (97.21) |
+| fd_int1_ac | pm_hold_deg | fd_int1_pm_hold | ≥ 45° | 72.21 (67.09) | 77.63 (77.14) | 74.13 (72.81) | 70.1 (64.36) | 77.31 (76.63) |
+| fd_int1_ac | cm_pm_deg | fd_int1_cm_pm | ≥ 45° | 99.2 (99.28) | 100.24 (100.22) | 100.37 (100.31) | 99.2 (99.26) | 100.25 (100.22) |
+| fd_int1_ac | sat_margin_mv | — | — | 84.3 | 84.5 | 95.2 | 84.3 | 95.2 |
+| fd_int2_ac | gain_db | fd_int2_gain | ≥ 40 dB | 42.621 (49.208) | 42.026 (47.896) | 44.159 (50.345) | 42.621 (49.208) | 44.159 (50.345) |
+| fd_int2_ac | gain_spread_db | — | — | 0.859 (1.03) | 0.923 (1.4) | 0.405 (0.472) | 0.859 (1.029) | 0.405 (0.472) |
+| fd_int2_ac | pm_deg | fd_int2_pm | ≥ 55° | 97.37 (90.8) | 86.36 (77.44) | 84.5 (75.2) | 94.93 (86.45) | 86.18 (78.67) |
+| fd_int2_ac | pm_hold_deg | fd_int2_pm_hold | ≥ 45° | 72.87 (57.33) | 71.99 (53.73) | 70.87 (51.94) | 69.22 (51.6) | 74.25 (57.66) |
+| fd_int2_ac | cm_pm_deg | fd_int2_cm_pm | ≥ 45° | 94.83 (92.41) | 94.21 (92.82) | 93.53 (92.4) | 95.03 (92.49) | 93.38 (92.3) |
+| fd_int2_ac | sat_margin_mv | — | — | 107.4 (97.7) | 152.3 (83.6) | 161.2 (105.7) | 107.4 (97.7) | 161.2 (105.7) |
+| fd_int1_step | settle_rise_pct | — | — | 0.06042 (0.04736) | 0.01764 (0.02088) | 0.01065 (0.01221) | 0.02143 (0.02354) | 0.01515 (0.01713) |
+| fd_int1_step | settle_fall_pct | — | — | 0.05479 (0.04265) | 0.01256 (0.0148) | 0.00655 (0.00824) | 0.02133 (0.02221) | 0.00967 (0.01177) |
+| fd_int1_step | settle_error_pct | fd_int1_settling | ≤ 0.1 % | 0.06042 (0.04736) | 0.01764 (0.02088) | 0.01065 (0.01221) | 0.02143 (0.02354) | 0.01515 (0.01713) |
+| fd_int2_step | settle_rise_pct | — | — | 0.03954 (0.025) | 0.01502 (0.00911) | 0.00707 (0.00486) | 0.01577 (0.00922) | 0.0135 (0.00795) |
+| fd_int2_step | settle_fall_pct | — | — | 0.02073 (0.017) | 0.00205 (0.00208) | 0.000 | 0.0028 (0.00277) | 0.00152 (0.00142) |
+| fd_int2_step | settle_error_pct | fd_int2_settling | ≤ 0.1 % | 0.03954 (0.025) | 0.01502 (0.00911) | 0.00707 (0.00486) | 0.01577 (0.00922) | 0.0135 (0.00795) |
+| fd_chop_tran | gap_ns | fd_chop_gap | ≥ 1 ns | 3.5496 | 2.6002 | 1.2998 | 3.5496 | 1.2998 |
+| fd_chop_tran | lag_ns | — | — | 6.446 | 4.489 | 2.74 | 6.446 | 2.74 |
+| fd_chop_tran | phi1_margin_ns | — | — | 13.483 | 13.245 | 6.3709 | 13.483 | 6.3709 |
+| fd_chop_tran | edge_ns | — | — | 1.4106 | 0.94511 | 0.7432 | 1.4106 | 0.7432 |
+| fd_chop_tran | toggles | — | — | 7 | 7 | 7 | 7 | 7 |
+| fd_chop_tran | cycles | — | — | 7 | 7 | 7 | 7 | 7 |
+| fd_chop_tran | failures | fd_chop_function | ≤ 0 count | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| fd_chop_tran | supply_ua | — | — | 0.73848 | 0.83501 | 1.002 | 0.73848 | 1.002 |
+| fd_ota_offset | offset_mv | — | — | 0.061199 (0.000) | 0.000 | 0.000 | 0.060766 (0.000) | 0.000 |
+| fd_ota_offset | offset2_mv | — | — | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| fd_ota_offset | common_mv | — | — | -133.47 (-10.387) | -18.609 (-18.586) | -31.143 | -135.25 (-10.387) | -31.143 |
+| fd_ota_offset | common2_mv | — | — | -159.42 (-7.1192) | -6.0697 (-10.559) | -8.9303 (-12.874) | -164.97 (-7.1192) | -8.9303 (-12.874) |
+
+Against the four signed-off corners (the CI run of a0cf5f3, on the same committed circuits), the crossings set these worst figures:
+
+| Row | Limit | Worst at a crossing, 677f661 (working tree) | Crossing | Worst at the signed-off corners |
+|---|---|---|---|---|
+| fd_chop_gap | ≥ 1 ns | 1.30 ns (1.30 ns) | ff_cold_1v98, ff_cold_rc_high | 1.61 ns, ff_hot |
+| fd_int1_gain | ≥ 40 dB | 43.22 dB (43.22 dB) | ff_hot_1v6 | 43.63 dB, ss_hot |
+| fd_int2_pm | ≥ 55° | 84.5° (75.2°) | ff_cold_1v98 | 84.9°, ff_hot |
+| fd_int1_pm_hold | ≥ 45° | 70.1° (64.4°) | ss_cold_rc_low | 72.2°, ss_cold |
+| fd_int2_pm_hold | ≥ 45° | 69.2° (51.6°) | ss_cold_rc_low | 71.3°, ff_hot |
+| fd_int2_cm_pm | ≥ 45° | 93.4° (92.3°) | ff_cold_rc_high | 94.2°, ff_hot |
+
+The chopper's gap shrinks at fast, cold and 1.98 V, where the clock generator and the chopper's flip-flop are fastest, and keeps 0.30 ns over its limit. At ss_cold and ss_cold_rc_low, `fd_ota_offset` on commit 677f661 found no operating point (gmin and source stepping failed) and took ngspice's transient fallback, which left both OTAs' output common mode 133 to 165 mV under vcm; on the working tree it converged (7 to 10 mV under vcm). No row reads that figure at those corners.
+
+DC range, 2026-12-26. Ones over the 512 counted cycles, against the ideal 512 (1 + x) / 2 and the model's count; each output's peak distance from vcm at the end of each cycle, over all 512 cycles and over cycles 104 to 515; the peak differential outputs; the bench's `cm_error_mv` (largest common-mode distance from vcm at the end of each phase); the mean supply current; and ngspice's CPU time. The first eight rows ran as `python3 crossings/fd_dcrange.py -j 2 --out /tmp/...` in the work tree from 06:43 to 08:52 (±0.9 on commit 677f661's circuits, −0.5 and +0.5 on the working tree's as they stood at 07:45 and 08:20), the last two on a clean export of commit 677f661 (`--runs ff_hot:0.5,ff_hot:-0.5`, 09:00 to 09:30). The load average was 1.5 to 7.9 at the starts of the ten runs and 3.4 to 9.5 at their ends, with other simulations beside them.
+
+| Corner | Input | Circuits | Ones | Ideal | Error | Model | Gap | y1 peak (mV) | y2 peak (mV) | y1 late (mV) | y2 late (mV) | y1 differential (mV) | y2 differential (mV) | cm_error_mv | Supply (µA) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | −0.90 | 677f661 | 26 | 26 | +0 | 27 | 1 | 397 | 275 | 386 | 275 | 790 | 542 | 28.14 | 141.92 | 1865 |
+| ss_cold | +0.90 | 677f661 | 486 | 486 | +0 | 486 | 0 | 397 | 313 | 362 | 203 | 791 | 617 | 26.42 | 141.91 | 1679 |
+| ff_hot | −0.90 | 677f661 | 27 | 26 | +1 | 26 | 1 | 476 | 599 | 389 | 305 | 918 | 1118 | 47.56 | 153.99 | 1830 |
+| ff_hot | +0.90 | 677f661 | 489 | 486 | +3 | 486 | 3 | 410 | 370 | 395 | 315 | 794 | 651 | 47.87 | 153.98 | 1542 |
+| ss_cold | −0.50 | working tree, 07:45 | 129 | 128 | +1 | 128 | 1 | 340 | 140 | 340 | 140 | 680 | 260 | 16.01 | 155.15 | 1971 |
+| ss_cold | +0.50 | working tree, 08:20 | 383 | 384 | −1 | 384 | 1 | 310 | 113 | 296 | 109 | 621 | 206 | 15.63 | 155.65 | 1730 |
+| ff_hot | −0.50 | working tree, 07:45 | 132 | 128 | +4 | 128 | 4 | 347 | 168 | 347 | 168 | 667 | 254 | 42.54 | 166.60 | 2042 |
+| ff_hot | +0.50 | working tree, 08:20 | 396 | 384 | +12 | 384 | 12, over 4 | 371 | 200 | 371 | 200 | 716 | 316 | 43.34 | 167.30 | 1628 |
+| ff_hot | −0.50 | 677f661 | 138 | 128 | +10 | 128 | 10, over 4 | 328 | 159 | 328 | 159 | 628 | 224 | 48.00 | 157.96 | 1673 |
+| ff_hot | +0.50 | 677f661 | 393 | 384 | +9 | 383 | 10, over 4 | 330 | 162 | 330 | 162 | 632 | 229 | 48.20 | 157.79 | 1597 |
+
+At ss_cold every count lies within one of ideal and of the model. At ff_hot the transistors count more ones than ideal at every input, while the model stays within one of ideal: +1 and +3 at ±0.9, but +9 and +10 at ±0.5 on commit 677f661 (+4 and +12 on the working tree), 10 counts from the model where `fd_model_agreement` allows 4. Each extra one is a cycle in which `dout` reads 1 at the bench's sample point and falls to 0 later in the cycle: the comparator's latch held at its balance point by gear integration at the bench's `reltol=1e-3`, not a fault of the circuit (design notes, "Late comparator decisions at ff_hot: the integration method" and "Fully differential DC range: counts over ideal at ff_hot"). DIAG_README At −0.9 and ff_hot the start from reset drives y1 to 0.48 V from vcm in the first counted cycle and y2 to 0.60 V (1.12 V differential) in cycle 17; y2 lies beyond 0.40 V in 22 cycles up to cycle 27 and beyond 0.35 V up to cycle 59. From cycle 104 on, every run keeps y2 within 0.32 V of vcm on either side, and y1 within 0.40 V: in each ±0.9 run y1 passes the 0.35 V that the headroom budget gives each output in 30 to 53 cycles, up to the last ones, with its count within 3 of ideal. The common-mode figure reaches 48.2 mV at ff_hot, against `fd_startup`'s 50 mV.
+
+Each 516-cycle run took 1542 to 2042 CPU-s of ngspice (1690 to 2175 s of wall time with the model's block benches), about 3.0 to 4.0 CPU-s a cycle; the eight runs took 14,287 CPU-s of ngspice and 2 h 9 min of wall time two at a time.
+
+Not run: the runs at 0 and +0.25 of full scale (the CI run counts +0.25 over 256 cycles), the DC range at the crossings, the whole-modulator pilot at the crossings, the mismatch rows at the crossings, and any run on the drawn fully differential integrators' extraction, which `crossings/flands_fd_crossings.toml` does not list yet.
 
 ## Run times
 
