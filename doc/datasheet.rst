@@ -348,3 +348,119 @@ The bias, comparator, clock generator and control are not drawn yet.
 .. image:: layout_int1.png
 
 .. image:: layout_int2.png
+
+Fully differential version
+--------------------------
+
+``flands_fd_modulator`` is the IP's second modulator. It keeps the single-ended version's loop, clock, band, comparator, clock generator, switch control, test mode and decimator, and makes both integrators fully differential: each side has the single-ended capacitors (the first integrator twice them), ota1 is chopped at fs/2 by switches on its inputs and outputs, and switched-capacitor feedback on a trim share of each OTA's sinks sets the output common mode. Choose it where you need more than the single-ended version's 80 dB: it gives 86.9 to 87.6 dB on the model at the slow corners (mean of eight seeds) for about 40 µA more supply current and about 0.10 mm² more integrator area (0.14 against 0.04 mm²). Its input is differential, so you drive vinp and vinn in antiphase around vcm. Both integrators are drawn and every figure below that comes from a transistor run was simulated on their merged extractions; the chopper clock and the bias are schematic with estimated wire loads, and the comparator, clock generator and control are the single-ended version's schematics.
+
+============= ========= ========================================================================
+Port          Direction Description
+============= ========= ========================================================================
+vinp, vinn    in        input, each vcm ± 0.5 V in antiphase; full scale is ±1 V of vinp − vinn
+vcm           in        mid-rail, vdd/2; also the common mode that both integrators hold
+vrefp, vrefn  in        references, vcm ± 0.5 V; the DAC levels are ±(vrefp − vrefn) differential
+iref          in        bias current, 10 µA drawn out of the pin
+clk           in        1.024 MHz, as the single-ended version
+rst           in        holds both integrators in reset and precharges the common-mode feedback
+tsel1, tsel0  in        as the single-ended version; 10 and 11 give ±0.25 of the differential full scale
+dout          out       the bit: the density of ones is (1 + (vinp − vinn)/1 V)/2
+vdd, vss      supply    1.6 to 1.98 V
+============= ========= ========================================================================
+
+The pin timing, ``dout`` and the test mode are the single-ended version's. The screen's windows hold for this version too, since ±0.25 of its full scale comes from the references through the same 5-to-3 split of the first sampling array.
+
+Electrical characteristics of the fully differential version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures from the CI run of commit b3a6dff (2026-12-26), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
+
+===================== ================= ============ ======================= ===================================
+Row                   Limit             Typical (tt) Worst                   At
+===================== ================= ============ ======================= ===================================
+fd_int1_gain          ≥ 40 dB           ..           43.18 dB                ss_hot
+fd_int2_gain          ≥ 40 dB           ..           48.04 dB                ss_hot
+fd_int1_pm            ≥ 55°             ..           87.7°                   ff_hot
+fd_int2_pm            ≥ 55°             ..           73.1°                   ff_hot
+fd_int1_pm_hold       ≥ 45°             ..           72.1°                   ff_hot
+fd_int2_pm_hold       ≥ 45°             ..           57.5°                   ff_hot
+fd_int1_cm_pm         ≥ 45°             97.2°        97.2°                   tt
+fd_int2_cm_pm         ≥ 45°             94.0°        94.0°                   tt
+fd_int1_settling      ≤ 0.1 % at 200 ns ..           0.096 %                 ss_cold
+fd_int2_settling      ≤ 0.1 % at 200 ns ..           0.086 %                 ss_cold
+fd_int1_mc_saturation ≥ 0 mV            ..           62.0 mV                 ss_cold, 30 samples
+fd_int2_mc_saturation ≥ 0 mV            ..           75.1 mV                 ss_cold, 30 samples
+fd_int1_mc_gain       ≥ 40 dB           ..           44.04 dB                ss_cold, 30 samples
+fd_int2_mc_gain       ≥ 40 dB           ..           48.92 dB                ss_cold, 30 samples
+fd_offset_sigma       ≤ 4 mV            not measured 2.11 mV over 29 samples tt
+fd_ota2_offset_sigma  ≤ 4 mV (project)  not measured 2.47 mV over 29 samples tt
+fd_function_tt        ≤ 5 counts        0            ..                      tt
+fd_ones_count         ≤ 5 counts        0            0                       all corners
+fd_startup            ≤ 50 mV           ..           31.51 mV                ff_hot
+fd_supply_current     ≤ 300 µA          170.93 µA    ..                      tt
+fd_model_agreement    ≤ 4 counts        0            0                       all corners
+fd_sndr               ≥ 80 dB           ..           86.93 dB                ss_hot (87.24 dB at ss_cold), model
+fd_sndr_stretch       ≥ 86 dB (stretch) ..           86.93 dB                ss_hot, model
+fd_chop_function      0 failures        0            0                       all corners, schematic
+fd_chop_gap           ≥ 1 ns (project)  ..           1.61 ns                 ff_hot, schematic
+===================== ================= ============ ======================= ===================================
+
+The two offset rows were not measured in that run: the operating point of ``fd_ota_offset`` failed in its sample 13 on the extracted integrators, and a row with a missing sample is not judged. They stay open in ``signoff/pending`` until the bench lands every sample.
+
+SNDR of the fully differential version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same model (``model/flands_model.sv``) takes this version by its parameters: two sides' kT/C and OTA noise, the differential full scale, ota1's 1/f noise multiplied by the chopper's sign, and the fd block benches' gain, offset, slewing and settling on the extracted integrators. ``make sndr`` runs it at both slow corners (``python3 tools/sndr.py build/sndr_fd --version fd --workers 1``, 2026-12-26, 1460 s beside the CI run, load average about 11):
+
+=========================================== ============== ==============
+Figure                                      ss_cold        ss_hot
+=========================================== ============== ==============
+mean noise power of 8 seeds, −6 dBFS        87.56 dB       86.88 dB
+single seeds, −6 dBFS                       87.16 to 88.06 86.07 to 87.49
+SNDR of seed 1 at start phase 0, −6 dBFS    86.34 dB       86.77 dB
+SNDR at 0.9 of full scale                   78.46 dB       78.53 dB
+peak y1, y2 at 0.9 of full scale, each side 0.39, 0.28 V   0.40, 0.30 V
+SNDR at full scale (overload)               55.37 dB       55.57 dB
+harmonics without noise, −6 dBFS            3.11 µV        2.48 µV
+words at R = 64, 128, 256, mean of 8 seeds  76.11, 88.64,  75.84, 88.31,
+                                            89.69 dB       89.40 dB
+=========================================== ============== ==============
+
+The 86 dB aim holds on the mean of eight seeds at both slow corners, and every single seed reaches 86 dB. At 0.9 of full scale the SNDR falls under 80 dB (78.5 dB, 80.2 dB for the single-ended version); no row judges that level and its cause was not analysed. The words' figures at each R behave as the single-ended version's.
+
+.. image:: datasheet_fd_spectrum.png
+
+.. image:: datasheet_fd_sndr_level.png
+
+Supply current of the fully differential version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make supply`` runs the fully differential modulator at tt with one supply a block (``supply/flands_fd_supply.toml``, integrators extracted, the rest schematic, 2026-12-26):
+
+===================================================== ========= ==================
+Block                                                 Current   Budget of the plan
+===================================================== ========= ==================
+flands_fd_ota1 with its bias branch                   119.98 µA ≤ 140 µA
+flands_fd_ota2 with its bias branch                   30.25 µA  ≤ 30 µA
+bias reference and replica diodes                     13.83 µA  ≤ 15 µA
+comparator, clock generator, control, chopper clock   6.87 µA   ≤ 5 µA
+total                                                 170.93 µA ≤ 190 µA
+===================================================== ========= ==================
+
+ota2 and the switch drive are over their shares, by 0.25 and 1.87 µA; the total is inside the plan's 190 µA. ``doc/supply.rst`` says how each figure is read.
+
+Area of the fully differential version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=============================== ===================== =======================================
+Block                           Size                  Source
+=============================== ===================== =======================================
+flands_fd_int1                  227.9 × 382.0 µm      drawn (``layout/flands_fd_layout.py``)
+flands_fd_int2                  197.9 × 265.4 µm      drawn
+=============================== ===================== =======================================
+
+The chopper clock and the bias are not drawn yet.
+
+.. image:: layout_fd_int1.png
+
+.. image:: layout_fd_int2.png

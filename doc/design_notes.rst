@@ -249,7 +249,7 @@ Fully differential OTAs: pull-down short of the slewing current
 With A = 0.5625 (9 adaptive fingers) flands_fd_ota1 gave 74 uA of push and 68.5 uA of pull on its outputs at ss_cold with 0.3 V of input (schematic), against 80 uA a side. The adaptive tail reaches about 0.9 of its ideal ceiling I0/(1 − A), and the pull-down is only the 7 main fingers of each sink, because the trim finger's gate sits at the common-mode feedback's level and keeps its quiescent current. The adaptive tail device now has 11 fingers, A = 0.69 in both OTAs, which gives 84 uA of pull at ss_cold (1.55 V) to 111 uA at ff_hot in ota1, and 20.9 to 29.1 uA in ota2 against its 20 uA.
 
 Fully differential OTAs: mirrors 3.5 times off in a bench without per-finger binning
------------------------------------------------------------------------------------
+------------------------------------------------------------------------------------
 
 A first plain ngspice bench of flands_fd_ota2 put 41 uA in one output sink and 1.2 uA in its diode, and the kit's model check failed outright ("Dsub is negative") on some nfet_01v8 instances such as 1.15 um fingers at L = 1 um in 4 fingers. Without ``set ngbehavior=hsa`` ngspice picks a model bin from the total width, so a multi-finger device of narrow fingers gets the parameters of a wide one. The project's own runs and signoff set that behaviour; the scratch benches now do so too, every mirror's current per W/L then agrees within 0.1 % across finger counts, and the netlists were left as sized. A bench of the fully differential blocks must set it too.
 
@@ -290,7 +290,7 @@ Runs of 2026-12-26, extracted integrators (merged fingers) with the other blocks
      - 397
 
 First fully differential integrator settling 1.26 % at ss_cold
--------------------------------------------------------------
+--------------------------------------------------------------
 
 The first ``fd_int1_step`` at every corner (``signoff sim signoff/flands_fd.toml fd_int1_step``, schematic, 2026-12-26) settled to 1.26 % at ss_cold and 0.43 % at ss_hot against 0.1 %. Two causes showed in the waveforms. The adaptive tail's diode and tail devices were fingers of M9's unit at L = 2 um, about 1 pF on each subtraction node, which a copy of an eighth of a side charged at about 5 mV/ns, so the adaptive current arrived some 100 ns into the slew. They now keep M9's W/L at L = 0.5 um, a sixteenth of the gate area, and the slew reaches about 82 uA a side within a few ns (0.67 % at ss_cold). The switches were then the rest. The first integrator's capacitors are twice the single-ended ones while its switches were single ``flands_tg`` gates, so each switch's RC in the integrating loop had doubled, and the settling tail ran with a 34 ns time constant. The bottom-plate and top-plate switches are now ``flands_fd_tg`` gates of twice the width (0.111 % at ss_cold, 0.053 % at ss_hot), and the summing-node side of the top plate takes three of them (0.060 % at ss_cold).
 
@@ -360,26 +360,26 @@ Two slips in the first fd benches were caught on their first runs at tt (schemat
 Fully differential integrators' layout
 --------------------------------------
 
-``layout/flands_fd_layout.py`` draws ``flands_fd_int1`` and ``flands_fd_int2`` with the single-ended script's rows, rings and blocks. The notes below are the failures met while drawing them, each with its cause and fix. Unless a note says otherwise, the runs are ``signoff run`` on copies of ``signoff/flands_fd_int1.toml`` and ``signoff/flands_fd_int2.toml`` whose OTA and integrator schematics lack the estimated wire loads, and whose post script reads the extracted netlist (both open points are below).
+``layout/flands_fd_layout.py`` draws ``flands_fd_int1`` and ``flands_fd_int2`` with the single-ended script's rows, rings and blocks. The notes below are the failures met while drawing them, each with its cause and fix. Unless a note says otherwise, the runs are ``signoff run`` on copies of ``signoff/flands_fd_int1.toml`` and ``signoff/flands_fd_int2.toml`` whose OTA and integrator schematics lacked the estimated wire loads and whose post script read the extracted netlist, before both were mended (see "Wire loads and the saturation reader on the drawn blocks").
 
-.. list-table:: Drawn fully differential integrators (2026-12-26)
+.. list-table:: Drawn fully differential integrators (CI run of commit b3a6dff, 2026-12-26, Magic's netlist)
    :header-rows: 1
 
    * - Block
      - Size
      - Devices (LVS)
      - Wiring capacitance
-     - ``pm_deg`` on the merged extraction: tt, ss_cold, ss_hot, ff_hot
+     - ``pm_deg``: tt, ss_cold, ss_hot, ff_hot
    * - flands_fd_int1
      - 227.9 x 382.0 um
-     - 179
-     - 8379 fF
-     - 90.72, 102.15, 95.12, 87.94 deg
+     - 216
+     - 8423 fF
+     - 90.64, 102.88, 95.34, 87.71 deg
    * - flands_fd_int2
-     - 196.2 x 252.8 um
-     - 125
-     - 3164 fF
-     - 74.56, 82.64, 77.73, 73.45 deg
+     - 197.9 x 265.4 um
+     - 130
+     - 3252 fF
+     - 74.86, 84.09, 79.04, 72.99 deg
 
 Latch-up distance in the switch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -427,7 +427,7 @@ The mirrors' poles set the trade. At a given ratio of the diode-node pole to the
 The third is the design. Its hold-loop pole sits at 1.2 times the tables' crossover estimate, under the script's 3x rule, which stands for ota1; the tables put ota2's hold crossover near 48 MHz against 30 MHz in ``fd_int2_ac``, so ota2's hold loop is held to its simulated margin (``hold_pole_ratio`` 1). Its share of the supply rises from 18.3 to 27.4 uA from vdd at tt (``fd_int2_ac``'s operating point), and the sizing script's estimate with the bias and replica currents from 22.5 to 31.6 uA, over the plan's 30 uA for ota2; ``fd_modulator`` at tt takes 163.0 uA against 153.7 uA, inside the plan's 190 uA. The mirrors' gates now hold about 186 fF on each diode node, so the 54 fF of wiring that the drawn block put there (see "Hold margin of the second integrator on its extraction") lowers the diode-node pole by about a fifth instead of 2.6 times.
 
 The whole modulator with the resized ota2 (``signoff sim signoff/flands_fd.toml fd_modulator --corner tt,ff_hot --samples 0`` on the schematic, then ``--corner ss_cold,ss_hot`` with the first integrator's extraction, which the configuration took up between the two runs, 2026-12-26) counts 160, 159, 160 and 165 ones at tt, ss_cold, ss_hot and ff_hot against the model's 160, takes 163.0, 158.4, 164.4 and 167.6 uA, and keeps the output common modes within 32.8, 17.8, 23.8 and 42.5 mV of vcm (47.8 mV at ff_hot before). ``fd_model`` on both integrators' extractions, the second drawn with the resized ota2, gives 87.69 dB at ss_cold and 87.53 dB at ss_hot. The five counts at ff_hot miss ``fd_model_agreement`` (at most 4; three counts before the change) and are each a cycle in which ``dout`` changes about 489 ns after the clock edge instead of 17 ns, at the next phase edge; see "Late comparator decisions at ff_hot: the integration method
------------------------------------------------------------
+-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------
 
 In the ``fd_modulator`` runs at ff_hot some cycles left ``dout`` at 1 through phi1 while the first integrator's DAC applied a 0 in phi2: three cycles in the CI run of a0cf5f3 and five in the run above, which were every count of their ones errors. In each, ``y2p - y2n`` stood between 2 and 7 mV at the strobe, and ``dout`` changed about 489 ns after the clock edge, when the strobe ended. A NAND latch holds both outputs at 1 while both of its inputs are low, so both latch nodes of the StrongARM staying low together read as a 1 on ``dout`` and leave the decision to the race at reset, which the DAC then uses. With both integrators drawn, the resized ota2 and the first OTA's adaptive ratio at 0.81, the same run at ff_hot (``signoff sim signoff/flands_fd.toml fd_modulator --corner ff_hot``, 2026-12-26) counted 254 ones against the model's 160: the latch stayed balanced in nearly every cycle.
 
@@ -438,13 +438,18 @@ Fully differential DC range: counts over ideal at ff_hot
 
 ``make fd-dcrange`` (``crossings/fd_dcrange.py``, 516 cycles after the 10 us ramp, 512 counted, 2026-12-26) counted 9 and 10 ones over ideal at -0.5 and +0.5 of the differential full scale at ff_hot on the circuits of commit 677f661, and 4 and 12 on the working tree's circuits of that day, where the model counted within one of ideal: a gap of up to 12 counts against ``fd_model_agreement``'s 4. At ff_hot the ends of the range gave +1 (-0.9) and +3 (+0.9), and every ss_cold run lay within one of ideal and of the model. The transients ran at the bench's ``reltol=1e-3 method=gear klu``.
 
-Every extra one is a late comparator decision. In each run at ff_hot, ``dout`` read 1 at the bench's sample point, 300 ns after the clock edge, and fell to 0 later in the same cycle in as many cycles as the count's excess (5 for +4, 1, 12, 3, 10 and 9 at -0.5, -0.9, +0.5 and +0.9 on the working tree and at -0.5 and +0.5 on commit 677f661); no ss_cold run had such a cycle. This is the latch held at its balance point by the integration method (see "Late comparator decisions at ff_hot: the integration method"). Half the full scale shows it most because it leaves the comparator more small decisions: 91 ns before the bench clock edge whose bit is read (where the sign of ``y2p - y2n`` best matches the bits), y2 lay within 7 mV of zero in 14 to 23 of the 512 cycles at -0.5 and +0.5 at ff_hot, and in 4 and 5 at -0.9 and +0.9.
+Every extra one is a late comparator decision. In each run at ff_hot, ``dout`` read 1 at the bench's sample point, 300 ns after the clock edge, and fell to 0 later in the same cycle, in as many cycles as the count's excess or one more: 1 and 3 at -0.9 and +0.9 and 10 and 9 at -0.5 and +0.5 on commit 677f661's circuits, and 5 (an excess of 4) and 12 at -0.5 and +0.5 on the working tree's. No ss_cold run had such a cycle. This is the latch held at its balance point by the integration method (see "Late comparator decisions at ff_hot: the integration method"). Half the full scale shows it most because it leaves the comparator more small decisions: 91 ns before the bench clock edge whose bit is read (where the sign of ``y2p - y2n`` best matches the bits), y2 lay within 7 mV of zero in 14 to 23 of the 512 cycles at -0.5 and +0.5 at ff_hot, and in 4 and 5 at -0.9 and +0.9.
 
-DIAG_RESULT
+The same deck of commit 677f661 at ff_hot and +0.5, rerun by hand in plain ngspice with signoff's start-up file (``SPICE_USERINIT_DIR``), counted 384 ones, the ideal, with no late decision, both at the configuration's ``reltol=1e-4`` (the option line taken out, trapezoidal; 3186 CPU-s) and at ``reltol=3e-4 method=gear klu``, the fully differential bench's new setting (2432 CPU-s), against 393 at ``reltol=1e-3 method=gear klu`` (1597 CPU-s); the model counted 383. The reruns began at 09:38 and 09:44 with a load average of 6.5 and 3.5 that rose to 11 during them. DIAG_MORE
 
 The DC-range runs were not repeated at the bench's new setting for the whole set; the table in the README (Crossings and DC range) gives the runs as made.
 
 First fully differential integrator's output common mode at ff_hot
------------------------------------------------------------------
+------------------------------------------------------------------
 
 With both integrators drawn, ``fd_modulator`` at ff_hot kept y1's common mode 42 mV under vcm at the end of phi2 and 55 mV under it at the end of phi1, against 50 mV for ``fd_startup`` (56.68 mV; ``signoff sim signoff/flands_fd.toml fd_modulator --corner ff_hot``, merged extractions, 2026-12-26). The error was steady from the tenth cycle on and did not move with the adaptive ratio: 48-cycle runs at A = 11, 12 and 13 fingers gave 56.45, 56.8 and 56.36 mV. With two trim fingers in eight instead of one (the same total sink) it fell to 28.26 mV, so it is static: the one trim finger's current, an eighth of a side's, has too little transconductance for the push and sink mismatch of the drawn block. But two trim fingers in eight leave six to slew the pull-down, and ``fd_int1_step`` settled to 0.160 % at ss_cold (0.143 and 0.134 % with A raised to 14 and 15 fingers). The pushes now take a ninth finger (B = 9/8), which carries the second trim finger's current, so that the seven mirrored sink fingers still slew as before while two fingers trim; ota1 draws 5 uA more.
+
+Open: ``fd_ota_offset`` on the drawn integrators
+------------------------------------------------
+
+In the CI run of commit b3a6dff (2026-12-26) ``fd_ota_offset`` gave no figure in sample 13 at tt: on the integrators' merged extractions its operating point failed through dynamic gmin stepping, source stepping and ngspice's transient fallback ("Transient op failed, timestep too small"), and 11 of the other 29 samples needed true gmin stepping after dynamic gmin stepping failed. A row with a missing sample is not judged, so ``fd_offset_sigma`` and ``fd_ota2_offset_sigma`` were not measured; the other 29 samples give 2.11 and 2.47 mV sigma. The deck closes each OTA through 1 GOhm averaging resistors and 1 GH inductors with only its outputs nodeset (see "Open: ``fd_ota_offset`` accepts an unconverged operating point"); it needs the inner nodes' levels, or the closure stepped in as ``fd_int_ac`` was studied, before both rows can be judged again.

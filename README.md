@@ -77,45 +77,46 @@ The project adds these rows to `signoff/flands.toml`:
 
 ### Fully differential version
 
-`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Every figure below is from the schematic with estimated wire loads (the SNDR rows from the model, with parameters from the fd block benches on that schematic), printed by the same CI run of commit a0cf5f3, whose `signoff/flands_fd.toml` ended `SIGNOFF OPEN` with the three open rows below in `signoff/pending`. The rows that are not met are in `signoff/pending` with their figures.
+`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit b3a6dff (2026-12-26), whose `signoff/flands_fd.toml` ended `SIGNOFF FAIL`: fd_ota_offset's operating point failed in one of its 30 samples, so both offset rows were not measured; they are now in `signoff/pending` with the other 29 samples' figures.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
-| fd_function_tt | ≤ 5 counts from 160 | 0 (160 ones) | tt | schematic | fd_modulator |
-| fd_ones_count | ≤ 5 counts from 160 | 3 (163 ones) | ff_hot | schematic | fd_modulator |
-| fd_model_agreement | ≤ 4 counts | 3 | ff_hot | model against the schematic | fd_modulator |
-| fd_startup | ≤ 50 mV | 47.83 mV | ff_hot | schematic | fd_modulator |
-| fd_supply_current | ≤ 300 µA | 153.7 µA | tt | schematic | fd_modulator |
-| fd_int1_gain | ≥ 40 dB | 43.63 dB | ss_hot | schematic | fd_int1_ac |
-| fd_int2_gain | ≥ 40 dB | 41.66 dB | ss_hot | schematic | fd_int2_ac |
-| fd_int1_pm | ≥ 55° | 93.2° | ff_hot | schematic | fd_int1_ac |
-| fd_int2_pm | ≥ 55° | 84.9° | ff_hot | schematic | fd_int2_ac |
-| fd_int1_pm_hold | ≥ 45° | 72.2° | ss_cold | schematic | fd_int1_ac |
-| fd_int2_pm_hold | ≥ 45° | 71.3° | ff_hot | schematic | fd_int2_ac |
-| fd_int1_cm_pm | ≥ 45° | 99.2° | ss_cold | schematic | fd_int1_ac |
-| fd_int2_cm_pm | ≥ 45° | 94.2° | ff_hot | schematic | fd_int2_ac |
-| fd_int1_settling | ≤ 0.1 % | 0.060 % | ss_cold | schematic | fd_int1_step |
-| fd_int2_settling | ≤ 0.1 % | 0.040 % | ss_cold | schematic | fd_int2_step |
-| fd_int1_mc_saturation | ≥ 0 mV | 36.5 mV | ss_cold, sample 13 | schematic | fd_int1_ac, 30 samples |
-| fd_int2_mc_saturation | ≥ 0 mV | open: 3 of 30 samples give no figure (the other 27: 33.2 mV) | ss_cold | schematic | fd_int2_ac, 30 samples |
-| fd_int1_mc_gain | ≥ 40 dB | 44.45 dB | ss_cold, sample 25 | schematic | fd_int1_ac, 30 samples |
-| fd_int2_mc_gain | ≥ 40 dB | open: 3 of 30 samples give no figure (the other 27: 41.95 dB) | ss_cold | schematic | fd_int2_ac, 30 samples |
-| fd_int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 19.3 mV | ss_cold, 1.55 V, sample 13 | schematic | fd_int1_ac, 30 samples |
-| fd_int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 44.18 dB | ss_cold, 1.55 V, sample 25 | schematic | fd_int1_ac, 30 samples |
-| fd_int2_mc_saturation_1v55, fd_int2_mc_gain_1v55 | (stretch) | not measured, as the 1.6 V rows | ss_cold, 1.55 V | schematic | fd_int2_ac, 30 samples |
-| fd_offset_sigma | ≤ 4 mV | 2.85 mV | tt | schematic | fd_ota_offset, 30 samples |
-| fd_sndr | ≥ 80 dB | 86.58 dB (87.89 dB at ss_cold) | ss_hot | model | fd_model |
-| fd_sndr_stretch | ≥ 86 dB (stretch) | 86.58 dB, one seed | ss_hot | model | fd_model |
+| fd_function_tt | ≤ 5 counts from 160 | 0 (160 ones) | tt | extracted integrators | fd_modulator |
+| fd_ones_count | ≤ 5 counts from 160 | 0 | all four corners | extracted integrators | fd_modulator |
+| fd_model_agreement | ≤ 4 counts | 0 | all four corners | model against the extracted integrators | fd_modulator |
+| fd_startup | ≤ 50 mV | 31.51 mV | ff_hot | extracted integrators | fd_modulator |
+| fd_supply_current | ≤ 300 µA | 170.93 µA | tt | extracted integrators | fd_modulator |
+| fd_int1_gain | ≥ 40 dB | 43.18 dB | ss_hot | extracted | fd_int1_ac |
+| fd_int2_gain | ≥ 40 dB | 48.04 dB | ss_hot | extracted | fd_int2_ac |
+| fd_int1_pm | ≥ 55° | 87.7° | ff_hot | extracted | fd_int1_ac |
+| fd_int2_pm | ≥ 55° | 73.1° | ff_hot | extracted | fd_int2_ac |
+| fd_int1_pm_hold | ≥ 45° | 72.1° | ff_hot | extracted | fd_int1_ac |
+| fd_int2_pm_hold | ≥ 45° | 57.5° | ff_hot | extracted | fd_int2_ac |
+| fd_int1_cm_pm | ≥ 45° | 97.2° | tt | extracted | fd_int1_ac |
+| fd_int2_cm_pm | ≥ 45° | 94.0° | tt | extracted | fd_int2_ac |
+| fd_int1_settling | ≤ 0.1 % | 0.096 % | ss_cold | extracted | fd_int1_step |
+| fd_int2_settling | ≤ 0.1 % | 0.086 % | ss_cold | extracted | fd_int2_step |
+| fd_int1_mc_saturation | ≥ 0 mV | 62.0 mV | ss_cold, sample 22 | extracted | fd_int1_ac, 30 samples |
+| fd_int2_mc_saturation | ≥ 0 mV | 75.1 mV | ss_cold, sample 12 | extracted | fd_int2_ac, 30 samples |
+| fd_int1_mc_gain | ≥ 40 dB | 44.04 dB | ss_cold, sample 30 | extracted | fd_int1_ac, 30 samples |
+| fd_int2_mc_gain | ≥ 40 dB | 48.92 dB | ss_cold, sample 15 | extracted | fd_int2_ac, 30 samples |
+| fd_int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 50.7 mV | ss_cold, 1.55 V, sample 11 | extracted | fd_int1_ac, 30 samples |
+| fd_int2_mc_saturation_1v55 | ≥ 0 mV (stretch) | 69.4 mV | ss_cold, 1.55 V, sample 12 | extracted | fd_int2_ac, 30 samples |
+| fd_int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 43.78 dB | ss_cold, 1.55 V, sample 29 | extracted | fd_int1_ac, 30 samples |
+| fd_int2_mc_gain_1v55 | ≥ 40 dB (stretch) | 48.64 dB | ss_cold, 1.55 V, sample 15 | extracted | fd_int2_ac, 30 samples |
+| fd_offset_sigma | ≤ 4 mV | not measured: sample 13's operating point failed; 2.11 mV over the other 29 | tt | extracted | fd_ota_offset, 30 samples |
+| fd_sndr | ≥ 80 dB | 86.93 dB (87.24 dB at ss_cold) | ss_hot | model | fd_model |
+| fd_sndr_stretch | ≥ 86 dB (stretch) | 86.93 dB, CI seed; 86.88 dB on the mean of eight seeds (`make sndr`) | ss_hot | model | fd_model |
 
 The project adds these rows to `signoff/flands_fd.toml`:
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
-| fd_ota2_offset_sigma | ≤ 4 mV | 8.45 mV, open | tt | schematic | fd_ota_offset, 30 samples |
+| fd_ota2_offset_sigma | ≤ 4 mV | not measured: sample 13's operating point failed; 2.47 mV over the other 29 (3.34 mV over 30 on the schematic) | tt | extracted | fd_ota_offset, 30 samples |
 | fd_chop_function | 0 failures | 0 | all | schematic | fd_chop_tran |
 | fd_chop_gap | ≥ 1 ns | 1.61 ns | ff_hot | schematic | fd_chop_tran |
 
-The stretch row gives 86.58 dB for the CI seed at ss_hot; the plan judges the 86 dB aim on the mean of eight seeds at both slow corners, which `make sndr` does not run for this version yet. fd_startup holds with 2.2 mV to spare at ff_hot; the common-mode figure moves by up to 6 mV between simulator settings (`doc/design_notes.rst`). The whole-modulator transient runs from a 10 µs supply ramp with every node discharged, then 2 cycles of reset, 2 more, and 256 counted at +0.25 of the differential full scale. The fd benches and their design failures are in `doc/design_notes.rst`, and the faults that the plan's review found (22 to 26) in `doc/design_review.rst`. The version itself is described under [Fully differential version](#fully-differential-version-1).
+`make sndr` gives 87.56 dB at ss_cold and 86.88 dB at ss_hot on the mean of eight seeds and start phases at −6 dBFS, so the 86 dB aim holds on the plan's measure at both slow corners (model, parameters from the extracted integrators, 2026-12-26; the datasheet has the level sweep, 0.9 of full scale and the words at each R). The whole-modulator transient runs from a 10 µs supply ramp with every node discharged, then 2 cycles of reset, 2 more, and 256 counted at +0.25 of the differential full scale, at reltol 3e-4 with gear integration. A planted circuit fault, each side's resonator drawn and netlisted at three times its side, fails `fd_sndr` on the model, and a planted layout fault, one Ci1 unit of side p drawn on side n's plates, fails LVS of `flands_fd_int1`; both were caught in the CI run. The fd benches and their design failures are in `doc/design_notes.rst`, and the faults that the plan's review found (22 to 26) in `doc/design_review.rst`. The version itself is described under [Fully differential version](#fully-differential-version-1).
 
 Each drawn integrator also has its own configuration, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, whose one row (the integrating-phase phase margin at every corner, on Magic's own extraction) gives 76.9° and 77.3° worst at ff_hot. Both end `SIGNOFF PASS`.
 
@@ -123,22 +124,30 @@ The settling rows keep 20 to 27 % of their limit after extraction, against about
 
 Five planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.16 to 39.33 dB); the resonator capacitor drawn and netlisted at three times its side moves the noise-transfer zeros out of the band and fails `sndr` on the model (67.85 dB at ss_hot, 69.40 dB at ss_cold); the +0.25 and −0.25 count windows of the test-mode controller swapped fail `logic_bench` (5 failures); the decimator's R = 64 words scaled by 2^4 instead of 2^5 fail `logic_bench` (56 failures); and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
 
-`signoff/pending`, which CI prints, lists rows not met and parts not built; it is empty. The comparator's offset row holds 4 sigma within 100 mV, which keeps y2's peak of 0.25 V at 0.9 of full scale inside the OTA's 0.35 V range; the loop refers that offset to the input about 300 times smaller.
+`signoff/pending`, which CI prints, lists rows not met and parts not built: today the fully differential version's two offset rows, its crossings and DC-range records, the leaves and macro not yet drawn, and the resonator's extracted g. The comparator's offset row holds 4 sigma within 100 mV, which keeps y2's peak of 0.25 V at 0.9 of full scale inside the OTA's 0.35 V range; the loop refers that offset to the input about 300 times smaller.
 
 ## Layout
 
-One klayout.db script, `layout/flands_layout.py`, draws both integrators whole (OTA, switches and capacitor array), and `make layout` writes them to `build/layout/`. Each OTA has a common-centroid input pair, interdigitated mirrors with dummies whose gate, source and drain are tied, a p+ ring round the nMOS and an n-well with an n+ ring round the pMOS. In the first integrator's capacitor array the 32 units of Ci1 surround groups A and B of Cs1, with Cr in the middle. In the second, the 16 units of Ci2 surround the two halves of Cs2 and its two output-load units. Every port is labelled on metal in the top cell.
+One klayout.db script, `layout/flands_layout.py`, draws both single-ended integrators whole (OTA, switches and capacitor array), and `make layout` writes them to `build/layout/`. Each OTA has a common-centroid input pair, interdigitated mirrors with dummies whose gate, source and drain are tied, a p+ ring round the nMOS and an n-well with an n+ ring round the pMOS. In the first integrator's capacitor array the 32 units of Ci1 surround groups A and B of Cs1, with Cr in the middle. In the second, the 16 units of Ci2 surround the two halves of Cs2 and its two output-load units. Every port is labelled on metal in the top cell.
 
 | Block | Size | Devices (LVS) | Wiring capacitance | DRC (KLayout and Magic) | LVS |
 |---|---|---|---|---|---|
 | flands_int1 | 143.0 × 175.4 µm | 81 | 1820 fF | no violation | match |
 | flands_int2 | 104.0 × 135.6 µm | 48 | 861 fF | no violation | match |
+| flands_fd_int1 | 227.9 × 382.0 µm | 216 | 8423 fF | no violation | match |
+| flands_fd_int2 | 197.9 × 265.4 µm | 130 | 3252 fF | no violation | match |
 
-These are from `signoff run signoff/flands_int1.toml` and `signoff run signoff/flands_int2.toml` (2026-12-25), which end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
+The single-ended rows are from `signoff run signoff/flands_int1.toml` and `signoff run signoff/flands_int2.toml` (2026-12-25), the fully differential rows from `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml` in the CI run of commit b3a6dff (2026-12-26); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
 
 ![First integrator layout](doc/layout_int1.png)
 
 ![Second integrator layout](doc/layout_int2.png)
+
+A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 87.71° (ff_hot) to 102.88° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit b3a6dff); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
+
+![First fully differential integrator layout](doc/layout_fd_int1.png)
+
+![Second fully differential integrator layout](doc/layout_fd_int2.png)
 
 ## Design
 
@@ -300,7 +309,7 @@ At R = 128 the words read about 1 dB above the bits, because the filter's droop 
 
 `crossings/flands_fd_crossings.toml` crosses the fully differential version at the same corners as `crossings/flands_crossings.toml` (a test keeps the two lists equal), with the cells and benches of `signoff/flands_fd.toml` and no rows of its own. `make fd-crossings` runs `fd_int1_ac`, `fd_int2_ac`, `fd_int1_step`, `fd_int2_step`, `fd_chop_tran` and `fd_ota_offset` once at each of the five crossings, two at a time, and judges every figure against the row that holds it in `signoff/flands_fd.limits.toml` or `signoff/flands_fd.toml` (`python3 crossings/run_crossings.py --config crossings/flands_fd_crossings.toml --out build/fd_crossings -j 2`). `make fd-dcrange` runs the whole modulator from its 10 µs supply ramp for 516 cycles (2 in reset, 2 to settle, 512 counted) at −0.9, +0.9, −0.5 and +0.5 of the differential full scale at ss_cold and ff_hot, two at a time, and sets each count against the ideal and against the model's count of the same 512 cycles with that corner's parameters (`python3 crossings/fd_dcrange.py -j 2`, tables in `build/fd_dcrange/table.md`; `--runs ff_hot:0.5` runs one, `--report` reads the runs already made). A gap to the model of more than `fd_model_agreement`'s 4 counts fails the run, although that row counts only 256 cycles. Both drivers write the state of `circuits/` (`git diff --stat`) and the load average beside each run.
 
-The runs of 2026-12-26 used two sets of circuits. Commit 677f661 is the committed fully differential schematic, with the integrators' estimated wire loads. The working tree of that day had those loads taken out of `flands_fd_int1` and `flands_fd_int2` for their layout (not extracted in these runs, so those runs lack the wire loads), ota1's adaptive tail at 13 fingers (A = 0.81) in place of 11, and a resized ota2 (23 µm by 1 µm pair, B = 1, mirrors at L = 1 and 1.5 µm). Each run folder keeps the netlist that it simulated (`cells.spice`).
+The runs of 2026-12-26 used two sets of schematics. Commit 677f661's has the integrators' estimated wire loads. The working tree's, on the way to commit b3a6dff, had those loads taken out of `flands_fd_int1` and `flands_fd_int2` for their layout (which these runs did not extract, so they lack the wire loads), ota1's adaptive tail at 13 fingers (A = 0.81) in place of 11, and the resized ota2 (23 µm by 1 µm pair, B = 1, mirrors at L = 1 and 1.5 µm), but not yet ota1's ninth push finger and second trim finger. `crossings/flands_fd_crossings.toml` still lists the fully differential integrators by their schematics alone. Each run folder keeps the netlist that it simulated (`cells.spice`).
 
 Crossings, 2026-12-26. Every row holds at every crossing, on both sets of circuits. The figures are from commit 677f661 (a clean export, `python3 crossings/run_crossings.py --config crossings/flands_fd_crossings.toml -j 2`, 09:30 to 09:38, 923 CPU-s for the 30 runs, load average 3.1 to 7.6 at their starts); in brackets are the working tree's where they differ (the same command in the work tree, 08:52 to 09:00, 958 CPU-s, load average 8.0 to 9.9). A run takes 3 to 31 CPU-s for an AC bench, 36 to 86 for a step bench, 43 to 51 for `fd_chop_tran` and 2 to 5 for `fd_ota_offset`. A dash is a figure that no row holds at these corners; the offset rows are mismatch rows and were left out (`--samples 0`), so `fd_ota_offset` gives the nominal offset, zero by symmetry, and the outputs' common mode.
 
@@ -350,7 +359,7 @@ Against the four signed-off corners (the CI run of a0cf5f3, on the same committe
 
 The chopper's gap shrinks at fast, cold and 1.98 V, where the clock generator and the chopper's flip-flop are fastest, and keeps 0.30 ns over its limit. At ss_cold and ss_cold_rc_low, `fd_ota_offset` on commit 677f661 found no operating point (gmin and source stepping failed) and took ngspice's transient fallback, which left both OTAs' output common mode 133 to 165 mV under vcm; on the working tree it converged (7 to 10 mV under vcm). No row reads that figure at those corners.
 
-DC range, 2026-12-26. Ones over the 512 counted cycles, against the ideal 512 (1 + x) / 2 and the model's count; each output's peak distance from vcm at the end of each cycle, over all 512 cycles and over cycles 104 to 515; the peak differential outputs; the bench's `cm_error_mv` (largest common-mode distance from vcm at the end of each phase); the mean supply current; and ngspice's CPU time. The first eight rows ran as `python3 crossings/fd_dcrange.py -j 2 --out /tmp/...` in the work tree from 06:43 to 08:52 (±0.9 on commit 677f661's circuits, −0.5 and +0.5 on the working tree's as they stood at 07:45 and 08:20), the last two on a clean export of commit 677f661 (`--runs ff_hot:0.5,ff_hot:-0.5`, 09:00 to 09:30). The load average was 1.5 to 7.9 at the starts of the ten runs and 3.4 to 9.5 at their ends, with other simulations beside them.
+DC range, 2026-12-26. Ones over the 512 counted cycles, against the ideal 512 (1 + x) / 2 and the model's count; each output's peak distance from vcm at the end of each cycle, over all 512 cycles and over cycles 104 to 515; the peak differential outputs; the bench's `cm_error_mv` (largest common-mode distance from vcm at the end of each phase); the mean supply current; and ngspice's CPU time. The first eight rows ran as `python3 crossings/fd_dcrange.py -j 2` (what `make fd-dcrange` runs, with another out folder) in the work tree from 06:43 to 08:52 (±0.9 on commit 677f661's circuits, −0.5 and +0.5 on the working tree's as they stood at 07:45 and 08:20), the last two on a clean export of commit 677f661 (`--runs ff_hot:0.5,ff_hot:-0.5`, 09:00 to 09:30). The load average was 1.5 to 7.9 at the starts of the ten runs and 3.4 to 9.5 at their ends, with other simulations beside them.
 
 | Corner | Input | Circuits | Ones | Ideal | Error | Model | Gap | y1 peak (mV) | y2 peak (mV) | y1 late (mV) | y2 late (mV) | y1 differential (mV) | y2 differential (mV) | cm_error_mv | Supply (µA) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -365,7 +374,7 @@ DC range, 2026-12-26. Ones over the 512 counted cycles, against the ideal 512 (1
 | ff_hot | −0.50 | 677f661 | 138 | 128 | +10 | 128 | 10, over 4 | 328 | 159 | 328 | 159 | 628 | 224 | 48.00 | 157.96 | 1673 |
 | ff_hot | +0.50 | 677f661 | 393 | 384 | +9 | 383 | 10, over 4 | 330 | 162 | 330 | 162 | 632 | 229 | 48.20 | 157.79 | 1597 |
 
-At ss_cold every count lies within one of ideal and of the model. At ff_hot the transistors count more ones than ideal at every input, while the model stays within one of ideal: +1 and +3 at ±0.9, but +9 and +10 at ±0.5 on commit 677f661 (+4 and +12 on the working tree), 10 counts from the model where `fd_model_agreement` allows 4. Each extra one is a cycle in which `dout` reads 1 at the bench's sample point and falls to 0 later in the cycle: the comparator's latch held at its balance point by gear integration at the bench's `reltol=1e-3`, not a fault of the circuit (design notes, "Late comparator decisions at ff_hot: the integration method" and "Fully differential DC range: counts over ideal at ff_hot"). DIAG_README At −0.9 and ff_hot the start from reset drives y1 to 0.48 V from vcm in the first counted cycle and y2 to 0.60 V (1.12 V differential) in cycle 17; y2 lies beyond 0.40 V in 22 cycles up to cycle 27 and beyond 0.35 V up to cycle 59. From cycle 104 on, every run keeps y2 within 0.32 V of vcm on either side, and y1 within 0.40 V: in each ±0.9 run y1 passes the 0.35 V that the headroom budget gives each output in 30 to 53 cycles, up to the last ones, with its count within 3 of ideal. The common-mode figure reaches 48.2 mV at ff_hot, against `fd_startup`'s 50 mV.
+At ss_cold every count lies within one of ideal and of the model. At ff_hot the transistors count more ones than ideal at every input, while the model stays within one of ideal: +1 and +3 at ±0.9, but +9 and +10 at ±0.5 on commit 677f661 (+4 and +12 on the working tree), 10 counts from the model where `fd_model_agreement` allows 4. Each extra one is a cycle in which `dout` reads 1 at the bench's sample point and falls to 0 later in the cycle: the comparator's latch held at its balance point by gear integration at the bench's `reltol=1e-3`, not a fault of the circuit (design notes, "Late comparator decisions at ff_hot: the integration method" and "Fully differential DC range: counts over ideal at ff_hot"). Rerun by hand from the same deck of commit 677f661, ff_hot at +0.5 counted 384 ones, the ideal, with no late decision, both at `reltol=1e-4` (3186 CPU-s) and at `reltol=3e-4 method=gear klu` (2432 CPU-s), the setting that the fully differential bench takes up for this reason. DIAG_MORE At −0.9 and ff_hot the start from reset drives y1 to 0.48 V from vcm in the first counted cycle and y2 to 0.60 V (1.12 V differential) in cycle 17; y2 lies beyond 0.40 V in 22 cycles up to cycle 27 and beyond 0.35 V up to cycle 59. From cycle 104 on, every run keeps y2 within 0.32 V of vcm on either side, and y1 within 0.40 V: in each ±0.9 run y1 passes the 0.35 V that the headroom budget gives each output in 30 to 53 cycles, up to the last ones, with its count within 3 of ideal. The common-mode figure reaches 48.2 mV at ff_hot, against `fd_startup`'s 50 mV.
 
 Each 516-cycle run took 1542 to 2042 CPU-s of ngspice (1690 to 2175 s of wall time with the model's block benches), about 3.0 to 4.0 CPU-s a cycle; the eight runs took 14,287 CPU-s of ngspice and 2 h 9 min of wall time two at a time.
 
@@ -373,9 +382,14 @@ Not run: the runs at 0 and +0.25 of full scale (the CI run counts +0.25 over 256
 
 ## Run times
 
-`make test` runs the configurations side by side, each in its own folder under `build/signoff/`, with every line of their output marked with the configuration's name. `signoff/flands.toml` takes three eighths of the cores and `signoff/flands_fd.toml` five eighths, and each drawn block's configuration one, so the drawn blocks add CPU time and little wall time. The whole-modulator transients of both versions run with KLU and gear integration at reltol 1e-3, about half the CPU time of the configurations' reltol 1e-4, after every corner's ones count was shown within one of the reltol 1e-4 run (`doc/design_notes.rst`).
+`make test` runs the configurations side by side, each in its own folder under `build/signoff/`, with every line of their output marked with the configuration's name. `signoff/flands.toml` takes three eighths of the cores and `signoff/flands_fd.toml` five eighths, and each drawn block's configuration one, so the drawn blocks add CPU time and little wall time. The single-ended whole-modulator transient runs with KLU and gear integration at reltol 1e-3, about half the CPU time of the configurations' reltol 1e-4, after every corner's ones count was shown within one of the reltol 1e-4 run; the fully differential one at reltol 3e-4, because gear at 1e-3 held the comparator's latch at its balance point through whole phases (`doc/design_notes.rst`).
 
-A whole CI run (`.ci/run` on a clean clone of commit a0cf5f3 with an empty HOME, 8 cores, timed by GNU time) took 1911 s (31.9 minutes) of wall time and 10,681 CPU-s (178.0 CPU-minutes) on 2026-12-26, on a quiet machine: nothing else ran beside it. `signoff run` ended `SIGNOFF PASS` on `signoff/flands.toml`, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, and `SIGNOFF OPEN` on `signoff/flands_fd.toml`. The budget is 30 minutes on 8 cores and 200 CPU-minutes in all, so that a machine with 2 cores still finishes inside CI's two hours: the CPU time is inside it, and the wall time is 1.9 minutes over. `signoff/flands.toml` took 1500 s in its rows and 249 s in its faults, `signoff/flands_fd.toml` 1251 s in its rows. The CI run before the fully differential version, on commit 77cf89e, took 1151 s and 6001 CPU-s.
+A whole CI run (`.ci/run` on a clean clone of commit b3a6dff with an empty HOME, 8 cores, timed by GNU time) took 3723 s (62.1 minutes) of wall time and 17,989 CPU-s (299.8 CPU-minutes) on 2026-12-26, on a loaded machine: two to four other ngspice runs and, for its first 40 minutes, `make sndr`'s fully differential part and `make supply`'s fully differential deck ran beside it (load average 8 to 11). `signoff run` ended `SIGNOFF PASS` on `signoff/flands.toml` and on the four drawn integrators' configurations, and `SIGNOFF FAIL` on `signoff/flands_fd.toml` (its two offset rows not measured, see above). The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded. The fully differential transient alone took 29 to 35 CPU-minutes a corner at reltol 3e-4 on the extracted integrators, against 13 on the schematic at 1e-3, and its four corners set the run's length. The CI run before, of commit a0cf5f3 on a quiet machine, took 1911 s and 10,681 CPU-s.
+
+| Run, CI run of commit b3a6dff on a loaded machine (load average 8 to 11) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| whole-modulator transient, 260 cycles, ngspice CPU-s | 517 s | 495 s | 509 s | 472 s |
+| fully differential transient on the extracted integrators, reltol 3e-4, ngspice CPU-s | 1780 s | 2070 s | 1717 s | 1859 s |
 
 | Run, CI run of commit a0cf5f3 on a quiet machine | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -384,7 +398,7 @@ A whole CI run (`.ci/run` on a clean clone of commit a0cf5f3 with an empty HOME,
 | model bench: block benches, two 65,536-cycle model runs and the decimator's RTL (wall, CPU of its children) | | 105 s, 105 CPU-s | 107 s, 107 CPU-s | |
 | fd model bench, the same for the fully differential version | | 145 s, 144 CPU-s | 134 s, 134 CPU-s | |
 
-The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner and the fully differential one 60, set from its 16-cycle pilot (`make fd-pilot`, `doc/design_notes.rst`). The runs below were made on 2026-12-25 on a machine running several other simulations at once, which slowed each run by two to three times; they are kept as a record, not as the design's run time.
+The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner and the fully differential one 90, about three times its 27 CPU-minutes at reltol 3e-4 on the extracted integrators. The runs below were made on 2026-12-25 on a machine running several other simulations at once, which slowed each run by two to three times; they are kept as a record, not as the design's run time.
 
 | Run, on a loaded machine | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
