@@ -72,7 +72,9 @@ lcm2 cmset2 cmfb2u 1g
 xcmp2 out2p out2n p1 q2 qb2 vdd 0 flands_comparator
 
 * start the operating point from mid-rail outputs: the closed loops also hold an all-off solution
-.nodeset v(outp)={vcm} v(outn)={vcm} v(out2p)={vcm} v(out2n)={vcm}
+* The trim gates start near their replica level too: without them one mismatch sample of the drawn integrators
+* found no operating point at all.
+.nodeset v(outp)={vcm} v(outn)={vcm} v(out2p)={vcm} v(out2n)={vcm} v(cmfb)=0.65 v(cmfb2u)=0.6
 
 .control
 op

@@ -392,8 +392,8 @@ fd_int1_mc_saturation ≥ 0 mV            ..           62.0 mV                 s
 fd_int2_mc_saturation ≥ 0 mV            ..           75.1 mV                 ss_cold, 30 samples
 fd_int1_mc_gain       ≥ 40 dB           ..           44.04 dB                ss_cold, 30 samples
 fd_int2_mc_gain       ≥ 40 dB           ..           48.92 dB                ss_cold, 30 samples
-fd_offset_sigma       ≤ 4 mV            not measured 2.11 mV over 29 samples tt
-fd_ota2_offset_sigma  ≤ 4 mV (project)  not measured 2.47 mV over 29 samples tt
+fd_offset_sigma       ≤ 4 mV            2.16 mV      ..                      tt, after CI
+fd_ota2_offset_sigma  ≤ 4 mV (project)  2.58 mV      ..                      tt, after CI
 fd_function_tt        ≤ 5 counts        0            ..                      tt
 fd_ones_count         ≤ 5 counts        0            0                       all corners
 fd_startup            ≤ 50 mV           ..           31.51 mV                ff_hot
@@ -405,7 +405,7 @@ fd_chop_function      0 failures        0            0                       all
 fd_chop_gap           ≥ 1 ns (project)  ..           1.61 ns                 ff_hot, schematic
 ===================== ================= ============ ======================= ===================================
 
-The two offset rows were not measured in that run: the operating point of ``fd_ota_offset`` failed in its sample 13 on the extracted integrators, and a row with a missing sample is not judged. They stay open in ``signoff/pending`` until the bench lands every sample.
+The two offset rows were not measured in that run: the operating point of ``fd_ota_offset`` failed in its sample 13 on the extracted integrators, and a row with a missing sample is not judged. Their figures here come from ``signoff sim signoff/flands_fd.toml fd_ota_offset --corner tt --samples 30`` after the deck's trim gates were given a starting level (2026-12-26, extracted integrators); no whole CI run has followed that change.
 
 SNDR of the fully differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -449,7 +449,7 @@ First fully differential integrator's output common mode at ff_hot
 
 With both integrators drawn, ``fd_modulator`` at ff_hot kept y1's common mode 42 mV under vcm at the end of phi2 and 55 mV under it at the end of phi1, against 50 mV for ``fd_startup`` (56.68 mV; ``signoff sim signoff/flands_fd.toml fd_modulator --corner ff_hot``, merged extractions, 2026-12-26). The error was steady from the tenth cycle on and did not move with the adaptive ratio: 48-cycle runs at A = 11, 12 and 13 fingers gave 56.45, 56.8 and 56.36 mV. With two trim fingers in eight instead of one (the same total sink) it fell to 28.26 mV, so it is static: the one trim finger's current, an eighth of a side's, has too little transconductance for the push and sink mismatch of the drawn block. But two trim fingers in eight leave six to slew the pull-down, and ``fd_int1_step`` settled to 0.160 % at ss_cold (0.143 and 0.134 % with A raised to 14 and 15 fingers). The pushes now take a ninth finger (B = 9/8), which carries the second trim finger's current, so that the seven mirrored sink fingers still slew as before while two fingers trim; ota1 draws 5 uA more.
 
-Open: ``fd_ota_offset`` on the drawn integrators
-------------------------------------------------
+``fd_ota_offset`` on the drawn integrators
+------------------------------------------
 
-In the CI run of commit b3a6dff (2026-12-26) ``fd_ota_offset`` gave no figure in sample 13 at tt: on the integrators' merged extractions its operating point failed through dynamic gmin stepping, source stepping and ngspice's transient fallback ("Transient op failed, timestep too small"), and 11 of the other 29 samples needed true gmin stepping after dynamic gmin stepping failed. A row with a missing sample is not judged, so ``fd_offset_sigma`` and ``fd_ota2_offset_sigma`` were not measured; the other 29 samples give 2.11 and 2.47 mV sigma. The deck closes each OTA through 1 GOhm averaging resistors and 1 GH inductors with only its outputs nodeset (see "Open: ``fd_ota_offset`` accepts an unconverged operating point"); it needs the inner nodes' levels, or the closure stepped in as ``fd_int_ac`` was studied, before both rows can be judged again.
+In the CI run of commit b3a6dff (2026-12-26) ``fd_ota_offset`` gave no figure in sample 13 at tt: on the integrators' merged extractions its operating point failed through dynamic gmin stepping, source stepping and ngspice's transient fallback ("Transient op failed, timestep too small"), and 11 of the other 29 samples needed true gmin stepping after dynamic gmin stepping failed. A row with a missing sample is not judged, so ``fd_offset_sigma`` and ``fd_ota2_offset_sigma`` were not measured; the other 29 samples gave 2.11 and 2.47 mV sigma. The deck nodeset only the outputs. With the trim gates ``cmfb`` and ``cmfb2u`` nodeset near their replica level as well (0.65 and 0.6 V), sample 13 converges (2.77 and -4.23 mV) and sample 1 reads as before (-0.747 and 0.043 mV); ``signoff sim signoff/flands_fd.toml fd_ota_offset --corner tt --samples 30`` then gives 2.16 mV for ota1 and 2.58 mV for ota2 over all 30 samples (2026-12-26, after that CI run; no whole CI run has followed).

@@ -77,7 +77,7 @@ The project adds these rows to `signoff/flands.toml`:
 
 ### Fully differential version
 
-`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit b3a6dff (2026-12-26), whose `signoff/flands_fd.toml` ended `SIGNOFF FAIL`: fd_ota_offset's operating point failed in one of its 30 samples, so both offset rows were not measured; they are now in `signoff/pending` with the other 29 samples' figures.
+`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit b3a6dff (2026-12-26), whose `signoff/flands_fd.toml` ended `SIGNOFF FAIL`: fd_ota_offset's operating point failed in one of its 30 samples, so both offset rows were not measured. The deck now starts the trim gates near their replica level, and `signoff sim` of that bench over its 30 samples meets both rows; no whole CI run has followed.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The project adds these rows to `signoff/flands.toml`:
 | fd_int2_mc_saturation_1v55 | ≥ 0 mV (stretch) | 69.4 mV | ss_cold, 1.55 V, sample 12 | extracted | fd_int2_ac, 30 samples |
 | fd_int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 43.78 dB | ss_cold, 1.55 V, sample 29 | extracted | fd_int1_ac, 30 samples |
 | fd_int2_mc_gain_1v55 | ≥ 40 dB (stretch) | 48.64 dB | ss_cold, 1.55 V, sample 15 | extracted | fd_int2_ac, 30 samples |
-| fd_offset_sigma | ≤ 4 mV | not measured: sample 13's operating point failed; 2.11 mV over the other 29 | tt | extracted | fd_ota_offset, 30 samples |
+| fd_offset_sigma | ≤ 4 mV | not measured in CI (sample 13's operating point failed); 2.16 mV over 30 samples after the deck's fix, `signoff sim` | tt | extracted | fd_ota_offset, 30 samples |
 | fd_sndr | ≥ 80 dB | 86.93 dB (87.24 dB at ss_cold) | ss_hot | model | fd_model |
 | fd_sndr_stretch | ≥ 86 dB (stretch) | 86.93 dB, CI seed; 86.88 dB on the mean of eight seeds (`make sndr`) | ss_hot | model | fd_model |
 
@@ -112,7 +112,7 @@ The project adds these rows to `signoff/flands_fd.toml`:
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
-| fd_ota2_offset_sigma | ≤ 4 mV | not measured: sample 13's operating point failed; 2.47 mV over the other 29 (3.34 mV over 30 on the schematic) | tt | extracted | fd_ota_offset, 30 samples |
+| fd_ota2_offset_sigma | ≤ 4 mV | not measured in CI (sample 13's operating point failed); 2.58 mV over 30 samples after the deck's fix, `signoff sim` | tt | extracted | fd_ota_offset, 30 samples |
 | fd_chop_function | 0 failures | 0 | all | schematic | fd_chop_tran |
 | fd_chop_gap | ≥ 1 ns | 1.61 ns | ff_hot | schematic | fd_chop_tran |
 
@@ -124,7 +124,7 @@ The settling rows keep 20 to 27 % of their limit after extraction, against about
 
 Five planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.16 to 39.33 dB); the resonator capacitor drawn and netlisted at three times its side moves the noise-transfer zeros out of the band and fails `sndr` on the model (67.85 dB at ss_hot, 69.40 dB at ss_cold); the +0.25 and −0.25 count windows of the test-mode controller swapped fail `logic_bench` (5 failures); the decimator's R = 64 words scaled by 2^4 instead of 2^5 fail `logic_bench` (56 failures); and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
 
-`signoff/pending`, which CI prints, lists rows not met and parts not built: today the fully differential version's two offset rows, its crossings and DC-range records, the leaves and macro not yet drawn, and the resonator's extracted g. The comparator's offset row holds 4 sigma within 100 mV, which keeps y2's peak of 0.25 V at 0.9 of full scale inside the OTA's 0.35 V range; the loop refers that offset to the input about 300 times smaller.
+`signoff/pending`, which CI prints, lists rows not met and parts not built: today the fully differential version's crossings and DC-range records on its final circuits, the leaves and macro not yet drawn, and the resonator's extracted g. The comparator's offset row holds 4 sigma within 100 mV, which keeps y2's peak of 0.25 V at 0.9 of full scale inside the OTA's 0.35 V range; the loop refers that offset to the input about 300 times smaller.
 
 ## Layout
 
