@@ -440,9 +440,9 @@ Fully differential DC range: counts over ideal at ff_hot
 
 Every extra one is a late comparator decision. In each run at ff_hot, ``dout`` read 1 at the bench's sample point, 300 ns after the clock edge, and fell to 0 later in the same cycle, in as many cycles as the count's excess or one more: 1 and 3 at -0.9 and +0.9 and 10 and 9 at -0.5 and +0.5 on commit 677f661's circuits, and 5 (an excess of 4) and 12 at -0.5 and +0.5 on the working tree's. No ss_cold run had such a cycle. This is the latch held at its balance point by the integration method (see "Late comparator decisions at ff_hot: the integration method"). Half the full scale shows it most because it leaves the comparator more small decisions: 91 ns before the bench clock edge whose bit is read (where the sign of ``y2p - y2n`` best matches the bits), y2 lay within 7 mV of zero in 14 to 23 of the 512 cycles at -0.5 and +0.5 at ff_hot, and in 4 and 5 at -0.9 and +0.9.
 
-The same deck of commit 677f661 at ff_hot and +0.5, rerun by hand in plain ngspice with signoff's start-up file (``SPICE_USERINIT_DIR``), counted 384 ones, the ideal, with no late decision, both at the configuration's ``reltol=1e-4`` (the option line taken out, trapezoidal; 3186 CPU-s) and at ``reltol=3e-4 method=gear klu``, the fully differential bench's new setting (2432 CPU-s), against 393 at ``reltol=1e-3 method=gear klu`` (1597 CPU-s); the model counted 383. The reruns began at 09:38 and 09:44 with a load average of 6.5 and 3.5 that rose to 11 during them. DIAG_MORE
+The same deck of commit 677f661 at ff_hot and +0.5, rerun by hand in plain ngspice with signoff's start-up file (``SPICE_USERINIT_DIR``), counted 384 ones, the ideal, with no late decision, both at the configuration's ``reltol=1e-4`` (the option line taken out, trapezoidal; 3186 CPU-s) and at ``reltol=3e-4 method=gear klu``, the fully differential bench's new setting (2432 CPU-s), against 393 at ``reltol=1e-3 method=gear klu`` (1597 CPU-s); the model counted 383. The reruns began at 09:38 and 09:44 with a load average of 6.5 and 3.5 that rose to 11 during them. At ``reltol=3e-4 method=gear klu`` the same decks of commit 677f661 at ff_hot counted 128 ones at -0.5 (2381 CPU-s) and 486 at +0.9 (2254 CPU-s), the ideal and the model's count each, with no late decision (10:35 to 11:15, load average 8.1 at the start and 2 to 11 during them).
 
-The DC-range runs were not repeated at the bench's new setting for the whole set; the table in the README (Crossings and DC range) gives the runs as made.
+The other DC-range runs (ss_cold, ff_hot at -0.9, and the working tree's circuits) were not repeated at the new setting; the table in the README (Crossings and DC range) gives every run as made.
 
 First fully differential integrator's output common mode at ff_hot
 ------------------------------------------------------------------

@@ -254,8 +254,8 @@ make test
 | `make noise` | the noise estimate at ss_cold and ss_hot, in `build/noise/report.txt` | this page, noise estimate |
 | `make crossings` | each block's shortest bench at the crossing corners of `crossings/flands_crossings.toml` | `doc/crossings.rst` |
 | `make dcrange` | the whole modulator at DC inputs across the range, 512 counted cycles | `doc/crossings.rst` |
-| `make fd-crossings` | each fully differential block's shortest bench at the crossing corners | `doc/crossings.rst` |
-| `make fd-dcrange` | the fully differential modulator at ±0.5 and ±0.9 of the differential full scale, ss_cold and ff_hot, 512 counted cycles, against the model | `doc/crossings.rst` |
+| `make fd-crossings` | each fully differential block's shortest bench at the crossing corners | this page, crossings and DC range |
+| `make fd-dcrange` | the fully differential modulator at ±0.5 and ±0.9 of the differential full scale, ss_cold and ff_hot, 512 counted cycles, against the model | this page, crossings and DC range |
 
 ## Noise estimate
 
@@ -374,11 +374,11 @@ DC range, 2026-12-26. Ones over the 512 counted cycles, against the ideal 512 (1
 | ff_hot | −0.50 | 677f661 | 138 | 128 | +10 | 128 | 10, over 4 | 328 | 159 | 328 | 159 | 628 | 224 | 48.00 | 157.96 | 1673 |
 | ff_hot | +0.50 | 677f661 | 393 | 384 | +9 | 383 | 10, over 4 | 330 | 162 | 330 | 162 | 632 | 229 | 48.20 | 157.79 | 1597 |
 
-At ss_cold every count lies within one of ideal and of the model. At ff_hot the transistors count more ones than ideal at every input, while the model stays within one of ideal: +1 and +3 at ±0.9, but +9 and +10 at ±0.5 on commit 677f661 (+4 and +12 on the working tree), 10 counts from the model where `fd_model_agreement` allows 4. Each extra one is a cycle in which `dout` reads 1 at the bench's sample point and falls to 0 later in the cycle: the comparator's latch held at its balance point by gear integration at the bench's `reltol=1e-3`, not a fault of the circuit (design notes, "Late comparator decisions at ff_hot: the integration method" and "Fully differential DC range: counts over ideal at ff_hot"). Rerun by hand from the same deck of commit 677f661, ff_hot at +0.5 counted 384 ones, the ideal, with no late decision, both at `reltol=1e-4` (3186 CPU-s) and at `reltol=3e-4 method=gear klu` (2432 CPU-s), the setting that the fully differential bench takes up for this reason. DIAG_MORE At −0.9 and ff_hot the start from reset drives y1 to 0.48 V from vcm in the first counted cycle and y2 to 0.60 V (1.12 V differential) in cycle 17; y2 lies beyond 0.40 V in 22 cycles up to cycle 27 and beyond 0.35 V up to cycle 59. From cycle 104 on, every run keeps y2 within 0.32 V of vcm on either side, and y1 within 0.40 V: in each ±0.9 run y1 passes the 0.35 V that the headroom budget gives each output in 30 to 53 cycles, up to the last ones, with its count within 3 of ideal. The common-mode figure reaches 48.2 mV at ff_hot, against `fd_startup`'s 50 mV.
+At ss_cold every count lies within one of ideal and of the model. At ff_hot the transistors count more ones than ideal at every input, while the model stays within one of ideal: +1 and +3 at ±0.9, but +9 and +10 at ±0.5 on commit 677f661 (+4 and +12 on the working tree), 10 counts from the model where `fd_model_agreement` allows 4. Each extra one is a cycle in which `dout` reads 1 at the bench's sample point and falls to 0 later in the cycle: the comparator's latch held at its balance point by gear integration at the bench's `reltol=1e-3`, not a fault of the circuit (design notes, "Late comparator decisions at ff_hot: the integration method" and "Fully differential DC range: counts over ideal at ff_hot"). Rerun by hand from the same deck of commit 677f661, ff_hot at +0.5 counted 384 ones, the ideal, with no late decision, both at `reltol=1e-4` (3186 CPU-s) and at `reltol=3e-4 method=gear klu` (2432 CPU-s), the setting that the fully differential bench takes up for this reason. At the same setting ff_hot counted 128 ones at −0.5 (2381 CPU-s) and 486 at +0.9 (2254 CPU-s), the ideal and the model's count each. `make fd-dcrange` now runs at that setting through the bench; the other runs in the table were not repeated. At −0.9 and ff_hot the start from reset drives y1 to 0.48 V from vcm in the first counted cycle and y2 to 0.60 V (1.12 V differential) in cycle 17; y2 lies beyond 0.40 V in 22 cycles up to cycle 27 and beyond 0.35 V up to cycle 59. From cycle 104 on, every run keeps y2 within 0.32 V of vcm on either side, and y1 within 0.40 V: in each ±0.9 run y1 passes the 0.35 V that the headroom budget gives each output in 30 to 53 cycles, up to the last ones, with its count within 3 of ideal. The common-mode figure reaches 48.2 mV at ff_hot, against `fd_startup`'s 50 mV.
 
 Each 516-cycle run took 1542 to 2042 CPU-s of ngspice (1690 to 2175 s of wall time with the model's block benches), about 3.0 to 4.0 CPU-s a cycle; the eight runs took 14,287 CPU-s of ngspice and 2 h 9 min of wall time two at a time.
 
-Not run: the runs at 0 and +0.25 of full scale (the CI run counts +0.25 over 256 cycles), the DC range at the crossings, the whole-modulator pilot at the crossings, the mismatch rows at the crossings, and any run on the drawn fully differential integrators' extraction, which `crossings/flands_fd_crossings.toml` does not list yet.
+Not run: the ss_cold runs and ff_hot at −0.9 at `reltol=3e-4` (and the working tree's circuits at it), the runs at 0 and +0.25 of full scale (the CI run counts +0.25 over 256 cycles), the DC range at the crossings, the whole-modulator pilot at the crossings, the mismatch rows at the crossings, and any run on the drawn fully differential integrators' extraction, which `crossings/flands_fd_crossings.toml` does not list yet.
 
 ## Run times
 
