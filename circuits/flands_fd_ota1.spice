@@ -1,6 +1,6 @@
 * FLANDS fully differential OTA of the first integrator
 .subckt flands_fd_ota1 inp inn outp outn cmfb vbcm ibias ibcm vdd vss
-* input pair: gm/ID 19 at ss_hot gives gm 370 uS a device, half-circuit Gm 720 uS; L = 1 um holds each input near 0.19 pF
+* input pair: gm/ID 19 at ss_hot gives gm 370 uS a device, half-circuit Gm 2 B gm near 810 uS with B = 9/8; L = 1 um holds each input near 0.19 pF
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=59.4 l=1 nf=12 ad=8.613 as=10.0485 pd=62.88 ps=73.36
 xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=59.4 l=1 nf=12 ad=8.613 as=10.0485 pd=62.88 ps=73.36
 * pMOS diodes of 8 fingers, so that one finger is a copy; pushes of 9, B = 9/8, the ninth for the second trim

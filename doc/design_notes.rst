@@ -447,7 +447,7 @@ The other DC-range runs (ss_cold, ff_hot at -0.9, and the working tree's circuit
 First fully differential integrator's output common mode at ff_hot
 ------------------------------------------------------------------
 
-With both integrators drawn, ``fd_modulator`` at ff_hot kept y1's common mode 42 mV under vcm at the end of phi2 and 55 mV under it at the end of phi1, against 50 mV for ``fd_startup`` (56.68 mV; ``signoff sim signoff/flands_fd.toml fd_modulator --corner ff_hot``, merged extractions, 2026-12-26). The error was steady from the tenth cycle on and did not move with the adaptive ratio: 48-cycle runs at A = 11, 12 and 13 fingers gave 56.45, 56.8 and 56.36 mV. With two trim fingers in eight instead of one (the same total sink) it fell to 28.26 mV, so it is static: the one trim finger's current, an eighth of a side's, has too little transconductance for the push and sink mismatch of the drawn block. But two trim fingers in eight leave six to slew the pull-down, and ``fd_int1_step`` settled to 0.160 % at ss_cold (0.143 and 0.134 % with A raised to 14 and 15 fingers). The pushes now take a ninth finger (B = 9/8), which carries the second trim finger's current, so that the seven mirrored sink fingers still slew as before while two fingers trim; ota1 draws 5 uA more.
+With both integrators drawn, ``fd_modulator`` at ff_hot kept y1's common mode 42 mV under vcm at the end of phi2 and 55 mV under it at the end of phi1, against 50 mV for ``fd_startup`` (56.68 mV; ``signoff sim signoff/flands_fd.toml fd_modulator --corner ff_hot``, merged extractions, 2026-12-26). The error was steady from the tenth cycle on and did not move with the adaptive ratio: 48-cycle runs at A = 11, 12 and 13 fingers gave 56.45, 56.8 and 56.36 mV. With two trim fingers in eight instead of one (the same total sink) it fell to 28.26 mV, so it is static: the one trim finger's current, an eighth of a side's, has too little transconductance for the push and sink mismatch of the drawn block. But two trim fingers in eight leave six to slew the pull-down, and ``fd_int1_step`` settled to 0.160 % at ss_cold (0.143 and 0.134 % with A raised to 14 and 15 fingers). The pushes now take a ninth finger (B = 9/8), which carries the second trim finger's current, so that the seven mirrored sink fingers still slew as before while two fingers trim; ota1 draws 5 uA more. In the CI run of commit b3a6dff the common mode stayed within 31.51 mV of vcm at every corner (ff_hot the worst), and ``fd_int1_settling`` read 0.096 % at ss_cold against 0.079 % with one trim finger: the ninth push finger loads the diode nodes, so the settling row now keeps only 4 % of its limit.
 
 ``fd_ota_offset`` on the drawn integrators
 ------------------------------------------

@@ -398,7 +398,7 @@ A whole CI run (`.ci/run` on a clean clone of commit b3a6dff with an empty HOME,
 | model bench: block benches, two 65,536-cycle model runs and the decimator's RTL (wall, CPU of its children) | | 105 s, 105 CPU-s | 107 s, 107 CPU-s | |
 | fd model bench, the same for the fully differential version | | 145 s, 144 CPU-s | 134 s, 134 CPU-s | |
 
-The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner and the fully differential one 90, about three times its 27 CPU-minutes at reltol 3e-4 on the extracted integrators. The runs below were made on 2026-12-25 on a machine running several other simulations at once, which slowed each run by two to three times; they are kept as a record, not as the design's run time.
+The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner and the fully differential one 90, about three times the 29 to 35 CPU-minutes it took at reltol 3e-4 on the extracted integrators in the CI run of b3a6dff. The runs below were made on 2026-12-25 on a machine running several other simulations at once, which slowed each run by two to three times; they are kept as a record, not as the design's run time.
 
 | Run, on a loaded machine | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
