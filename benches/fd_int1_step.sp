@@ -1,4 +1,4 @@
-* FLANDS fd_int1_step: fully differential first integrator, rising and falling full-reference steps
+* FLANDS fd_int1_step: fully differential first integrator, full-reference steps across the output range
 .param vcm={vdd/2}
 .param period={1/1.024meg}
 .param t0={period/2}
@@ -23,14 +23,74 @@ rtsel1 tsel1 0 50
 rtsel0 tsel0 0 50
 
 * input and bit: no change through cycle 2, up in cycle 3, down in cycle 4
+* From cycle 6 on, each cycle's input moves 40 ns into the phi2 before its sample, ahead of the settling sample,
+* so that its coupling into the summing nodes settles with the step. y1p - y1n after each cycle, with full-reference
+* steps marked: 5 hold 0, 6 +0.3, 7 +0.8 full, 8 +0.3 full, 9 +0.2, 10 +0.7 full, 11 +0.3, 12 +0.8 full,
+* 13 +0.3 full, 14 +0.2, 15 +0.7 full, 16 +0.2 full, 17 -0.2, 18 -0.7 full, 19 -0.3, 20 -0.8 full, 21 -0.3 full,
+* 22 -0.2, 23 -0.7 full, 24 -0.3, 25 -0.8 full. Steps into +-0.7 V (0.35 V a side) and +-0.8 V (the peak at 0.9 of
+* full scale) come in odd and even cycles, the chopper's two states.
 vinp_src vinp_s 0 pwl(0 {vcm+0.5} {t0+3.75*period} {vcm+0.5} {t0+3.75*period+2n} {vcm-0.5}
-+ {t0+4.75*period} {vcm-0.5} {t0+4.75*period+2n} {vcm+0.5})
++ {t0+4.75*period} {vcm-0.5} {t0+4.75*period+2n} {vcm+0.5}
++ {t0+5.5*period+40n} {vcm+0.5} {t0+5.5*period+42n} {vcm+0.1}
++ {t0+6.5*period+40n} {vcm+0.1} {t0+6.5*period+42n} {vcm+0.5}
++ {t0+7.5*period+40n} {vcm+0.5} {t0+7.5*period+42n} {vcm-0.5}
++ {t0+8.5*period+40n} {vcm-0.5} {t0+8.5*period+42n} {vcm+0.3}
++ {t0+9.5*period+40n} {vcm+0.3} {t0+9.5*period+42n} {vcm+0.5}
++ {t0+10.5*period+40n} {vcm+0.5} {t0+10.5*period+42n} {vcm-0.3}
++ {t0+11.5*period+40n} {vcm-0.3} {t0+11.5*period+42n} {vcm+0.5}
++ {t0+12.5*period+40n} {vcm+0.5} {t0+12.5*period+42n} {vcm-0.5}
++ {t0+13.5*period+40n} {vcm-0.5} {t0+13.5*period+42n} {vcm+0.3}
++ {t0+14.5*period+40n} {vcm+0.3} {t0+14.5*period+42n} {vcm+0.5}
++ {t0+15.5*period+40n} {vcm+0.5} {t0+15.5*period+42n} {vcm-0.5}
++ {t0+16.5*period+40n} {vcm-0.5} {t0+16.5*period+42n} {vcm-0.3}
++ {t0+17.5*period+40n} {vcm-0.3} {t0+17.5*period+42n} {vcm-0.5}
++ {t0+18.5*period+40n} {vcm-0.5} {t0+18.5*period+42n} {vcm+0.3}
++ {t0+19.5*period+40n} {vcm+0.3} {t0+19.5*period+42n} {vcm-0.5}
++ {t0+20.5*period+40n} {vcm-0.5} {t0+20.5*period+42n} {vcm+0.5}
++ {t0+21.5*period+40n} {vcm+0.5} {t0+21.5*period+42n} {vcm-0.3}
++ {t0+22.5*period+40n} {vcm-0.3} {t0+22.5*period+42n} {vcm-0.5}
++ {t0+23.5*period+40n} {vcm-0.5} {t0+23.5*period+42n} {vcm+0.3}
++ {t0+24.5*period+40n} {vcm+0.3} {t0+24.5*period+42n} {vcm-0.5})
 rinp vinp_s vinp 1k
 vinn_src vinn_s 0 pwl(0 {vcm-0.5} {t0+3.75*period} {vcm-0.5} {t0+3.75*period+2n} {vcm+0.5}
-+ {t0+4.75*period} {vcm+0.5} {t0+4.75*period+2n} {vcm-0.5})
++ {t0+4.75*period} {vcm+0.5} {t0+4.75*period+2n} {vcm-0.5}
++ {t0+5.5*period+40n} {vcm-0.5} {t0+5.5*period+42n} {vcm-0.1}
++ {t0+6.5*period+40n} {vcm-0.1} {t0+6.5*period+42n} {vcm-0.5}
++ {t0+7.5*period+40n} {vcm-0.5} {t0+7.5*period+42n} {vcm+0.5}
++ {t0+8.5*period+40n} {vcm+0.5} {t0+8.5*period+42n} {vcm-0.3}
++ {t0+9.5*period+40n} {vcm-0.3} {t0+9.5*period+42n} {vcm-0.5}
++ {t0+10.5*period+40n} {vcm-0.5} {t0+10.5*period+42n} {vcm+0.3}
++ {t0+11.5*period+40n} {vcm+0.3} {t0+11.5*period+42n} {vcm-0.5}
++ {t0+12.5*period+40n} {vcm-0.5} {t0+12.5*period+42n} {vcm+0.5}
++ {t0+13.5*period+40n} {vcm+0.5} {t0+13.5*period+42n} {vcm-0.3}
++ {t0+14.5*period+40n} {vcm-0.3} {t0+14.5*period+42n} {vcm-0.5}
++ {t0+15.5*period+40n} {vcm-0.5} {t0+15.5*period+42n} {vcm+0.5}
++ {t0+16.5*period+40n} {vcm+0.5} {t0+16.5*period+42n} {vcm+0.3}
++ {t0+17.5*period+40n} {vcm+0.3} {t0+17.5*period+42n} {vcm+0.5}
++ {t0+18.5*period+40n} {vcm+0.5} {t0+18.5*period+42n} {vcm-0.3}
++ {t0+19.5*period+40n} {vcm-0.3} {t0+19.5*period+42n} {vcm+0.5}
++ {t0+20.5*period+40n} {vcm+0.5} {t0+20.5*period+42n} {vcm-0.5}
++ {t0+21.5*period+40n} {vcm-0.5} {t0+21.5*period+42n} {vcm+0.3}
++ {t0+22.5*period+40n} {vcm+0.3} {t0+22.5*period+42n} {vcm+0.5}
++ {t0+23.5*period+40n} {vcm+0.5} {t0+23.5*period+42n} {vcm-0.3}
++ {t0+24.5*period+40n} {vcm-0.3} {t0+24.5*period+42n} {vcm+0.5})
 rinn vinn_s vinn 1k
 vbit_src bit_s 0 pwl(0 {vdd} {t0+3*period+20n} {vdd} {t0+3*period+22n} 0
-+ {t0+4*period+20n} 0 {t0+4*period+22n} {vdd})
++ {t0+4*period+20n} 0 {t0+4*period+22n} {vdd}
++ {t0+6*period+20n} {vdd} {t0+6*period+22n} 0
++ {t0+8*period+20n} 0 {t0+8*period+22n} {vdd}
++ {t0+10*period+20n} {vdd} {t0+10*period+22n} 0
++ {t0+11*period+20n} 0 {t0+11*period+22n} {vdd}
++ {t0+12*period+20n} {vdd} {t0+12*period+22n} 0
++ {t0+13*period+20n} 0 {t0+13*period+22n} {vdd}
++ {t0+15*period+20n} {vdd} {t0+15*period+22n} 0
++ {t0+16*period+20n} 0 {t0+16*period+22n} {vdd}
++ {t0+19*period+20n} {vdd} {t0+19*period+22n} 0
++ {t0+20*period+20n} 0 {t0+20*period+22n} {vdd}
++ {t0+21*period+20n} {vdd} {t0+21*period+22n} 0
++ {t0+23*period+20n} 0 {t0+23*period+22n} {vdd}
++ {t0+24*period+20n} {vdd} {t0+24*period+22n} 0
++ {t0+25*period+20n} 0 {t0+25*period+22n} {vdd})
 rbit bit_s bit 50
 
 * clocks, chopper clock, control and bias
@@ -55,7 +115,7 @@ xcmp y2p y2n p1 q qb vdd 0 flands_comparator
 
 .control
 save v(p2) v(y1p) v(y1n)
-tran 1n 6.35u
+tran 1n 26.0u
 wrdata step.txt v(p2) v(y1p) v(y1n)
 .endc
 .end

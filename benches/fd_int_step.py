@@ -18,14 +18,12 @@ def differential(data):
     return data[:, 0], data[:, 1], data[:, 3] - data[:, 5]
 
 
-def main():
+def main(argv=None):
+    options = int_step.arguments(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, phase, output = differential(np.loadtxt(folder / "step.txt", ndmin=2))
-    rising, falling = int_step.step_errors(time, phase, output, vdd)
-    print(f"settle_rise_pct = {rising:.5f}")
-    print(f"settle_fall_pct = {falling:.5f}")
-    print(f"settle_error_pct = {max(rising, falling):.5f}")
+    int_step.report(int_step.step_errors(time, phase, output, vdd, options.cycles, options.step))
 
 
 if __name__ == "__main__":

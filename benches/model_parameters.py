@@ -18,6 +18,8 @@ NOISE_STOP = 1e9
 FLICKER_FIT = (10.0, 10e3)
 SETTLE_BAND = (3e-2, 1e-3)
 STEP_CYCLES = (3, 4)
+# the step benches' run stopped after the cycles above, whatever steps follow them
+STEP_STOP = "6.35u"
 # An input-referred comparator noise assumed, not simulated; the loop shapes it twice.
 COMPARATOR_NOISE = 1e-3
 NAMES = (
@@ -54,6 +56,14 @@ def with_control(text, control):
     if not found:
         raise ParameterError("deck has no .control block")
     return text[:found.start()] + ".control\n" + control.strip() + "\n.endc\n" + text[found.end():]
+
+
+def first_steps(text):
+    """The step deck with its transient stopped at STEP_STOP."""
+    text, count = re.subn(r"(?mi)^(\s*tran\s+\S+\s+)\S+", lambda found: found.group(1) + STEP_STOP, text)
+    if count != 1:
+        raise ParameterError(f"step deck has {count} tran lines, expected 1")
+    return text
 
 
 def run_deck(folder, name, text):
@@ -334,7 +344,7 @@ wrdata noise.txt onoise_spectrum
 
 def step_fit(folder, name, bench, header, netlist, vdd):
     """Slew rate, time constant and phase time of an integrator from its step bench."""
-    text = with_includes((BENCHES / bench).read_text(), header, netlist)
+    text = with_includes(first_steps((BENCHES / bench).read_text()), header, netlist)
     run_deck(folder, name, text)
     data = read_table(pathlib.Path(folder) / name / "step.txt", 4, min_rows=100)
     return settling(data[:, 0], data[:, 1], data[:, 3], vdd)
@@ -556,7 +566,7 @@ wrdata noise.txt onoise_spectrum
 
 def fd_step_fit(folder, name, bench, header, netlist, vdd):
     """Slew rate, time constant and phase time of an fd integrator's differential output from its step bench."""
-    text = with_includes((BENCHES / bench).read_text(), header, netlist)
+    text = with_includes(first_steps((BENCHES / bench).read_text()), header, netlist)
     run_deck(folder, name, text)
     data = read_table(pathlib.Path(folder) / name / "step.txt", 6, min_rows=100)
     return settling(data[:, 0], data[:, 1], data[:, 3] - data[:, 5], vdd)

@@ -47,15 +47,17 @@ def test_crossing_known_edges():
 def test_step_errors_known_answer():
     print("step errors: exponential steps of 20 ns")
     tau = 20e-9
-    rising, falling = int_step.step_errors(*step_record(tau), 1.8)
+    (_, rising, up), (_, falling, down) = int_step.step_errors(*step_record(tau), 1.8)
     expected = 100 * np.exp(-200e-9 / tau)
     assert rising == pytest.approx(expected, rel=0.05)
     assert falling == pytest.approx(expected, rel=0.05)
+    assert up == pytest.approx(0.25, rel=0.01)
+    assert down == pytest.approx(-0.25, rel=0.01)
 
 
 def test_slow_step_fails_the_limit():
     print("step errors: a 40 ns step misses 0.1 %")
-    rising, falling = int_step.step_errors(*step_record(40e-9), 1.8)
+    (_, rising, _), (_, falling, _) = int_step.step_errors(*step_record(40e-9), 1.8)
     assert min(rising, falling) > 0.1
 
 
@@ -63,6 +65,53 @@ def test_step_errors_garbled_phase_fails():
     time, phase, output = step_record(20e-9)
     with pytest.raises(measure.MeasureError):
         int_step.step_errors(time, np.zeros_like(phase), output, 1.8)
+
+
+def test_step_errors_read_the_listed_cycles_only():
+    print("step errors: a cycle without a step is not read unless listed, and fails when listed")
+    record = step_record(20e-9)
+    assert [cycle for cycle, _, _ in int_step.step_errors(*record, 1.8, cycles=(4, 3))] == [4, 3]
+    with pytest.raises(measure.MeasureError):
+        int_step.step_errors(*record, 1.8, cycles=(3, 4, 5))
+
+
+def test_step_errors_check_the_full_reference_step():
+    print("step errors: a step of half the full reference fails, one of the full reference passes")
+    record = step_record(20e-9, size=0.25)
+    assert len(int_step.step_errors(*record, 1.8, full_step=0.25)) == 2
+    with pytest.raises(measure.MeasureError):
+        int_step.step_errors(*record, 1.8, full_step=0.5)
+    with pytest.raises(measure.MeasureError):
+        int_step.step_errors(*record, 1.8, full_step=0.125)
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_report_takes_the_worst_in_either_order(capsys):
+    print("step report: the worst step wins wherever it stands")
+    for results, worst in (([(3, 0.05, 0.25), (4, 0.09, -0.25)], 4), ([(3, 0.09, 0.25), (4, 0.05, -0.25)], 3)):
+        int_step.report(results)
+        printed = figures(capsys.readouterr().out)
+        assert printed["settle_error_pct"] == "0.09000"
+        assert printed["settle_worst_cycle"] == str(worst)
+    int_step.report([(7, 0.02, 0.25), (8, 0.11, 0.25), (9, 0.03, -0.25)])
+    printed = figures(capsys.readouterr().out)
+    assert printed["settle_rise_pct"] == "0.11000"
+    assert printed["settle_fall_pct"] == "0.03000"
+    with pytest.raises(measure.MeasureError):
+        int_step.report([])
+
+
+def test_step_arguments():
+    print("step arguments: cycles and step read, garbled ones fail")
+    options = int_step.arguments(["--cycles", "3,4,7", "--step", "0.5"])
+    assert options.cycles == [3, 4, 7] and options.step == 0.5
+    assert int_step.arguments([]).cycles == [3, 4]
+    for garbled in (["--cycles", "3,x"], ["--step", "-0.5"], ["--step", "half"]):
+        with pytest.raises(SystemExit):
+            int_step.arguments(garbled)
 
 
 def test_mean_current_known_answer():

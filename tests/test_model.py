@@ -151,6 +151,15 @@ def test_flat_step_fails():
         model_parameters.step_response(time, np.full(time.size, 0.8), 100e-9, 570e-9)
 
 
+def test_first_steps_stops_the_step_run():
+    print("first_steps: the step deck's transient stops after its first two steps")
+    text = "* deck\n.control\nsave v(p2)\n  tran 1n 26.0u\nwrdata step.txt v(p2)\n.endc\n"
+    assert "  tran 1n 6.35u\n" in model_parameters.first_steps(text)
+    for garbled in ("* deck\n.control\n.endc\n", "* deck\ntran 1n 5u\ntran 1n 6u\n"):
+        with pytest.raises(model_parameters.ParameterError):
+            model_parameters.first_steps(garbled)
+
+
 def test_settling_takes_the_slower_step_in_either_order():
     period = model_parameters.PERIOD
     step = 0.2e-9
