@@ -3,10 +3,9 @@
 * input pair: gm/ID 19 at ss_hot gives gm 370 uS a device, half-circuit Gm 2 B gm near 810 uS with B = 9/8; L = 1 um holds each input near 0.19 pF
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=59.4 l=1 nf=12 ad=8.613 as=10.0485 pd=62.88 ps=73.36
 xm2 d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=59.4 l=1 nf=12 ad=8.613 as=10.0485 pd=62.88 ps=73.36
-* pMOS diodes of 8 fingers, so that one finger is a copy; pushes of 9, B = 9/8, the ninth for the second trim
-* finger's current; feeds of 4 fingers, half a side, to save current; VSG 1.18 V at ss_cold, L = 0.5 um puts the
-* diode-node pole near 170 MHz at ss_hot, nearly four times the hold loop's crossover
-* (chopping removes the 1/f noise that set L = 1 um)
+* pMOS diodes of 8 fingers, so that one finger is a copy; pushes of 9, B = 9/8; feeds of 4 fingers, half a side,
+* to save current; VSG 1.18 V at ss_cold, L = 0.5 um puts the diode-node pole near 170 MHz at ss_hot, nearly
+* four times the hold loop's crossover (chopping removes the 1/f noise that set L = 1 um)
 xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
 xm4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.6 l=0.5 nf=8 ad=3.422 as=4.2775 pd=25.92 ps=32.4
 xm5 d5 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44
@@ -14,14 +13,21 @@ xm6 outp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.55 l=0.5 nf=9 ad=4.2775 as=4.27
 xm11 d6 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44
 xm12 outn d1 vdd vdd sky130_fd_pr__pfet_01v8 w=26.55 l=0.5 nf=9 ad=4.2775 as=4.2775 pd=32.4 ps=32.4
 * nMOS mirrors: 4-finger diodes on the feeds, gm/ID 12 at ss_hot for a pole near 200 MHz; L = 1 um for the
-* Early voltage; each output's sink is 7 fingers on the diode, which slew, and 2 trim fingers on cmfb, whose
-* current halves the output common mode's static error of one finger (55 mV at ff_hot, drawn)
+* Early voltage; each output's sink is 9 fingers on the diode, B = 9/8 of the far side's current like the push,
+* so that a slewing step pulls as hard as it pushes and leaves the output common mode in place; 2 trim fingers
+* on cmfb, whose current halves the output common mode's static error of one finger (55 mV at ff_hot, drawn)
 xm7 d5 d5 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 nf=4 ad=0.667 as=1.0005 pd=5.76 ps=8.64
-xm8 outp d5 vss vss sky130_fd_pr__nfet_01v8 w=8.05 l=1 nf=7 ad=1.334 as=1.334 pd=11.52 ps=11.52
+xm8 outp d5 vss vss sky130_fd_pr__nfet_01v8 w=10.35 l=1 nf=9 ad=1.6675 as=1.6675 pd=14.4 ps=14.4
 xm13 d6 d6 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 nf=4 ad=0.667 as=1.0005 pd=5.76 ps=8.64
-xm14 outn d6 vss vss sky130_fd_pr__nfet_01v8 w=8.05 l=1 nf=7 ad=1.334 as=1.334 pd=11.52 ps=11.52
+xm14 outn d6 vss vss sky130_fd_pr__nfet_01v8 w=10.35 l=1 nf=9 ad=1.6675 as=1.6675 pd=14.4 ps=14.4
 xm15 outp cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=2 ad=0.3335 as=0.667 pd=2.88 ps=5.76
 xm16 outn cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=2 ad=0.3335 as=0.667 pd=2.88 ps=5.76
+* fixed pushes that carry the trim fingers' nominal 5 uA an output, from a diode of the same fingers on a copy
+* of the bias diode's 5 uA: 1.25 uA a finger, so they take no part in the slewing current
+xm29 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44
+xm30 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=2 nf=1 ad=1.3195 as=1.3195 pd=9.68 ps=9.68
+xm31 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44
+xm32 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.8 l=0.5 nf=4 ad=1.711 as=2.5665 pd=12.96 ps=19.44
 * bias diode on 5 uA and an 8-finger tail for 40 uA; gm/ID 16 keeps the tail 100 mV out of triode at ss_cold
 xm9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.55 l=2 nf=1 ad=1.3195 as=1.3195 pd=9.68 ps=9.68
 xm10 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=36.4 l=2 nf=8 ad=5.278 as=6.5975 pd=38.72 ps=48.4

@@ -352,7 +352,7 @@ The bias, comparator, clock generator and control are not drawn yet.
 Fully differential version
 --------------------------
 
-``flands_fd_modulator`` is the IP's second modulator. It keeps the single-ended version's loop, clock, band, comparator, clock generator, switch control, test mode and decimator, and makes both integrators fully differential: each side has the single-ended capacitors (the first integrator twice them), ota1 is chopped at fs/2 by switches on its inputs and outputs, and switched-capacitor feedback on a trim share of each OTA's sinks sets the output common mode. Choose it where you need more than the single-ended version's 80 dB: it gives 86.9 to 87.6 dB on the model at the slow corners (mean of eight seeds) for about 45 µA more supply current (170.9 against 125.8 µA at tt) and about 0.10 mm² more integrator area (0.14 against 0.04 mm²). Its input is differential, so you drive vinp and vinn in antiphase around vcm. Both integrators are drawn and every figure below that comes from a transistor run was simulated on their merged extractions; the chopper clock and the bias are schematic with estimated wire loads, and the comparator, clock generator and control are the single-ended version's schematics.
+``flands_fd_modulator`` is the IP's second modulator. It keeps the single-ended version's loop, clock, band, comparator, clock generator, switch control, test mode and decimator, and makes both integrators fully differential: each side has the single-ended capacitors (the first integrator twice them), ota1 is chopped at fs/2 by switches on its inputs and outputs, and switched-capacitor feedback on trim fingers at each OTA's outputs sets the output common mode. Choose it where you need more than the single-ended version's 80 dB: it gives 86.9 to 87.6 dB on the model at the slow corners (mean of eight seeds) for about 45 µA more supply current (170.9 against 125.8 µA at tt) and about 0.10 mm² more integrator area (0.14 against 0.04 mm²). Its input is differential, so you drive vinp and vinn in antiphase around vcm. Both integrators are drawn and every figure below that comes from a transistor run was simulated on their merged extractions; the chopper clock and the bias are schematic with estimated wire loads, and the comparator, clock generator and control are the single-ended version's schematics.
 
 ============= ========= ========================================================================
 Port          Direction Description

@@ -453,3 +453,16 @@ With both integrators drawn, ``fd_modulator`` at ff_hot kept y1's common mode 42
 ------------------------------------------
 
 In the CI run of commit b3a6dff (2026-12-26) ``fd_ota_offset`` gave no figure in sample 13 at tt: on the integrators' merged extractions its operating point failed through dynamic gmin stepping, source stepping and ngspice's transient fallback ("Transient op failed, timestep too small"), and 11 of the other 29 samples needed true gmin stepping after dynamic gmin stepping failed. A row with a missing sample is not judged, so ``fd_offset_sigma`` and ``fd_ota2_offset_sigma`` were not measured; the other 29 samples gave 2.11 and 2.47 mV sigma. The deck nodeset only the outputs. With the trim gates ``cmfb`` and ``cmfb2u`` nodeset near their replica level as well (0.65 and 0.6 V), sample 13 converges (2.77 and -4.23 mV) and sample 1 reads as before (-0.747 and 0.043 mV); ``signoff sim signoff/flands_fd.toml fd_ota_offset --corner tt --samples 30`` then gives 2.16 mV for ota1 and 2.58 mV for ota2 over all 30 samples (2026-12-26, after that CI run; no whole CI run has followed).
+
+First fully differential integrator's steps into the edge of its range
+----------------------------------------------------------------------
+
+Full-reference steps that end 0.35 and 0.4 V from vcm a side (0.7 and 0.8 V differential, the second the peak at 0.9 of full scale) settled to 0.114 % at ss_cold against the specification's 0.1 %, where the step from 0 to +0.5 V read 0.096 % (``fd_int1_step`` with those steps in both chopper states, ``signoff sim signoff/flands_fd.toml fd_int1_step --corner ss_cold``, merged extraction, 2026-12-26); the same steps read 0.041 % at tt. The sink's headroom was suspected first, but the waveform showed a slow tail instead: from 200 to 400 ns after the phase edge the error fell from 0.11 to 0.006 % with a time constant near 65 ns, and the outputs' common mode, lifted 55 to 85 mV during the slew, returned with it. Each output pushed 9/8 and pulled 7/8 of the pair current while it slewed, because the two trim fingers were carved out of the sink and kept their quiescent current, so about a quarter of the slewing current charged the common mode. The switched-capacitor feedback returns the common mode only through those trim fingers, slowly, and near the edge of the range the differential gain moves with the output level, so the differential error followed the common mode.
+
+The attempts, each at ss_cold on a copy of the project with the merged extraction and the OTA's netlist changed alike (2026-12-26):
+
+#. The nMOS mirrors' fingers (diodes, sinks, trim, replica and the subtraction copies) 1.39 and 1.74 times as wide, for the falling output's headroom: 0.1106 and 0.1082 %.
+#. 14 adaptive tail fingers on the diode's 2 (A = 0.875): 0.1071 %.
+#. Each sink mirrors the whole of B = 9/8 like its push (nine fingers on the four-finger diode), and fixed pushes of four fingers at 1.25 uA each, from a diode of the same fingers on a copy of the bias diode's 5 uA, feed the two trim fingers: 0.0318 %, with every corner at 0.032 % or less.
+
+The third is the design, redrawn (the fixed pushes in an island beside each pMOS row, their two outputs' fingers in common centroid, and two more sink fingers in each nMOS mirror row) and re-extracted. ``signoff run signoff/flands_fd.toml`` on its merged extraction (2026-12-26, 5867 s for the rows on 7 cores) met every row: ``fd_int1_settling`` 0.0315 % at ss_cold, gain 42.38 dB at ss_hot (43.18 before: the fixed pushes and two more sink fingers load the outputs), phase margins 86.2 deg and 68.5 deg in the hold phase at ff_hot, 30 mismatch samples at ss_cold down to 60.0 mV of saturation margin and 43.15 dB, ota1's offset 2.56 mV sigma, ``fd_startup`` 29.7 mV at ff_hot, no count off ideal or the model, ``fd_sndr`` 86.95 dB at ss_hot and 87.14 dB at ss_cold on the model. The supply current at tt rose from 170.9 to 185.2 uA: the fixed pushes and their diode draw 15 uA. ``signoff run signoff/flands_fd_int1.toml`` on the redrawn block ended ``SIGNOFF PASS`` with ``fd_int1_pm_drawn`` 86.24 deg at ff_hot. The steps' input now moves 40 ns into the phi2 before its sample, ahead of the 200 ns reading, except in the first two steps, which are kept as they were.

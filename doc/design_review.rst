@@ -203,3 +203,8 @@ The plan for ``flands_fd`` was reviewed on its own, with the specification, the 
      - The input chopper's thermal noise was left out. Two ``flands_tg`` switches in series with ota1's gates (up to 6.4 kOhm each at vcm) nearly double ota1's input noise, which gives about 85.8 dB instead of 86.6 dB.
      - The input switches are sized for noise (``flands_fd_switch``, about 640 Ohm at ss_cold), and their capacitance and charge injection count in beta and in the offset.
      - ``fd_sndr_stretch`` on the model, whose thermal term comes from the ``.noise`` of ``fd_int1_ac``'s circuit with the chopper switches closed
+   * - 27
+     - serious
+     - Steps ending 0.4 V from vcm a side, ss_cold: slewing pushed 9/8, pulled 7/8; the common mode rose 85 mV, returned slowly: 0.114 %.
+     - Sinks mirror all of B; fixed pushes feed the trim.
+     - ``fd_int1_settling``'s edge-of-range steps

@@ -20,9 +20,9 @@ OTA1 = {
     "m19": ("p", 2.95, 0.5, 1, "excess1", "d1", "vdd"),
     "m24": ("p", 2.95, 0.5, 1, "excess2", "d2", "vdd"),
     "m7": ("n", 1.15, 1, 4, "d5", "d5", "vss"),
-    "m8": ("n", 1.15, 1, 7, "outp", "d5", "vss"),
+    "m8": ("n", 1.15, 1, 9, "outp", "d5", "vss"),
     "m13": ("n", 1.15, 1, 4, "d6", "d6", "vss"),
-    "m14": ("n", 1.15, 1, 7, "outn", "d6", "vss"),
+    "m14": ("n", 1.15, 1, 9, "outn", "d6", "vss"),
     "m15": ("n", 1.15, 1, 2, "outp", "cmfb", "vss"),
     "m16": ("n", 1.15, 1, 2, "outn", "cmfb", "vss"),
     "m17": ("n", 1.15, 1, 1, "ibcm", "ibcm", "vss"),
@@ -37,6 +37,10 @@ OTA1 = {
     "m27": ("n", 1.15, 0.5, 13, "tail", "excess2", "vss"),
     "m23": ("nlvt", 5, 1, 2, "vdd", "ibias", "excess1"),
     "m28": ("nlvt", 5, 1, 2, "vdd", "ibias", "excess2"),
+    "m29": ("p", 2.95, 0.5, 4, "vbp", "vbp", "vdd"),
+    "m30": ("n", 4.55, 2, 1, "vbp", "ibias", "vss"),
+    "m31": ("p", 2.95, 0.5, 4, "outp", "vbp", "vdd"),
+    "m32": ("p", 2.95, 0.5, 4, "outn", "vbp", "vdd"),
 }
 OTA2 = {
     "m1": ("nlvt", 4.6, 1, 5, "d1", "inn", "tail"),
@@ -71,13 +75,13 @@ OTA2 = {
 
 # Finger order of each row, top row first; D is a dummy, | breaks the diffusion
 # The second row of a common-centroid pair swaps the devices of the two sides (3 and 4, 5 and 11, 6 and 12,
-# 7 and 13, 8 and 14), so that each mirror's centroid sits at the middle of the pair of rows.
+# 7 and 13, 8 and 14, 31 and 32), so that each mirror's centroid sits at the middle of the pair of rows.
 OTA1_ROWS = {
-    "p": ["D 19 3 3 6 6 12 12 4 4 5 5 11 11 4 4 12 12 6 6 3 3 6 D",
-          "D 24 4 4 12 12 6 6 3 3 11 11 5 5 3 3 6 6 12 12 4 4 12 D"],
+    "p": ["D 19 3 3 6 6 12 12 4 4 5 5 11 11 4 4 12 12 6 6 3 3 6 D | D 29 29 31 31 32 32 D",
+          "D 24 4 4 12 12 6 6 3 3 11 11 5 5 3 3 6 6 12 12 4 4 12 D | D 29 29 32 32 31 31 D"],
     "n": ["D 1 1 2 2 2 2 1 1 1 1 2 2 D", "D 2 2 1 1 1 1 2 2 2 2 1 1 D",
-          "D 14 14 8 8 7 7 13 13 8 15 16 14 14 D", "D 8 8 16 14 13 13 7 7 14 14 15 8 8 D | D 17 D",
-          "D 10 10 10 10 10 10 10 10 9 D",
+          "D 14 14 8 8 7 7 8 8 13 13 8 15 16 14 14 D", "D 8 8 16 14 13 13 14 14 7 7 14 14 15 8 8 D | D 17 D",
+          "D 30 10 10 10 10 10 10 10 10 9 D",
           "D 21 21 22 22 22 27 27 22 27 27 27 27 27 27 22 27 22 22 22 22 22 22 27 22 22 27 27 27 26 26 D",
           "D 23 28 28 23 D", "D 20 25 D", "D 18 D"],
 }
@@ -181,7 +185,7 @@ SWITCH_COLUMNS = (["resp", "resn", "rbotp", "rbotn", "vinp", "vinn", "inp", "inn
 CHOPPER_COLUMNS = ["outp", "outn", "outp_ota", "outn_ota", "ch1", "ch1b", "ch2", "ch2b", "vss", "vdd",
                    "inn_ota", "inp_ota", "sump", "sumn"]
 OTA_COLUMNS = ["vdd", "vss", "ibias", "ibcm", "vbcm", "cmfb", "inp", "inn", "outp", "outn", "tail", "d1", "d2",
-               "d5", "d6", "excess1", "excess2"]
+               "d5", "d6", "excess1", "excess2", "vbp"]
 
 # Capacitor arrays, bottom row first: lower case side p, upper case side n; i = Ci, a and b = the two Cs groups,
 # r = Cr, . = empty. The columns of Ci alternate between sides and mirror each other about the middle, so that

@@ -371,10 +371,10 @@ def test_netlist_differences_names_a_changed_device():
 def test_fd_netlist_carries_the_script_sizes(name):
     print(f"{name}: netlist against sizes.json")
     expected = read_sizes()[name]
-    netlist = sizing.read_subcircuit(os.path.join(ROOT, "circuits", f"{name}.spice"), name,
-                                     sizing.FD_NAMES)
+    names = sizing.fd_names(sizing.FD_OTAS[name])
+    netlist = sizing.read_subcircuit(os.path.join(ROOT, "circuits", f"{name}.spice"), name, names)
     assert netlist["ports"] == list(sizing.FD_PORTS)
-    for device_name in sizing.FD_NAMES:
+    for device_name in names:
         device = netlist["devices"][device_name]
         size = expected[device_name]
         assert device["device"] == size["device"]
@@ -393,7 +393,7 @@ def test_fd_ratios_are_set_by_fingers(name):
     print(f"{name}: copies, B, trim share and A from fingers of one width")
     spec = sizing.FD_OTAS[name]
     devices = sizing.read_subcircuit(os.path.join(ROOT, "circuits", f"{name}.spice"), name,
-                                     sizing.FD_NAMES)["devices"]
+                                     sizing.fd_names(spec))["devices"]
 
     def finger(device_name):
         return devices[device_name]["w"] / devices[device_name]["nf"]
@@ -402,32 +402,51 @@ def test_fd_ratios_are_set_by_fingers(name):
     assert devices["M3"]["nf"] == copies and devices["M19"]["nf"] == 1
     assert finger("M19") == pytest.approx(finger("M3"))
     assert devices["M6"]["nf"] == spec["mirror_ratio"] * copies
-    assert devices["M8"]["nf"] + devices["M15"]["nf"] == spec["mirror_ratio"] * copies
+    fixed = spec["fixed_push_fingers"]
+    if fixed:
+        # the sink mirrors the whole of B, and fixed pushes of the mirrors' finger feed the trim
+        assert devices["M8"]["nf"] == spec["mirror_ratio"] * copies
+        assert devices["M29"]["nf"] == devices["M31"]["nf"] == fixed
+        assert finger("M29") == pytest.approx(finger("M3")) and finger("M31") == pytest.approx(finger("M3"))
+        assert devices["M30"]["w"] == devices["M9"]["w"] and devices["M30"]["l"] == devices["M9"]["l"]
+    else:
+        assert devices["M8"]["nf"] + devices["M15"]["nf"] == spec["mirror_ratio"] * copies
+    assert devices["M15"]["nf"] == spec["trim_fingers"]
     assert devices["M7"]["nf"] == devices["M5"]["nf"] == spec["feed_fingers"]
     assert finger("M20") == pytest.approx(finger("M7") * sizing.FD_DEAD_ZONE, abs=0.05)
     assert devices["M22"]["nf"] / (devices["M21"]["nf"] * copies) == pytest.approx(
         sizing.fd_adaptive_factor(spec))
     for left, right in sizing.FD_PAIRS:
-        assert devices[left]["w"] == devices[right]["w"] and devices[left]["l"] == devices[right]["l"]
+        if left in devices:
+            assert devices[left]["w"] == devices[right]["w"] and devices[left]["l"] == devices[right]["l"]
 
 
 def test_fd_adaptive_factor_and_fingers_known_answers():
     print("A = tail fingers / (diode fingers x copy fingers); diode, sink and trim fingers")
-    one = {"adaptive_fingers": (2, 11), "copy_fingers": 8, "feed_fingers": 4, "mirror_ratio": 1, "trim_fingers": 1}
-    two = {"adaptive_fingers": (4, 11), "copy_fingers": 4, "feed_fingers": 2, "mirror_ratio": 2, "trim_fingers": 2}
+    one = {"adaptive_fingers": (2, 11), "copy_fingers": 8, "feed_fingers": 4, "mirror_ratio": 1, "trim_fingers": 1,
+           "fixed_push_fingers": 0}
+    two = {"adaptive_fingers": (4, 11), "copy_fingers": 4, "feed_fingers": 2, "mirror_ratio": 2, "trim_fingers": 2,
+           "fixed_push_fingers": 0}
     assert sizing.fd_adaptive_factor(one) == pytest.approx(0.6875)
     assert sizing.fd_adaptive_factor(dict(one, adaptive_fingers=(2, 9))) == pytest.approx(0.5625)
     assert sizing.fd_lower_fingers(one) == (4, 7, 1)
     assert sizing.fd_lower_fingers(two) == (2, 6, 2)
+    # fixed pushes feed the trim beside a sink of all B
+    assert sizing.fd_lower_fingers(dict(two, fixed_push_fingers=4)) == (2, 8, 2)
+    assert sizing.fd_names(two) == sizing.FD_NAMES
+    assert sizing.fd_names(dict(two, fixed_push_fingers=4))[-4:] == ("M29", "M30", "M31", "M32")
 
 
 def test_fd_slew_is_the_pull_down_at_the_ceiling():
     print("slew: B x tail / (1 - A) x main share of the sink, B = 1 and 2")
-    spec = {"adaptive_fingers": (2, 11), "copy_fingers": 8, "mirror_ratio": 1}
+    spec = {"adaptive_fingers": (2, 11), "copy_fingers": 8, "mirror_ratio": 1, "fixed_push_fingers": 0}
     sizes = {"M8": {"nf": 7}, "M15": {"nf": 1}}
     assert sizing.fd_slew(spec, sizes, 40e-6) == pytest.approx(40e-6 / 0.3125 * 7 / 8)
     assert sizing.fd_slew(dict(spec, mirror_ratio=2), sizes, 40e-6) == pytest.approx(
         2 * 40e-6 / 0.3125 * 7 / 8)
+    # with fixed pushes feeding the trim, the whole sink slews
+    assert sizing.fd_slew(dict(spec, fixed_push_fingers=4), {"M8": {"nf": 8}, "M15": {"nf": 1}},
+                          40e-6) == pytest.approx(40e-6 / 0.3125)
 
 
 class FakeFdLookup(FakeLookup):
@@ -450,7 +469,7 @@ def unit_fd_sizes():
 
 def test_fd_evaluate_corner_known_answers():
     print("fully differential operating point with fixed device points")
-    spec = dict(sizing.FD_OTAS["flands_fd_ota1"], mirror_ratio=1)
+    spec = dict(sizing.FD_OTAS["flands_fd_ota1"], mirror_ratio=1, fixed_push_fingers=0)
     result = sizing.fd_evaluate_corner(FakeFdLookup(), "ss_cold", unit_fd_sizes(), spec)
     # tail from M10's look-up: 1 uA a W/L of 40; a pair current of 20 uA, feeds of half
     assert result["tail"] == pytest.approx(40e-6)
@@ -472,6 +491,15 @@ def test_fd_evaluate_corner_known_answers():
     assert result["transconductance"] == pytest.approx(2 * 12 * 1e-4 * share)
     # follower gate at M9's VGS less its own: the clamp sits at 0 V with equal VGS
     assert result["clamp"] == pytest.approx(0.0)
+    # fixed pushes of the bias current an output, and their diode on a copy of it
+    fixed_sizes = unit_fd_sizes()
+    for name, count in (("M29", 4), ("M31", 4), ("M32", 4), ("M30", 1)):
+        fixed_sizes[name] = {"device": "nfet_01v8" if name == "M30" else "pfet_01v8",
+                             "w": tables.WIDTH * count, "l": 1.0, "nf": count}
+    fed = sizing.fd_evaluate_corner(FakeFdLookup(), "ss_cold", fixed_sizes, dict(spec, fixed_push_fingers=4))
+    assert fed["supply"] - result["supply"] == pytest.approx(3 * 5e-6)
+    assert fed["levels"][0]["margins"]["M31"] == pytest.approx(1.05)
+    assert fed["levels"][0]["margins"]["M32"] == pytest.approx(0.35)
 
 
 def fake_fd_result(corner, gains, margin, tail, supply, clamp_gap):
@@ -539,6 +567,24 @@ def test_fd_offset_sigma_weights_each_path():
         sizing.fd_offset_sigma(unit_offset_sizes(), {"gmid": {"M1": 20.0, "M3": 10.0}})
 
 
+def test_fd_offset_sigma_with_fixed_pushes():
+    print("fd offset with fixed pushes: sink m = 1, trim and fixed push t / (1 + m), t = 1/4")
+    sizes = {name: {"device": "pfet_01v8", "w": 1.0, "l": 1.0, "nf": 1}
+             for name in sizing.FD_NAMES + sizing.FD_FIXED_NAMES}
+    for name in ("M6", "M12", "M8", "M14"):
+        sizes[name]["nf"] = 4
+    result = {"gmid": {"M1": 20.0, "M3": 10.0, "M7": 10.0, "M31": 10.0}}
+    # weights 1, 0.5, then 0.25 for push, feed, nMOS diode and sink, 0.0625 for trim and fixed push
+    squares = 1 + 0.25 + 4 * 0.0625 + 2 * 0.0625 ** 2
+    expected = sizing.kit_vt_sigma(sizes["M1"]) * math.sqrt(2 * squares)
+    assert sizing.fd_offset_sigma(sizes, result) == pytest.approx(expected, rel=1e-9)
+    carved = {name: size for name, size in sizes.items() if name not in sizing.FD_FIXED_NAMES}
+    # the same fingers with the trim carved out of the sink: m = 4/5
+    assert sizing.fd_offset_sigma(carved, result) != pytest.approx(expected, rel=1e-3)
+    with pytest.raises(KeyError):
+        sizing.fd_offset_sigma(sizes, {"gmid": {"M1": 20.0, "M3": 10.0, "M7": 10.0}})
+
+
 def test_fd_hold_pole_rule_follows_each_spec():
     print("hold poles at 1.1 times the crossover: broken under ota1's 3x, met under ota2's 1x")
     summary = {"headroom": 0.1, "vsg": 1.1, "gain_db": 50.0, "gm": 1.0, "slew": 1.0,
@@ -558,9 +604,12 @@ def test_fd_netlist_differences_and_faulty_reads():
     print("fd netlist against sizes with M20 one finger wider; the single-ended file must fail")
     sizes = read_sizes()["flands_fd_ota1"]
     path = os.path.join(ROOT, "circuits", "flands_fd_ota1.spice")
-    assert sizing.netlist_differences(path, "flands_fd_ota1", sizes, sizing.FD_NAMES) == []
+    names = sizing.fd_names(sizing.FD_OTAS["flands_fd_ota1"])
+    assert sizing.netlist_differences(path, "flands_fd_ota1", sizes, names) == []
     changed = dict(sizes, M20=dict(sizes["M20"], nf=2))
-    assert sizing.netlist_differences(path, "flands_fd_ota1", changed, sizing.FD_NAMES) == ["M20"]
+    assert sizing.netlist_differences(path, "flands_fd_ota1", changed, names) == ["M20"]
+    # the fixed pushes are instances the family without them does not know
+    assert len(sizing.netlist_differences(path, "flands_fd_ota1", sizes, sizing.FD_NAMES)) == 1
     with pytest.raises(sizing.SizingError):
         sizing.read_subcircuit(os.path.join(ROOT, "circuits", "flands_ota1.spice"), "flands_ota1",
                                sizing.FD_NAMES)

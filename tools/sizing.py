@@ -846,6 +846,8 @@ def netlist_differences(path, name, sizes, names=NAMES):
 # Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers", IEEE JSSC 1982), trim sinks
 # for the common-mode feedback and a replica diode for their gate voltage
 FD_NAMES = tuple(f"M{index}" for index in range(1, 29))
+# fixed pushes that feed the trim sinks: their diode, its copy of the bias and one push an output
+FD_FIXED_NAMES = ("M29", "M30", "M31", "M32")
 FD_NETS = {
     "M1": ("d1", "inn", "tail", "vss"), "M2": ("d2", "inp", "tail", "vss"),
     "M3": ("d1", "d1", "vdd", "vdd"), "M4": ("d2", "d2", "vdd", "vdd"),
@@ -862,12 +864,14 @@ FD_NETS = {
     "M24": ("excess2", "d2", "vdd", "vdd"), "M25": ("excess2", "d5", "vss", "vss"),
     "M26": ("excess2", "excess2", "vss", "vss"), "M27": ("tail", "excess2", "vss", "vss"),
     "M28": ("vdd", "ibias", "excess2", "vss"),
+    "M29": ("vbp", "vbp", "vdd", "vdd"), "M30": ("vbp", "ibias", "vss", "vss"),
+    "M31": ("outp", "vbp", "vdd", "vdd"), "M32": ("outn", "vbp", "vdd", "vdd"),
 }
 FD_PORTS = ("inp", "inn", "outp", "outn", "cmfb", "vbcm", "ibias", "ibcm", "vdd", "vss")
 # Each side's devices and its mirror image on the other side
 FD_PAIRS = (("M1", "M2"), ("M3", "M4"), ("M5", "M11"), ("M6", "M12"), ("M7", "M13"),
             ("M8", "M14"), ("M15", "M16"), ("M19", "M24"), ("M20", "M25"), ("M21", "M26"),
-            ("M22", "M27"), ("M23", "M28"))
+            ("M22", "M27"), ("M23", "M28"), ("M31", "M32"))
 FD_WIRE = {"tail": 3e-15, "d1": 4e-15, "d2": 4e-15, "d5": 3e-15, "d6": 3e-15,
            "excess1": 2e-15, "excess2": 2e-15}
 # The nMOS copy into each subtraction node is this much wider than the pMOS copy it meets, so that
@@ -887,9 +891,8 @@ ADAPTIVE = "nfet_01v8"
 FD_OTAS = {
     "flands_fd_ota1": {
         "about": "fully differential, first integrator",
-        # B = 9/8: a ninth push finger carries the second trim finger's current, so that a quarter of each sink
-        # trims while the mirrored seven eighths still slew; with one trim finger in eight the drawn first
-        # integrator's output common mode sat 55 mV under vcm at ff_hot
+        # B = 9/8 on the push and the mirrored sink alike, and two trim fingers fed by fixed pushes; with one
+        # trim finger in eight the drawn first integrator's output common mode sat 55 mV under vcm at ff_hot
         "mirror_ratio": 1.125,
         "bias_current": 5e-6,
         "bcm_current": 2.5e-6,
@@ -898,6 +901,11 @@ FD_OTAS = {
         "copy_fingers": 8,
         "feed_fingers": 4,
         "trim_fingers": 2,
+        # Fixed pushes of the trim's nominal current feed the trim sinks, so that each sink mirrors the whole of
+        # B like its push: with the trim carved out of the sink, a slewing step pushed 9/8 and pulled 7/8 of the
+        # pair current and lifted the output common mode 55 to 85 mV, whose slow return held the drawn first
+        # integrator at 0.114 % at ss_cold for steps that end 0.4 V from vcm a side.
+        "fixed_push_fingers": 4,
         # 13 tail fingers on 2, A = 0.81: at 11 (A = 0.69) the drawn first integrator settled to 0.107 % at ss_cold
         "adaptive_fingers": (2, 13),
         "slew_min": 80e-6,
@@ -930,6 +938,7 @@ FD_OTAS = {
         # A quarter of each sink trims: with an eighth, mismatch at ss_cold drove the trim fingers
         # to nearly nothing and left the output common mode tens of mV low
         "trim_fingers": 1,
+        "fixed_push_fingers": 0,
         "adaptive_fingers": (4, 11),
         "slew_min": 20e-6,
         "loops": {
@@ -961,16 +970,22 @@ def fd_adaptive_factor(spec):
     return tail / (diode * spec["copy_fingers"])
 
 
+def fd_names(spec):
+    """Device names of one fully differential OTA: the fixed pushes only where it has them."""
+    return FD_NAMES + (FD_FIXED_NAMES if spec["fixed_push_fingers"] else ())
+
+
 def fd_lower_fingers(spec):
     """Fingers of the nMOS diode, of each output's main sink and of its trim device.
 
     The diode takes the feed, as many fingers of the pMOS diode as it has itself, so one of its
     fingers is a copy like one finger of the pMOS diode; each output's sink carries B pair
-    currents, trim_fingers of it the trim device.
+    currents, trim_fingers of it the trim device unless fixed pushes feed the trim beside the sink.
     """
     diode = spec["feed_fingers"]
     trim = spec["trim_fingers"]
-    return diode, round(spec["mirror_ratio"] * spec["copy_fingers"]) - trim, trim
+    carved = 0 if spec["fixed_push_fingers"] else trim
+    return diode, round(spec["mirror_ratio"] * spec["copy_fingers"]) - carved, trim
 
 
 def fd_sizes(lookups, spec):
@@ -1040,6 +1055,17 @@ def fd_sizes(lookups, spec):
     for name in ("M23", "M28"):
         sizes[name] = device(FOLLOWER, width / fingers_for(width), choice["follower_length"],
                              fingers_for(width))
+
+    # fixed pushes: a diode of their fingers on a copy of the bias diode's current
+    fixed = spec["fixed_push_fingers"]
+    if fixed:
+        trim_current = trim_fingers * current / copies
+        if abs(spec["bias_current"] - trim_current) > 0.01 * trim_current:
+            raise SizingError(f"fixed pushes carry {spec['bias_current'] * 1e6:g} uA, the trim "
+                              f"{trim_current * 1e6:g} uA")
+        for name in ("M29", "M31", "M32"):
+            sizes[name] = device(MIRROR, mirror_finger, choice["mirror_length"], fixed)
+        sizes["M30"] = device(TAIL, bias_width, choice["tail_length"], 1)
     return sizes
 
 
@@ -1092,6 +1118,11 @@ def fd_evaluate_corner(lookup, corner, sizes, spec):
                        feed / aspect(m["M5"]))
     point17 = lookup.diode(lower_kind, m["M17"]["l"], spec["bcm_current"] / aspect(m["M17"]))
 
+    # fixed pushes: each output's carries the bias current, as its diode does
+    fixed = spec["bias_current"] if spec["fixed_push_fingers"] else 0.0
+    if fixed:
+        point29 = lookup.diode(MIRROR, m["M29"]["l"], fixed / aspect(m["M29"]))
+
     # subtraction nodes: the losing node sits at the clamp level
     copy = current * m["M19"]["nf"] / m["M3"]["nf"]
     shortfall = (FD_DEAD_ZONE - 1) * copy
@@ -1112,8 +1143,11 @@ def fd_evaluate_corner(lookup, corner, sizes, spec):
             push = lookup.at(MIRROR, m["M6"]["l"], vdd - out, "density",
                              ratio * current / aspect(m["M6"]))
             sink = lookup.at(lower_kind, m["M8"]["l"], out, "density",
-                             ratio * current / (aspect(m["M8"]) + aspect(m["M15"])))
+                             (ratio * current + fixed) / (aspect(m["M8"]) + aspect(m["M15"])))
             entry[side] = {"push": push, "sink": sink}
+            if fixed:
+                entry[side]["fixed"] = lookup.at(MIRROR, m["M31"]["l"], vdd - out, "density",
+                                                 fixed / aspect(m["M31"]))
         margins = {
             "M1": drain - source - point1["vdsat"], "M3": point3["vgs"] - point3["vdsat"],
             "M5": vdd - point7["vgs"] - point5["vdsat"],
@@ -1127,6 +1161,11 @@ def fd_evaluate_corner(lookup, corner, sizes, spec):
             "M19": vdd - clamp - point19["vdsat"], "M20": clamp - point20["vdsat"],
             "M21": point21["vgs"] - point21["vdsat"], "M22": source - point22["vdsat"],
         }
+        if fixed:
+            margins.update({"M29": point29["vgs"] - point29["vdsat"],
+                            "M30": vdd - point29["vgs"] - point9["vdsat"],
+                            "M31": vdd - outp - entry["p"]["fixed"]["vdsat"],
+                            "M32": vdd - outn - entry["n"]["fixed"]["vdsat"]})
         for left, right in FD_PAIRS:
             if left in margins and right not in margins:
                 margins[right] = margins[left]
@@ -1146,6 +1185,8 @@ def fd_evaluate_corner(lookup, corner, sizes, spec):
         for side in ("p", "n"):
             load = entry[side]["push"]["gds"] * scale(m["M6"]) \
                 + entry[side]["sink"]["gds"] * (scale(m["M8"]) + scale(m["M15"]))
+            if fixed:
+                load += entry[side]["fixed"]["gds"] * scale(m["M31"])
             gains.append(transconductance / load)
         entry["gain"] = min(gains)
         entry["gain_db"] = 20 * math.log10(entry["gain"])
@@ -1165,6 +1206,8 @@ def fd_evaluate_corner(lookup, corner, sizes, spec):
     output = (middle["p"]["push"]["capbd"] + middle["p"]["push"]["cgdo"]) * scale(m["M6"]) \
         + (middle["p"]["sink"]["capbd"] + middle["p"]["sink"]["cgdo"]) \
         * (scale(m["M8"]) + scale(m["M15"]))
+    if fixed:
+        output += (middle["p"]["fixed"]["capbd"] + middle["p"]["fixed"]["cgdo"]) * scale(m["M31"])
     poles = {
         "M4/M6": gm3 / (2 * math.pi * capacitance["d1"]),
         "M3/M5": gm3 / (2 * math.pi * capacitance["d1"]),
@@ -1181,14 +1224,16 @@ def fd_evaluate_corner(lookup, corner, sizes, spec):
             "phase_margin": phase_margin(weakest, loop["feedback"], transconductance, load, poles),
         }
 
-    # supply: tail, two feeds, two pushes, two copies from vdd, bias and replica
+    # supply: tail, two feeds, two pushes, two copies from vdd, bias and replica, fixed pushes and their diode
     supply = tail + 2 * feed + 2 * ratio * current + 2 * FD_DEAD_ZONE * copy \
         + spec["bias_current"] \
-        + spec["bcm_current"]
+        + spec["bcm_current"] + (3 * fixed if fixed else 0.0)
     points = {"M1": point1, "M3": point3, "M5": point5, "M6": middle["p"]["push"],
               "M7": point7, "M8": middle["p"]["sink"], "M9": point9, "M10": point10,
               "M17": point17, "M19": point19, "M20": point20, "M21": point21, "M22": point22,
               "M23": point23}
+    if fixed:
+        points.update({"M29": point29, "M31": middle["p"]["fixed"]})
     return {
         "corner": corner, "vdd": vdd, "tail": tail, "source": source, "drain": drain,
         "levels": levels, "gm1": gm1, "gm3": gm3, "gm7": gm7,
@@ -1204,8 +1249,10 @@ def fd_evaluate_corner(lookup, corner, sizes, spec):
 
 def fd_slew(spec, sizes, tail):
     """Least output current of a side at the adaptive ceiling: the pull-down, whose trim share
-    stays at its quiescent current."""
+    stays at its quiescent current unless fixed pushes feed the trim beside a whole sink."""
     ceiling = tail / (1 - fd_adaptive_factor(spec))
+    if spec["fixed_push_fingers"]:
+        return spec["mirror_ratio"] * ceiling
     main = sizes["M8"]["nf"] / (sizes["M8"]["nf"] + sizes["M15"]["nf"])
     return spec["mirror_ratio"] * ceiling * main
 
@@ -1228,16 +1275,24 @@ def fd_offset_sigma(sizes, result):
     """Differential input offset sigma from VT mismatch, each device weighted by its path.
 
     A pMOS diode moves every current mirrored from its side; a push carries 1 / (1 + m) of the
-    differential output and the feed, the nMOS mirror and the trim m / (1 + m) and (1 - m) / (1 + m),
-    where m is the main share of each sink.
+    differential output and the feed, the nMOS mirror, the trim and a fixed push m / (1 + m),
+    t / (1 + m) and t / (1 + m), where m is the mirrored sink's current and t the trim's, each as a
+    share of the push's. Without fixed pushes the trim is carved out of the sink and t = 1 - m.
     """
     gmid = result["gmid"]
     mirror = gmid["M3"] / gmid["M1"]
     lower = gmid["M7"] / gmid["M1"]
-    main = sizes["M8"]["nf"] / (sizes["M8"]["nf"] + sizes["M15"]["nf"])
+    if "M31" in sizes:
+        main = sizes["M8"]["nf"] / sizes["M6"]["nf"]
+        trim = sizes["M15"]["nf"] / sizes["M6"]["nf"]
+    else:
+        main = sizes["M8"]["nf"] / (sizes["M8"]["nf"] + sizes["M15"]["nf"])
+        trim = 1 - main
     weights = {"M1": 1.0, "M3": mirror, "M6": mirror / (1 + main),
                "M5": mirror * main / (1 + main), "M7": lower * main / (1 + main),
-               "M8": lower * main / (1 + main), "M15": lower * (1 - main) / (1 + main)}
+               "M8": lower * main / (1 + main), "M15": lower * trim / (1 + main)}
+    if "M31" in sizes:
+        weights["M31"] = gmid["M31"] / gmid["M1"] * trim / (1 + main)
     variance = 0.0
     for left, right in FD_PAIRS:
         weight = weights.get(left)
@@ -1304,14 +1359,15 @@ def fd_report(name, spec, sizes, results, summary, log):
     log(f"  currents: tail {nominal * 1e6:g} uA nominal (M10:M9 = {spec['tail_ratio']}), "
         f"B = {ratio}, copies {sizes['M19']['nf']}/{sizes['M3']['nf']} of each pair current, "
         f"A = {fd_adaptive_factor(spec):.4f} (ceiling {1 / (1 - fd_adaptive_factor(spec)):.2f} "
-        f"times the tail), trim share {sizes['M15']['nf']}/"
-        f"{sizes['M8']['nf'] + sizes['M15']['nf']}, replica on "
-        f"{spec['bcm_current'] * 1e6:g} uA")
+        f"times the tail), " + (f"trim {sizes['M15']['nf']} fingers beside a sink of {sizes['M8']['nf']}, fed "
+                                f"by fixed pushes of {sizes['M31']['nf']}" if "M31" in sizes else
+                                f"trim share {sizes['M15']['nf']}/{sizes['M8']['nf'] + sizes['M15']['nf']}")
+        + f", replica on {spec['bcm_current'] * 1e6:g} uA")
     cold = results[HEADROOM_CORNER]
     hot = results[SPEED_CORNER]
     log("  device  type            W um    L um  nf  finger   gm/ID hot/cold   "
         "VDS-VDSAT mV at ss_cold, outp - vcm -0.35/0/+0.35 V (tables)")
-    for device_name in FD_NAMES:
+    for device_name in fd_names(spec):
         size = sizes[device_name]
         margins = "/".join(f"{entry['margins'][device_name] * 1e3:4.0f}"
                            if device_name in entry["margins"] else "   -"
@@ -1399,7 +1455,7 @@ def main(argv):
     family = fd_family(lookups, log)
     for name, entry in family.items():
         path = os.path.join(tables.PROJECT, "circuits", f"{name}.spice")
-        differing = netlist_differences(path, name, entry["sizes"], FD_NAMES)
+        differing = netlist_differences(path, name, entry["sizes"], fd_names(FD_OTAS[name]))
         log(f"{os.path.relpath(path, tables.PROJECT)}: "
             + (f"differs at {', '.join(differing)}" if differing else "carries these sizes"))
 
@@ -1410,7 +1466,7 @@ def main(argv):
              for name, entry in everything.items()}
     sizes.update({name: {device_name: {key: entry["sizes"][device_name][key]
                                        for key in ("device", "w", "l", "nf")}
-                         for device_name in FD_NAMES}
+                         for device_name in fd_names(FD_OTAS[name])}
                   for name, entry in family.items()})
     with open(os.path.join(out, "sizes.json"), "w") as handle:
         json.dump(sizes, handle, indent=2)

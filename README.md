@@ -198,11 +198,11 @@ The first 64 cycles of the whole modulator at tt with the input at +0.25 of full
 
 `flands_fd_modulator` is the second modulator of the IP. It keeps the loop, clock, band, test mode, comparator, clock generator, switch control and decimator of the single-ended version, and makes both integrators fully differential. Its input is vinp − vinn, each side vcm ± 0.5 V in antiphase, so full scale is ±1 V differential and the DAC levels are ±(vrefp − vrefn). Choose it when you need more than 80 dB: it aims at 86 dB on the model at both slow corners. Both its integrators are drawn (`layout/flands_fd_layout.py`) and its rows are judged on their extracted layouts with merged fingers; the chopper clock and the bias are schematic with estimated wire loads, and it shares the single-ended version's comparator, clock generator and control as schematics.
 
-The diagram at the top of this page shows its loop. Three changes aim at 86 dB. Twice the signal on two sides gains 3 dB on every thermal share and cancels the even harmonics. ota1 is chopped at fs/2 by four switch pairs on its inputs and outputs, which moves its 1/f noise and offset out of the band. The first integrator's capacitors are twice the single-ended ones on each side (a unit of 0.76 pF). Each OTA keeps the symmetrical current-mirror structure on both outputs, with an adaptive tail (Degrauwe, Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers", IEEE JSSC 1982) that raises the tail up to about five times (ota1) and three times (ota2) its quiescent current while the pair is unbalanced, so that the slewing current grows without raising the hold loop's crossover. The common mode is set by switched-capacitor feedback on a trim share of each output's nMOS sink, precharged to vcm − vbcm while rst is high.
+The diagram at the top of this page shows its loop. Three changes aim at 86 dB. Twice the signal on two sides gains 3 dB on every thermal share and cancels the even harmonics. ota1 is chopped at fs/2 by four switch pairs on its inputs and outputs, which moves its 1/f noise and offset out of the band. The first integrator's capacitors are twice the single-ended ones on each side (a unit of 0.76 pF). Each OTA keeps the symmetrical current-mirror structure on both outputs, with an adaptive tail (Degrauwe, Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers", IEEE JSSC 1982) that raises the tail up to about five times (ota1) and three times (ota2) its quiescent current while the pair is unbalanced, so that the slewing current grows without raising the hold loop's crossover. The common mode is set by switched-capacitor feedback on trim fingers at each output, precharged to vcm − vbcm while rst is high. In ota1 the trim fingers sit beside a sink that mirrors the same B = 9/8 as the push, and fixed pushes of their nominal current feed them, so that a slewing step pulls as hard as it pushes and leaves the common mode in place; in ota2 the trim is a quarter of each sink.
 
 | Block | File | Contents |
 |---|---|---|
-| flands_fd_ota1 | circuits/flands_fd_ota1.spice | differential OTA, pushes B = 9/8, 40 µA quiescent tail, adaptive tail (A = 0.81) with clamped subtraction nodes, two trim fingers of each sink's nine, replica diode for vbcm |
+| flands_fd_ota1 | circuits/flands_fd_ota1.spice | differential OTA, pushes and sinks B = 9/8, 40 µA quiescent tail, adaptive tail (A = 0.81) with clamped subtraction nodes, two trim fingers an output fed by fixed pushes, replica diode for vbcm |
 | flands_fd_ota2 | circuits/flands_fd_ota2.spice | the same structure, B = 1, 10 µA quiescent tail (A = 0.69), trim a quarter of each sink, mirrors at L = 1 and 1.5 µm for its offset |
 | flands_fd_int1 | circuits/flands_fd_int1.spice | ota1, on each side Cs1 = 8 units (groups of 5 and 3), Ci1 = 32 units, Cr; double-width switches; input and output choppers; common-mode feedback and its precharge |
 | flands_fd_int2 | circuits/flands_fd_int2.spice | ota2, on each side Cs2 = 4 units of 0.3 pF, Ci2 = 16 units, 2 units of output load; common-mode feedback and its precharge |
