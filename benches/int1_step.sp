@@ -1,4 +1,4 @@
-* FLANDS int1_step: first integrator, rising and falling full-reference steps
+* FLANDS int1_step: first integrator, full-reference steps across the output range
 .param vcm={vdd/2}
 .param period={1/1.024meg}
 .param t0={period/2}
@@ -23,11 +23,41 @@ rtsel1 tsel1 0 50
 rtsel0 tsel0 0 50
 
 * input and bit: no change through cycle 2, up in cycle 3, down in cycle 4
+* From cycle 6 on, each cycle's input moves 40 ns into the phi2 before its sample, ahead of the settling sample,
+* so that its coupling into the summing node settles with the step. y1 - vcm after each cycle, with full-reference
+* steps marked: 5 hold 0, 6 -0.1, 7 -0.35 full, 8 -0.19, 9 -0.44 full, 10 -0.23, 11 -0.48 full, 12 -0.23 full,
+* 13 0, 14 +0.1, 15 +0.35 full, 16 +0.19, 17 +0.44 full, 18 +0.23, 19 +0.48 full, 20 +0.23 full. The steps end as
+* far as 0.48 V from vcm, the peak at -0.9 of full scale being 0.46 V.
 vin_src vin_s 0 pwl(0 {vcm+0.5} {t0+3.75*period} {vcm+0.5} {t0+3.75*period+2n} {vcm-0.5}
-+ {t0+4.75*period} {vcm-0.5} {t0+4.75*period+2n} {vcm+0.5})
++ {t0+4.75*period} {vcm-0.5} {t0+4.75*period+2n} {vcm+0.5}
++ {t0+5.5*period+40n} {vcm+0.5} {t0+5.5*period+42n} {vcm+0.1}
++ {t0+6.5*period+40n} {vcm+0.1} {t0+6.5*period+42n} {vcm-0.5}
++ {t0+7.5*period+40n} {vcm-0.5} {t0+7.5*period+42n} {vcm+0.14}
++ {t0+8.5*period+40n} {vcm+0.14} {t0+8.5*period+42n} {vcm-0.5}
++ {t0+9.5*period+40n} {vcm-0.5} {t0+9.5*period+42n} {vcm+0.34}
++ {t0+10.5*period+40n} {vcm+0.34} {t0+10.5*period+42n} {vcm-0.5}
++ {t0+11.5*period+40n} {vcm-0.5} {t0+11.5*period+42n} {vcm+0.5}
++ {t0+12.5*period+40n} {vcm+0.5} {t0+12.5*period+42n} {vcm+0.42}
++ {t0+13.5*period+40n} {vcm+0.42} {t0+13.5*period+42n} {vcm-0.1}
++ {t0+14.5*period+40n} {vcm-0.1} {t0+14.5*period+42n} {vcm+0.5}
++ {t0+15.5*period+40n} {vcm+0.5} {t0+15.5*period+42n} {vcm-0.14}
++ {t0+16.5*period+40n} {vcm-0.14} {t0+16.5*period+42n} {vcm+0.5}
++ {t0+17.5*period+40n} {vcm+0.5} {t0+17.5*period+42n} {vcm-0.34}
++ {t0+18.5*period+40n} {vcm-0.34} {t0+18.5*period+42n} {vcm+0.5}
++ {t0+19.5*period+40n} {vcm+0.5} {t0+19.5*period+42n} {vcm-0.5})
 rin vin_s vin 1k
 vbit_src bit_s 0 pwl(0 {vdd} {t0+3*period+20n} {vdd} {t0+3*period+22n} 0
-+ {t0+4*period+20n} 0 {t0+4*period+22n} {vdd})
++ {t0+4*period+20n} 0 {t0+4*period+22n} {vdd}
++ {t0+8*period+20n} {vdd} {t0+8*period+22n} 0
++ {t0+9*period+20n} 0 {t0+9*period+22n} {vdd}
++ {t0+10*period+20n} {vdd} {t0+10*period+22n} 0
++ {t0+11*period+20n} 0 {t0+11*period+22n} {vdd}
++ {t0+12*period+20n} {vdd} {t0+12*period+22n} 0
++ {t0+16*period+20n} 0 {t0+16*period+22n} {vdd}
++ {t0+17*period+20n} {vdd} {t0+17*period+22n} 0
++ {t0+18*period+20n} 0 {t0+18*period+22n} {vdd}
++ {t0+19*period+20n} {vdd} {t0+19*period+22n} 0
++ {t0+20*period+20n} 0 {t0+20*period+22n} {vdd})
 rbit bit_s bit 50
 
 * clocks, control and bias
@@ -49,7 +79,7 @@ xcmp y2 vcm p1 q qb vdd 0 flands_comparator
 
 .control
 save v(p2) v(y1)
-tran 1n 6.35u
+tran 1n 21.5u
 wrdata step.txt v(p2) v(y1)
 .endc
 .end

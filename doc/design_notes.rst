@@ -466,3 +466,17 @@ The attempts, each at ss_cold on a copy of the project with the merged extractio
 #. Each sink mirrors the whole of B = 9/8 like its push (nine fingers on the four-finger diode), and fixed pushes of four fingers at 1.25 uA each, from a diode of the same fingers on a copy of the bias diode's 5 uA, feed the two trim fingers: 0.0318 %, with every corner at 0.032 % or less.
 
 The third is the design, redrawn (the fixed pushes in an island beside each pMOS row, their two outputs' fingers in common centroid, and two more sink fingers in each nMOS mirror row) and re-extracted. ``signoff run signoff/flands_fd.toml`` on its merged extraction (2026-12-26, 5867 s for the rows on 7 cores) met every row: ``fd_int1_settling`` 0.0315 % at ss_cold, gain 42.38 dB at ss_hot (43.18 before: the fixed pushes and two more sink fingers load the outputs), phase margins 86.2 deg and 68.5 deg in the hold phase at ff_hot, 30 mismatch samples at ss_cold down to 60.0 mV of saturation margin and 43.15 dB, ota1's offset 2.56 mV sigma, ``fd_startup`` 29.7 mV at ff_hot, no count off ideal or the model, ``fd_sndr`` 86.95 dB at ss_hot and 87.14 dB at ss_cold on the model. The supply current at tt rose from 170.9 to 185.2 uA: the fixed pushes and their diode draw 15 uA. ``signoff run signoff/flands_fd_int1.toml`` on the redrawn block ended ``SIGNOFF PASS`` with ``fd_int1_pm_drawn`` 86.24 deg at ff_hot. The steps' input now moves 40 ns into the phi2 before its sample, ahead of the 200 ns reading, except in the first two steps, which are kept as they were.
+
+First integrator's falling steps toward the low edge of its range
+-----------------------------------------------------------------
+
+``int1_step`` now also steps y1 into 0.35, 0.44 and 0.48 V below vcm and as far above it (the steady peak at -0.9 of full scale is 0.46 V). At ss_cold the falling steps read 0.0924, 0.0955 and 0.0970 % and the rising ones 0.006 % (``signoff sim signoff/flands.toml int1_step --corner ss_cold``, merged extraction, 2026-12-27): the row holds by 3 %. The falling steps settle slowly after their slew, with a time constant near 19 ns against 14 ns for the rising ones, and the error grows a little as the step ends lower. Moving the next input 25, 40 or 120 ns into the phi2, or repeating the steps between -0.23 and -0.48 V, moved the worst by less than 0.001 % (0.0966 to 0.0979 %). The first step, whose input still moves 244 ns into phi2, reads 0.080 %; with its input moved early it reads 0.053 %, the rest being the input's coupling into the summing node after the settling sample.
+
+Three changes that would widen the margin were tried on a copy of the project with the merged extraction and the OTA's netlist changed alike (``int1_ac`` at the four corners, ``int1_step`` at ss_cold, ``model`` at ss_hot; 2026-12-27), and none was taken:
+
+#. The tail at 45 uA (nine fingers of M10 on the bias diode): 0.0537 %, but ``sndr`` 82.25 dB at ss_hot against 82.43 dB, and ``int1_pm_hold`` down to 46.1 deg at ss_cold.
+#. The output nMOS mirror twice as wide (22.6 um at L = 3 um): 0.0880 %, but ``sndr`` 81.95 dB, the wider lvt mirror's 1/f noise, and ``int1_pm_hold`` 46.4 deg at ff_hot.
+#. The output nMOS mirror at L = 4 um and the same W/L (15.07 um): 0.0866 % and ``sndr`` 82.60 dB, but ``int1_pm_hold`` 44.53 deg at ff_hot, under the specification's 45 deg, from the mirror pole that the longer gates lower.
+
+Each costs either the SNDR, which the stretch row already misses, or the hold margin, which is the design's narrowest; the circuit stays as it is.
+
