@@ -114,6 +114,8 @@ comparator_delay          ≤ 20 ns            3.53 ns      5.79 ns             
 dout_delay                ≤ 50 ns            19.17 ns     30.68 ns             ss_hot                    schematic
 ========================= ================== ============ ==================== ========================= ==================================
 
+Settling is read 200 ns after p2 rises, against the output 1 ns before p2 falls.
+
 A ".." marks a row with no figure of that kind (mismatch rows run only at ss_cold, sigma rows and the test-mode rows at one corner, SNDR only at the slow corners). The supply row's limit applies at tt; the ff_hot figure is the modulator bench's print there. The model's ones count equals the ideal 160 at every corner, one more than the transistors' 159 at ff_hot. The stretch row of 86 dB is missed; it gates nothing.
 
 SNDR on the model
@@ -404,6 +406,8 @@ fd_sndr_stretch       ≥ 86 dB (stretch) ..           86.93 dB                s
 fd_chop_function      0 failures        0            0                       all corners, schematic
 fd_chop_gap           ≥ 1 ns (project)  ..           1.61 ns                 ff_hot, schematic
 ===================== ================= ============ ======================= ===================================
+
+Settling is read 200 ns after p2 rises, against the output 1 ns before p2 falls.
 
 The two offset rows were not measured in that run: the operating point of ``fd_ota_offset`` failed in its sample 13 on the extracted integrators, and a row with a missing sample is not judged. Their figures here come from ``signoff sim signoff/flands_fd.toml fd_ota_offset --corner tt --samples 30`` after the deck's trim gates were given a starting level (2026-12-26, extracted integrators); no whole CI run has followed that change.
 

@@ -58,6 +58,8 @@ Every row of the specification's limits file is listed, then the project's own r
 | flow_hold_slack | ≥ 0 ns | 0.2143 ns | fast Liberty corner | routed digital block | flow |
 | flow_violations | 0 | 0 | | routed digital block | flow |
 
+Settling is read 200 ns after p2 rises, against the output 1 ns before p2 falls.
+
 The same flow run places and routes the digital block, `flands_digital` (test-mode controller and decimator), in 2,280 cells and 18,787 µm² of cell area on a die of 200.5 × 200.5 µm (40,208 µm²), on sky130hd. No row limits its area.
 
 The project adds these rows to `signoff/flands.toml`:
@@ -107,6 +109,8 @@ The project adds these rows to `signoff/flands.toml`:
 | fd_offset_sigma | ≤ 4 mV | not measured in CI (sample 13's operating point failed); 2.16 mV over 30 samples after the deck's fix, `signoff sim` | tt | extracted | fd_ota_offset, 30 samples |
 | fd_sndr | ≥ 80 dB | 86.93 dB (87.24 dB at ss_cold) | ss_hot | model | fd_model |
 | fd_sndr_stretch | ≥ 86 dB (stretch) | 86.93 dB, CI seed; 86.88 dB on the mean of eight seeds (`make sndr`) | ss_hot | model | fd_model |
+
+Settling is read 200 ns after p2 rises, against the output 1 ns before p2 falls.
 
 The project adds these rows to `signoff/flands_fd.toml`:
 
