@@ -70,8 +70,8 @@ def test_ota_gain_known_answer():
 def test_ota_counts_of_the_first_integrator():
     print("fd_int_ac: ota1's devices, six of them on the subtraction nodes and one with no DC current")
     devices, fingers = fd_int_ac.ota_counts("xdut a b c flands_fd_int1\n")
-    assert devices == (21, 28)
-    assert fingers == (106, 141)
+    assert devices == (25, 32)
+    assert fingers == (123, 158)
 
 
 def test_ota_counts_without_the_instance_fail():
