@@ -82,7 +82,7 @@ int1_pm                   ≥ 55°              83.4°        76.9°            
 int2_pm                   ≥ 55°              80.1°        77.3°                ff_hot                    extracted
 int1_pm_hold              ≥ 45°              53.2°        48.4°                ff_hot                    extracted
 int2_pm_hold              ≥ 45°              54.1°        51.6°                ff_hot                    extracted
-int1_settling             ≤ 0.1 % at 200 ns  0.031 %      0.080 %              ss_cold                   extracted (``int1_step``)
+int1_settling             ≤ 0.1 % at 200 ns  0.031 %      0.097 %              ss_cold                   extracted (``int1_step``)
 int2_settling             ≤ 0.1 % at 200 ns  0.064 %      0.073 %              ff_hot                    extracted (``int2_step``)
 int1_mc_saturation        ≥ 0 mV             ..           99.2 mV              ss_cold, 30 samples       extracted
 int2_mc_saturation        ≥ 0 mV             ..           82.5 mV              ss_cold, 30 samples       extracted
@@ -354,7 +354,7 @@ The bias, comparator, clock generator and control are not drawn yet.
 Fully differential version
 --------------------------
 
-``flands_fd_modulator`` is the IP's second modulator. It keeps the single-ended version's loop, clock, band, comparator, clock generator, switch control, test mode and decimator, and makes both integrators fully differential: each side has the single-ended capacitors (the first integrator twice them), ota1 is chopped at fs/2 by switches on its inputs and outputs, and switched-capacitor feedback on trim fingers at each OTA's outputs sets the output common mode. Choose it where you need more than the single-ended version's 80 dB: it gives 86.9 to 87.6 dB on the model at the slow corners (mean of eight seeds) for about 45 µA more supply current (170.9 against 125.8 µA at tt) and about 0.10 mm² more integrator area (0.14 against 0.04 mm²). Its input is differential, so you drive vinp and vinn in antiphase around vcm. Both integrators are drawn and every figure below that comes from a transistor run was simulated on their merged extractions; the chopper clock and the bias are schematic with estimated wire loads, and the comparator, clock generator and control are the single-ended version's schematics.
+``flands_fd_modulator`` is the IP's second modulator. It keeps the single-ended version's loop, clock, band, comparator, clock generator, switch control, test mode and decimator, and makes both integrators fully differential: each side has the single-ended capacitors (the first integrator twice them), ota1 is chopped at fs/2 by switches on its inputs and outputs, and switched-capacitor feedback on trim fingers at each OTA's outputs sets the output common mode. Choose it where you need more than the single-ended version's 80 dB: it gives 87.0 to 87.5 dB on the model at the slow corners (mean of eight seeds) for about 60 µA more supply current (185.2 against 125.8 µA at tt) and about 0.10 mm² more integrator area (0.14 against 0.04 mm²). Its input is differential, so you drive vinp and vinn in antiphase around vcm. Both integrators are drawn and every figure below that comes from a transistor run was simulated on their merged extractions; the chopper clock and the bias are schematic with estimated wire loads, and the comparator, clock generator and control are the single-ended version's schematics.
 
 ============= ========= ========================================================================
 Port          Direction Description
@@ -375,62 +375,59 @@ The pin timing, ``dout`` and the test mode are the single-ended version's. The s
 Electrical characteristics of the fully differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures from the CI run of commit b3a6dff (2026-12-26), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
+Figures from the CI run of commit @CI@ (@CIDATE@), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
 
 ===================== ================= ============ ======================= ===================================
 Row                   Limit             Typical (tt) Worst                   At
 ===================== ================= ============ ======================= ===================================
-fd_int1_gain          ≥ 40 dB           ..           43.18 dB                ss_hot
+fd_int1_gain          ≥ 40 dB           ..           42.38 dB                ss_hot
 fd_int2_gain          ≥ 40 dB           ..           48.04 dB                ss_hot
-fd_int1_pm            ≥ 55°             ..           87.7°                   ff_hot
+fd_int1_pm            ≥ 55°             ..           86.2°                   ff_hot
 fd_int2_pm            ≥ 55°             ..           73.1°                   ff_hot
-fd_int1_pm_hold       ≥ 45°             ..           72.1°                   ff_hot
+fd_int1_pm_hold       ≥ 45°             ..           68.5°                   ff_hot
 fd_int2_pm_hold       ≥ 45°             ..           57.5°                   ff_hot
-fd_int1_cm_pm         ≥ 45°             97.2°        97.2°                   tt
+fd_int1_cm_pm         ≥ 45°             99.0°        99.0°                   tt
 fd_int2_cm_pm         ≥ 45°             94.0°        94.0°                   tt
-fd_int1_settling      ≤ 0.1 % at 200 ns ..           0.096 %                 ss_cold
+fd_int1_settling      ≤ 0.1 % at 200 ns ..           0.031 %                 ss_cold
 fd_int2_settling      ≤ 0.1 % at 200 ns ..           0.086 %                 ss_cold
-fd_int1_mc_saturation ≥ 0 mV            ..           62.0 mV                 ss_cold, 30 samples
+fd_int1_mc_saturation ≥ 0 mV            ..           60.0 mV                 ss_cold, 30 samples
 fd_int2_mc_saturation ≥ 0 mV            ..           75.1 mV                 ss_cold, 30 samples
-fd_int1_mc_gain       ≥ 40 dB           ..           44.04 dB                ss_cold, 30 samples
+fd_int1_mc_gain       ≥ 40 dB           ..           43.15 dB                ss_cold, 30 samples
 fd_int2_mc_gain       ≥ 40 dB           ..           48.92 dB                ss_cold, 30 samples
-fd_offset_sigma       ≤ 4 mV            2.16 mV      ..                      tt, after CI
-fd_ota2_offset_sigma  ≤ 4 mV (project)  2.58 mV      ..                      tt, after CI
+fd_offset_sigma       ≤ 4 mV            2.56 mV      ..                      tt, 30 samples
+fd_ota2_offset_sigma  ≤ 4 mV (project)  2.22 mV      ..                      tt, 30 samples
 fd_function_tt        ≤ 5 counts        0            ..                      tt
 fd_ones_count         ≤ 5 counts        0            0                       all corners
-fd_startup            ≤ 50 mV           ..           31.51 mV                ff_hot
-fd_supply_current     ≤ 300 µA          170.93 µA    ..                      tt
+fd_startup            ≤ 50 mV           ..           29.72 mV                ff_hot
+fd_supply_current     ≤ 300 µA          185.24 µA    ..                      tt
 fd_model_agreement    ≤ 4 counts        0            0                       all corners
-fd_sndr               ≥ 80 dB           ..           86.93 dB                ss_hot (87.24 dB at ss_cold), model
-fd_sndr_stretch       ≥ 86 dB (stretch) ..           86.93 dB                ss_hot, model
+fd_sndr               ≥ 80 dB           ..           86.95 dB                ss_hot (87.14 dB at ss_cold), model
+fd_sndr_stretch       ≥ 86 dB (stretch) ..           86.95 dB                ss_hot, model
 fd_chop_function      0 failures        0            0                       all corners, schematic
 fd_chop_gap           ≥ 1 ns (project)  ..           1.61 ns                 ff_hot, schematic
 ===================== ================= ============ ======================= ===================================
 
 Settling is read 200 ns after p2 rises, against the output 1 ns before p2 falls.
 
-The two offset rows were not measured in that run: the operating point of ``fd_ota_offset`` failed in its sample 13 on the extracted integrators, and a row with a missing sample is not judged. Their figures here come from ``signoff sim signoff/flands_fd.toml fd_ota_offset --corner tt --samples 30`` after the deck's trim gates were given a starting level (2026-12-26, extracted integrators); no whole CI run has followed that change.
-
 SNDR of the fully differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same model (``model/flands_model.sv``) takes this version by its parameters: two sides' kT/C and OTA noise, the differential full scale, ota1's 1/f noise multiplied by the chopper's sign, and the fd block benches' gain, offset, slewing and settling on the extracted integrators. ``make sndr`` runs it at both slow corners (``python3 tools/sndr.py build/sndr_fd --version fd --workers 1``, 2026-12-26, 1460 s beside the CI run, load average about 11):
+The same model (``model/flands_model.sv``) takes this version by its parameters: two sides' kT/C and OTA noise, the differential full scale, ota1's 1/f noise multiplied by the chopper's sign, and the fd block benches' gain, offset, slewing and settling on the extracted integrators. ``make sndr`` runs it at both slow corners (``python3 tools/sndr.py build/sndr_fd --version fd --workers 3``, 2026-12-27, 1514 s with the supply record beside it, load average about 5):
 
 =========================================== ============== ==============
 Figure                                      ss_cold        ss_hot
 =========================================== ============== ==============
-mean noise power of 8 seeds, −6 dBFS        87.56 dB       86.88 dB
-single seeds, −6 dBFS                       87.16 to 88.06 86.07 to 87.49
-SNDR of seed 1 at start phase 0, −6 dBFS    86.34 dB       86.77 dB
-SNDR at 0.9 of full scale                   78.46 dB       78.53 dB
-peak y1, y2 at 0.9 of full scale, each side 0.39, 0.28 V   0.40, 0.30 V
-SNDR at full scale (overload)               55.37 dB       55.57 dB
-harmonics without noise, −6 dBFS            3.11 µV        2.48 µV
-words at R = 64, 128, 256, mean of 8 seeds  76.11, 88.64,  75.84, 88.31,
-                                            89.69 dB       89.40 dB
+mean noise power of 8 seeds, −6 dBFS        87.48 dB       86.96 dB
+single seeds, −6 dBFS                       86.87 to 88.05 86.40 to 87.94
+SNDR at 0.9 of full scale                   78.39 dB       78.67 dB
+peak y1, y2 at 0.9 of full scale, each side 0.40, 0.28 V   0.41, 0.27 V
+SNDR at full scale (overload)               54.61 dB       54.77 dB
+harmonics without noise, −6 dBFS            1.81 µV        2.03 µV
+words at R = 64, 128, 256, mean of 8 seeds  75.91, 88.85,  76.39, 88.34,
+                                            89.81 dB       89.30 dB
 =========================================== ============== ==============
 
-The 86 dB aim holds on the mean of eight seeds at both slow corners, and every single seed reaches 86 dB. At 0.9 of full scale the SNDR falls under 80 dB (78.5 dB, 80.2 dB for the single-ended version); no row judges that level and its cause was not analysed. The words' figures at each R behave as the single-ended version's.
+The 86 dB aim holds on the mean of eight seeds at both slow corners, and every single seed reaches 86 dB. At 0.9 of full scale the SNDR falls under 80 dB (78.4 to 78.7 dB, 80.2 dB for the single-ended version); no row judges that level and its cause was not analysed. The words' figures at each R behave as the single-ended version's.
 
 .. image:: datasheet_fd_spectrum.png
 
@@ -439,19 +436,19 @@ The 86 dB aim holds on the mean of eight seeds at both slow corners, and every s
 Supply current of the fully differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make supply`` runs the fully differential modulator at tt with one supply a block (``supply/flands_fd_supply.toml``, integrators extracted, the rest schematic, 2026-12-26):
+``make supply`` runs the fully differential modulator at tt with one supply a block (``supply/flands_fd_supply.toml``, integrators extracted, the rest schematic, 2026-12-27):
 
 ===================================================== ========= ==================
 Block                                                 Current   Budget of the plan
 ===================================================== ========= ==================
-flands_fd_ota1 with its bias branch                   119.98 µA ≤ 140 µA
+flands_fd_ota1 with its bias branch                   134.24 µA ≤ 140 µA
 flands_fd_ota2 with its bias branch                   30.25 µA  ≤ 30 µA
 bias reference and replica diodes                     13.83 µA  ≤ 15 µA
-comparator, clock generator, control, chopper clock   6.87 µA   ≤ 5 µA
-total                                                 170.93 µA ≤ 190 µA
+comparator, clock generator, control, chopper clock   6.90 µA   ≤ 5 µA
+total                                                 185.22 µA ≤ 190 µA
 ===================================================== ========= ==================
 
-ota2 and the switch drive are over their shares, by 0.25 and 1.87 µA; the total is inside the plan's 190 µA. ``doc/supply.rst`` says how each figure is read.
+ota2 and the switch drive are over their shares, by 0.25 and 1.90 µA; the total is inside the plan's 190 µA. ``doc/supply.rst`` says how each figure is read.
 
 Area of the fully differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -459,7 +456,7 @@ Area of the fully differential version
 =============================== ===================== =======================================
 Block                           Size                  Source
 =============================== ===================== =======================================
-flands_fd_int1                  227.9 × 382.0 µm      drawn (``layout/flands_fd_layout.py``)
+flands_fd_int1                  227.9 × 386.0 µm      drawn (``layout/flands_fd_layout.py``)
 flands_fd_int2                  197.9 × 265.4 µm      drawn
 =============================== ===================== =======================================
 

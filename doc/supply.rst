@@ -43,17 +43,17 @@ Fully differential version
 
 ``supply/flands_fd_supply.sp`` does the same for ``flands_fd_modulator``, with a seventh supply, ``vdd_chop``, for the chopper clock. It starts from the fully differential bench's 10 µs supply ramp with every node discharged, runs 2 cycles in reset, 2 more and 32 counted at +0.25 of the differential full scale (ideal 20 ones), at ``reltol=3e-4`` with gear integration as that bench, and also prints the currents into the two replica diodes, ``ibcm1_ua`` and ``ibcm2_ua``. Its configuration, ``supply/flands_fd_supply.toml``, has ``signoff/flands_fd.toml``'s cells. ``make supply`` runs it after the single-ended one, with ``signoff sim supply/flands_fd_supply.toml fd_supply --corner tt --samples 0 -j 1 --out build/fd_supply``.
 
-From the run of 2026-12-26 at tt (both integrators Magic's extractions with merged fingers, the rest schematic; 389 s of ngspice with the CI run beside it, load average about 10): 20 ones, no undecided bit.
+From the run of 2026-12-27 at tt (both integrators Magic's extractions with merged fingers, the rest schematic; 644 CPU-s in all, with the fully differential SNDR records beside it, load average about 5): 20 ones, no undecided bit.
 
 ===================================================== ========= ======================================================= =====================
 Block                                                 Current   Figures                                                 Budget
 ===================================================== ========= ======================================================= =====================
-flands_fd_ota1 with its M9 branch                     119.98 µA int1_ua 114.95 + ibias1_ua 5.03                         ≤ 140 µA
-flands_fd_ota2 with its M9 branch                     30.25 µA  int2_ua 27.74 + ibias2_ua 2.51                          ≤ 30 µA: 0.25 µA over
+flands_fd_ota1 with its M9 branch                     134.24 µA int1_ua 129.21 + ibias1_ua 5.03                         ≤ 140 µA
+flands_fd_ota2 with its M9 branch                     30.25 µA  int2_ua 27.73 + ibias2_ua 2.51                          ≤ 30 µA: 0.25 µA over
 bias reference and replica diodes                     13.83 µA  bias_ua 21.37 − ibias1_ua − ibias2_ua                   ≤ 15 µA
-comparator, clock generator, control, chopper clock   6.87 µA   comparator_ua 0.26 + clockgen_ua 3.72 + control_ua 1.88 ≤ 5 µA: 1.87 µA over
+comparator, clock generator, control, chopper clock   6.90 µA   comparator_ua 0.26 + clockgen_ua 3.74 + control_ua 1.89 ≤ 5 µA: 1.90 µA over
                                                                 + chop_ua 1.01
-total                                                 170.93 µA total_ua                                                ≤ 190 µA
+total                                                 185.22 µA total_ua                                                ≤ 190 µA
 ===================================================== ========= ======================================================= =====================
 
-The bias figure holds iref's 10 µA and the replica diodes' 2.51 and 1.26 µA, which the plan counts in the bias line. ota2 is 0.25 µA over its share since its resize for the offset row (a 10 µA tail with mirrors of ratio 1, ``doc/design_notes.rst``). The switch drive is 1.87 µA over: the clock generator and the control now charge the doubled and chopper switch gates of the fully differential integrators (3.72 and 1.88 µA against 1.19 and 0.34 µA in the single-ended version). The total is inside the plan's 190 µA and under the specification's 300 µA.
+The bias figure holds iref's 10 µA and the replica diodes' 2.51 and 1.26 µA, which the plan counts in the bias line. ota2 is 0.25 µA over its share since its resize for the offset row (a 10 µA tail with mirrors of ratio 1, ``doc/design_notes.rst``). The switch drive is 1.90 µA over: the clock generator and the control charge the doubled and chopper switch gates of the fully differential integrators (3.74 and 1.89 µA against 1.19 and 0.34 µA in the single-ended version). ota1's share holds the fixed pushes that feed its trim fingers and their diode, 15 µA. The total is inside the plan's 190 µA and under the specification's 300 µA.

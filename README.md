@@ -1,6 +1,6 @@
 # FLANDS
 
-FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It comes in two versions that share the loop, clock, band, test mode, comparator, clock generator, switch control and decimator. The single-ended version, `flands_modulator`, is signed off and described first. The fully differential version, `flands_fd_modulator`, takes its input as vinp − vinn and aims at 86 dB; it is built as first-cut transistors and shown at the typical corner, and the rows it does not meet yet are listed in `signoff/pending` (see its results under Results and its design under Fully differential version).
+FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130, for the housekeeping ADC of a low-power microcontroller. It comes in two versions that share the loop, clock, band, test mode, comparator, clock generator, switch control and decimator. The single-ended version, `flands_modulator`, is signed off and described first. The fully differential version, `flands_fd_modulator`, takes its input as vinp − vinn and aims at 86 dB; its integrators are drawn and every row of its limits file is met at the four corners, and the parts not built yet are listed in `signoff/pending` (see its results under Results and its design under Fully differential version).
 
 The single-ended version converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128), aims at 80 dB SNDR, and runs from 1.6 to 1.98 V over −40 to 85 °C. You supply the mid-rail, the two references and a 10 µA bias current, and you read one bit a cycle on dout. Both integrators are drawn, and their rows are judged on their extracted layouts. A real-number SystemVerilog model (`model/`), whose parameters come from the block benches at each corner, judges the SNDR. In SystemVerilog, a sinc3 decimator (`rtl/flands_decimator.sv`) turns the bits into 24-bit words at R = 64, 128 or 256, and a test-mode controller (`rtl/flands_test_ctrl.sv`) screens a die in 3,162 cycles; together they form the digital block `flands_digital`, which a chip team takes as RTL. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user's guide to the IP; [doc/test_mode.rst](doc/test_mode.rst) is the test engineer's.
 
@@ -35,7 +35,7 @@ Every row of the specification's limits file is listed, then the project's own r
 | int2_pm | ≥ 55° | 77.3° | ff_hot | extracted | int2_ac |
 | int1_pm_hold | ≥ 45° | 48.4° | ff_hot | extracted | int1_ac |
 | int2_pm_hold | ≥ 45° | 51.6° | ff_hot | extracted | int2_ac |
-| int1_settling | ≤ 0.1 % | 0.080 % | ss_cold | extracted | int1_step |
+| int1_settling | ≤ 0.1 % | 0.097 % | ss_cold | extracted | int1_step |
 | int2_settling | ≤ 0.1 % | 0.073 % | ff_hot | extracted | int2_step |
 | int1_mc_saturation | ≥ 0 mV | 99.2 mV | ss_cold, sample 8 | extracted | int1_ac, 30 samples |
 | int2_mc_saturation | ≥ 0 mV | 82.5 mV | ss_cold, sample 26 | extracted | int2_ac, 30 samples |
@@ -79,36 +79,36 @@ The project adds these rows to `signoff/flands.toml`:
 
 ### Fully differential version
 
-`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit b3a6dff (2026-12-26), whose `signoff/flands_fd.toml` ended `SIGNOFF FAIL`: fd_ota_offset's operating point failed in one of its 30 samples, so both offset rows were not measured. The deck now starts the trim gates near their replica level, and `signoff sim` of that bench over its 30 samples meets both rows; no whole CI run has followed.
+`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit @CI@ (@CIDATE@), whose `signoff/flands_fd.toml` ended `@FDVERDICT@`.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
 | fd_function_tt | ≤ 5 counts from 160 | 0 (160 ones) | tt | extracted integrators | fd_modulator |
 | fd_ones_count | ≤ 5 counts from 160 | 0 | all four corners | extracted integrators | fd_modulator |
 | fd_model_agreement | ≤ 4 counts | 0 | all four corners | model against the extracted integrators | fd_modulator |
-| fd_startup | ≤ 50 mV | 31.51 mV | ff_hot | extracted integrators | fd_modulator |
-| fd_supply_current | ≤ 300 µA | 170.93 µA | tt | extracted integrators | fd_modulator |
-| fd_int1_gain | ≥ 40 dB | 43.18 dB | ss_hot | extracted | fd_int1_ac |
+| fd_startup | ≤ 50 mV | 29.72 mV | ff_hot | extracted integrators | fd_modulator |
+| fd_supply_current | ≤ 300 µA | 185.24 µA | tt | extracted integrators | fd_modulator |
+| fd_int1_gain | ≥ 40 dB | 42.38 dB | ss_hot | extracted | fd_int1_ac |
 | fd_int2_gain | ≥ 40 dB | 48.04 dB | ss_hot | extracted | fd_int2_ac |
-| fd_int1_pm | ≥ 55° | 87.7° | ff_hot | extracted | fd_int1_ac |
+| fd_int1_pm | ≥ 55° | 86.2° | ff_hot | extracted | fd_int1_ac |
 | fd_int2_pm | ≥ 55° | 73.1° | ff_hot | extracted | fd_int2_ac |
-| fd_int1_pm_hold | ≥ 45° | 72.1° | ff_hot | extracted | fd_int1_ac |
+| fd_int1_pm_hold | ≥ 45° | 68.5° | ff_hot | extracted | fd_int1_ac |
 | fd_int2_pm_hold | ≥ 45° | 57.5° | ff_hot | extracted | fd_int2_ac |
-| fd_int1_cm_pm | ≥ 45° | 97.2° | tt | extracted | fd_int1_ac |
+| fd_int1_cm_pm | ≥ 45° | 99.0° | tt | extracted | fd_int1_ac |
 | fd_int2_cm_pm | ≥ 45° | 94.0° | tt | extracted | fd_int2_ac |
-| fd_int1_settling | ≤ 0.1 % | 0.096 % | ss_cold | extracted | fd_int1_step |
+| fd_int1_settling | ≤ 0.1 % | 0.031 % | ss_cold | extracted | fd_int1_step |
 | fd_int2_settling | ≤ 0.1 % | 0.086 % | ss_cold | extracted | fd_int2_step |
-| fd_int1_mc_saturation | ≥ 0 mV | 62.0 mV | ss_cold, sample 22 | extracted | fd_int1_ac, 30 samples |
+| fd_int1_mc_saturation | ≥ 0 mV | 60.0 mV | ss_cold, sample 7 | extracted | fd_int1_ac, 30 samples |
 | fd_int2_mc_saturation | ≥ 0 mV | 75.1 mV | ss_cold, sample 12 | extracted | fd_int2_ac, 30 samples |
-| fd_int1_mc_gain | ≥ 40 dB | 44.04 dB | ss_cold, sample 30 | extracted | fd_int1_ac, 30 samples |
+| fd_int1_mc_gain | ≥ 40 dB | 43.15 dB | ss_cold, sample 22 | extracted | fd_int1_ac, 30 samples |
 | fd_int2_mc_gain | ≥ 40 dB | 48.92 dB | ss_cold, sample 15 | extracted | fd_int2_ac, 30 samples |
-| fd_int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 50.7 mV | ss_cold, 1.55 V, sample 11 | extracted | fd_int1_ac, 30 samples |
+| fd_int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 50.6 mV | ss_cold, 1.55 V, sample 14 | extracted | fd_int1_ac, 30 samples |
 | fd_int2_mc_saturation_1v55 | ≥ 0 mV (stretch) | 69.4 mV | ss_cold, 1.55 V, sample 12 | extracted | fd_int2_ac, 30 samples |
-| fd_int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 43.78 dB | ss_cold, 1.55 V, sample 29 | extracted | fd_int1_ac, 30 samples |
+| fd_int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 42.88 dB | ss_cold, 1.55 V, sample 22 | extracted | fd_int1_ac, 30 samples |
 | fd_int2_mc_gain_1v55 | ≥ 40 dB (stretch) | 48.64 dB | ss_cold, 1.55 V, sample 15 | extracted | fd_int2_ac, 30 samples |
-| fd_offset_sigma | ≤ 4 mV | not measured in CI (sample 13's operating point failed); 2.16 mV over 30 samples after the deck's fix, `signoff sim` | tt | extracted | fd_ota_offset, 30 samples |
-| fd_sndr | ≥ 80 dB | 86.93 dB (87.24 dB at ss_cold) | ss_hot | model | fd_model |
-| fd_sndr_stretch | ≥ 86 dB (stretch) | 86.93 dB, CI seed; 86.88 dB on the mean of eight seeds (`make sndr`) | ss_hot | model | fd_model |
+| fd_offset_sigma | ≤ 4 mV | 2.56 mV | tt | extracted | fd_ota_offset, 30 samples |
+| fd_sndr | ≥ 80 dB | 86.95 dB (87.14 dB at ss_cold) | ss_hot | model | fd_model |
+| fd_sndr_stretch | ≥ 86 dB (stretch) | 86.95 dB, CI seed; 86.96 dB on the mean of eight seeds (`make sndr`) | ss_hot | model | fd_model |
 
 Settling is read 200 ns after p2 rises, against the output 1 ns before p2 falls.
 
@@ -116,15 +116,15 @@ The project adds these rows to `signoff/flands_fd.toml`:
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
-| fd_ota2_offset_sigma | ≤ 4 mV | not measured in CI (sample 13's operating point failed); 2.58 mV over 30 samples after the deck's fix, `signoff sim` | tt | extracted | fd_ota_offset, 30 samples |
+| fd_ota2_offset_sigma | ≤ 4 mV | 2.22 mV | tt | extracted | fd_ota_offset, 30 samples |
 | fd_chop_function | 0 failures | 0 | all | schematic | fd_chop_tran |
 | fd_chop_gap | ≥ 1 ns | 1.61 ns | ff_hot | schematic | fd_chop_tran |
 
-`make sndr` gives 87.56 dB at ss_cold and 86.88 dB at ss_hot on the mean of eight seeds and start phases at −6 dBFS, so the 86 dB aim holds on the plan's measure at both slow corners (model, parameters from the extracted integrators, 2026-12-26; the datasheet has the level sweep, 0.9 of full scale and the words at each R). The whole-modulator transient runs from a 10 µs supply ramp with every node discharged, then 2 cycles of reset, 2 more, and 256 counted at +0.25 of the differential full scale, at reltol 3e-4 with gear integration. A planted circuit fault, each side's resonator drawn and netlisted at three times its side, fails `fd_sndr` on the model, and a planted layout fault, one Ci1 unit of side p drawn on side n's plates, fails LVS of `flands_fd_int1`; both were caught in the CI run. The fd benches and their design failures are in `doc/design_notes.rst`, and the faults that the plan's review found (22 to 26) in `doc/design_review.rst`. The version itself is described under [Fully differential version](#fully-differential-version-1).
+`make sndr` gives 87.48 dB at ss_cold and 86.96 dB at ss_hot on the mean of eight seeds and start phases at −6 dBFS, so the 86 dB aim holds on the plan's measure at both slow corners (model, parameters from the extracted integrators, 2026-12-27; the datasheet has the level sweep, 0.9 of full scale and the words at each R). The whole-modulator transient runs from a 10 µs supply ramp with every node discharged, then 2 cycles of reset, 2 more, and 256 counted at +0.25 of the differential full scale, at reltol 3e-4 with gear integration. A planted circuit fault, each side's resonator drawn and netlisted at three times its side, fails `fd_sndr` on the model, and a planted layout fault, one Ci1 unit of side p drawn on side n's plates, fails LVS of `flands_fd_int1`; both were caught in the CI run. The first integrator's step bench reaches 0.35 and 0.4 V from vcm a side in both chopper states; its sinks mirror the same B as its pushes, with fixed pushes feeding the trim fingers, so that a slewing step leaves the output common mode in place (`doc/design_notes.rst`). The fd benches and their design failures are in `doc/design_notes.rst`, and the faults that the plan's review found (22 to 26) in `doc/design_review.rst`. The version itself is described under [Fully differential version](#fully-differential-version-1).
 
 Each drawn integrator also has its own configuration, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, whose one row (the integrating-phase phase margin at every corner, on Magic's own extraction) gives 76.9° and 77.3° worst at ff_hot. Both end `SIGNOFF PASS`.
 
-The settling rows keep 20 to 27 % of their limit after extraction, against about 65 % on the schematic, because extraction adds about 5 % to each capacitor array and 119 fF from Ci1's bottom plate to the substrate (see `doc/design_notes.rst`).
+After extraction `int1_settling` keeps 3 % of its limit, on the falling steps that end 0.44 to 0.48 V below vcm, and `int2_settling` 27 %, against about 65 % on the schematic, because extraction adds about 5 % to each capacitor array and 119 fF from Ci1's bottom plate to the substrate; three changes that would widen the first integrator's margin cost the SNDR or the hold margin (see `doc/design_notes.rst`).
 
 Five planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.16 to 39.33 dB); the resonator capacitor drawn and netlisted at three times its side moves the noise-transfer zeros out of the band and fails `sndr` on the model (67.85 dB at ss_hot, 69.40 dB at ss_cold); the +0.25 and −0.25 count windows of the test-mode controller swapped fail `logic_bench` (5 failures); the decimator's R = 64 words scaled by 2^4 instead of 2^5 fail `logic_bench` (56 failures); and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
 
@@ -138,16 +138,16 @@ One klayout.db script, `layout/flands_layout.py`, draws both single-ended integr
 |---|---|---|---|---|---|
 | flands_int1 | 143.0 × 175.4 µm | 81 | 1820 fF | no violation | match |
 | flands_int2 | 104.0 × 135.6 µm | 48 | 861 fF | no violation | match |
-| flands_fd_int1 | 227.9 × 382.0 µm | 216 | 8423 fF | no violation | match |
+| flands_fd_int1 | 227.9 × 386.0 µm | 220 | 8544 fF | no violation | match |
 | flands_fd_int2 | 197.9 × 265.4 µm | 130 | 3252 fF | no violation | match |
 
-The single-ended rows are from `signoff run signoff/flands_int1.toml` and `signoff run signoff/flands_int2.toml` (2026-12-25), the fully differential rows from `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml` in the CI run of commit b3a6dff (2026-12-26); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
+The single-ended rows are from `signoff run signoff/flands_int1.toml` and `signoff run signoff/flands_int2.toml` (2026-12-25), the fully differential rows from `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml` in the CI run of commit @CI@ (@CIDATE@); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
 
 ![First integrator layout](doc/layout_int1.png)
 
 ![Second integrator layout](doc/layout_int2.png)
 
-A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 87.71° (ff_hot) to 102.88° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit b3a6dff); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
+A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 86.24° (ff_hot) to 102.06° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit @CI@); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
 
 ![First fully differential integrator layout](doc/layout_fd_int1.png)
 
