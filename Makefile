@@ -7,14 +7,14 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
 # cores of each configuration run side by side
-# The two models configurations hold the long transients and share the cores, three eighths and five eighths,
-# because the fully differential one carries the longer transients and the more mismatch runs; each drawn
-# block takes one.
+# The two models configurations hold the long transients and share the cores, a quarter and three quarters:
+# the fully differential one's four transients are CI's longest runs and must start together, after its step
+# and mismatch runs, while the single-ended ones finish in two rounds; each drawn block takes one.
 CORES := $(shell nproc)
-CORES_flands := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
-CORES_flands_fd := $(shell echo $$(( $(CORES) * 5 / 8 > 0 ? $(CORES) * 5 / 8 : 1 )))
+CORES_flands := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+CORES_flands_fd := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
 
-.PHONY: all tables sizing test signoff modulator pilot clean layout extracted $(RUNS)
+.PHONY: all tables sizing test pytest signoff modulator pilot clean layout extracted $(RUNS)
 
 all: tables sizing extracted
 
@@ -35,9 +35,12 @@ build/sizing/sizes.json: build/tables/.done tools/sizing.py
 noise: build/tables/.done
 	$(PYTHON) tools/noise.py build/tables build/noise
 
+# the unit tests beside the configurations, which take far longer
 test: sizing extracted
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) signoff
+	$(MAKE) --no-print-directory -k -j $$(( $(words $(CONFIGS)) + 1 )) pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests 2>&1 | sed -u 's/^/pytest: /'
 
 # every configuration side by side, each in its own folder, each line marked with its configuration
 signoff: $(RUNS)

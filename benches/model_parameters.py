@@ -58,6 +58,14 @@ def with_control(text, control):
     return text[:found.start()] + ".control\n" + control.strip() + "\n.endc\n" + text[found.end():]
 
 
+def sparse_solver(text):
+    """The deck on ngspice's own sparse solver: .noise refuses KLU, which the configurations choose."""
+    text, count = re.subn(r"(?mi)^\.control\b", ".option sparse\n.control", text, count=1)
+    if count != 1:
+        raise ParameterError("deck has no .control block")
+    return text
+
+
 def first_steps(text):
     """The step deck with its transient stopped at STEP_STOP."""
     text, count = re.subn(r"(?mi)^(\s*tran\s+\S+\s+)\S+", lambda found: found.group(1) + STEP_STOP, text)
@@ -335,7 +343,7 @@ noise {probe} vrefp_src dec 20 {NOISE_START:g} {NOISE_STOP:g}
 setplot noise1
 wrdata noise.txt onoise_spectrum
 """
-        text = with_includes(with_control((BENCHES / bench).read_text(), control), header, netlist)
+        text = sparse_solver(with_includes(with_control((BENCHES / bench).read_text(), control), header, netlist))
         run_deck(folder, f"{name}_{label}", text)
         data = read_table(pathlib.Path(folder) / f"{name}_{label}" / "noise.txt", 2)
         spectra[label] = noise_split(data[:, 0], data[:, 1])
@@ -557,7 +565,7 @@ noise {probe} vrefp_src dec 20 {NOISE_START:g} {NOISE_STOP:g}
 setplot noise1
 wrdata noise.txt onoise_spectrum
 """
-        text = with_includes(with_control(base, control), header, netlist)
+        text = sparse_solver(with_includes(with_control(base, control), header, netlist))
         run_deck(folder, f"{name}_{label}", text)
         data = read_table(pathlib.Path(folder) / f"{name}_{label}" / "noise.txt", 2)
         spectra[label] = noise_split(data[:, 0], data[:, 1])

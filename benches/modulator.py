@@ -1,8 +1,8 @@
 """FLANDS whole-modulator transient."""
+import concurrent.futures
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -114,37 +114,50 @@ def main():
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, cycles, fraction)
     (folder / "modulator.sp").write_text(text)
 
-    # run the transient
-    print(f"modulator: {cycles} cycles at {os.environ.get('SIGNOFF_CORNER', '?')}, input {fraction:+.3f} of full scale", flush=True)
-    done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "modulator.log").write_text(done.stdout + done.stderr)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"modulator: ngspice used {used.ru_utime + used.ru_stime:.0f} CPU-s", flush=True)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error\b|fatal", done.stdout + done.stderr):
-        print(done.stdout[-2000:], done.stderr[-2000:], file=sys.stderr)
-        raise SystemExit("modulator: ngspice failed, see modulator.log")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        # the model's block benches beside the transient
+        parameters = pool.submit(model.corner_parameters, folder, lambda text: print(text, flush=True))
 
-    # count ones and average the supply
-    bits = read_columns(folder / "dout.txt", 1)
-    first = PERIOD / 2 + (RESET_CYCLES + SETTLE_CYCLES) * PERIOD
-    counted = cycles - RESET_CYCLES - SETTLE_CYCLES
-    ones = measure.ones_count(bits[:, 0], bits[:, 1], first, PERIOD, counted, vdd, offset=SAMPLE_OFFSET)
-    ideal = ideal_ones(counted, fraction)
-    supply = read_columns(folder / "supply.txt", 1)
-    current = mean_current(supply[:, 0], supply[:, 1], first, first + counted * PERIOD)
-    print(f"ones = {ones}")
-    print(f"ones_ideal = {ideal}")
-    print(f"ones_error = {measure.ones_error(ones, ideal)}")
-    print(f"supply_ua = {current * 1e6:.2f}", flush=True)
+        # run the transient
+        print(f"modulator: {cycles} cycles at {os.environ.get('SIGNOFF_CORNER', '?')}, input {fraction:+.3f} of full scale",
+              flush=True)
+        run_transient(folder, "modulator")
 
-    # the model over the same cycles, with this corner's parameters
-    model_ones(folder, ones, counted, fraction, model.corner_parameters, "modulator")
+        # count ones and average the supply
+        bits = read_columns(folder / "dout.txt", 1)
+        first = PERIOD / 2 + (RESET_CYCLES + SETTLE_CYCLES) * PERIOD
+        counted = cycles - RESET_CYCLES - SETTLE_CYCLES
+        ones = measure.ones_count(bits[:, 0], bits[:, 1], first, PERIOD, counted, vdd, offset=SAMPLE_OFFSET)
+        ideal = ideal_ones(counted, fraction)
+        supply = read_columns(folder / "supply.txt", 1)
+        current = mean_current(supply[:, 0], supply[:, 1], first, first + counted * PERIOD)
+        print(f"ones = {ones}")
+        print(f"ones_ideal = {ideal}")
+        print(f"ones_error = {measure.ones_error(ones, ideal)}")
+        print(f"supply_ua = {current * 1e6:.2f}", flush=True)
+
+        # the model over the same cycles, with this corner's parameters
+        model_ones(folder, ones, counted, fraction, parameters, "modulator")
 
 
-def model_ones(folder, ones, counted, fraction, parameters_at_corner, bench):
-    """Print the model's ones over the counted cycles, with this corner's parameters, and its gap to ones."""
+def run_transient(folder, name):
+    """Run NAME.sp in the folder to NAME.log, print its own CPU time, and stop on an ngspice failure."""
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, used = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"{name}: ngspice used {used.ru_utime + used.ru_stime:.0f} CPU-s", flush=True)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0 or re.search(r"(?mi)^\s*error\b|fatal", text):
+        print(text[-4000:], file=sys.stderr)
+        raise SystemExit(f"{name}: ngspice failed, see {name}.log")
+
+
+def model_ones(folder, ones, counted, fraction, parameters, bench):
+    """Print the model's ones over the counted cycles, with this corner's parameters (a future), and its gap to ones."""
     try:
-        path, _ = parameters_at_corner(folder, lambda text: print(text, flush=True))
+        path, _ = parameters.result()
         compiled = model.compile_model(folder)
         figures = model.run_model(compiled, path, reset_cycles=RESET_CYCLES, settle_cycles=SETTLE_CYCLES,
                                   counted=counted, input=fraction)

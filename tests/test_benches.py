@@ -154,3 +154,19 @@ def test_input_fraction_garbled_fails(monkeypatch):
         monkeypatch.setenv("FLANDS_INPUT", text)
         with pytest.raises(measure.MeasureError):
             modulator.input_fraction()
+
+
+def test_run_transient_reports_its_own_time(tmp_path, capsys):
+    print("modulator: a small transient runs, with its CPU time printed")
+    (tmp_path / "small.sp").write_text("* small\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n"
+                                       ".control\ntran 0.1n 100n\nwrdata out.txt v(b)\n.endc\n.end\n")
+    modulator.run_transient(tmp_path, "small")
+    assert "small: ngspice used" in capsys.readouterr().out
+    assert (tmp_path / "out.txt").exists() and (tmp_path / "small.log").exists()
+
+
+def test_run_transient_fails_on_an_ngspice_error(tmp_path):
+    (tmp_path / "broken.sp").write_text("* broken\nv1 a 0 1\nx1 a 0 nosuchcell\n"
+                                        ".control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(SystemExit, match="broken: ngspice failed"):
+        modulator.run_transient(tmp_path, "broken")

@@ -160,6 +160,16 @@ def test_first_steps_stops_the_step_run():
             model_parameters.first_steps(garbled)
 
 
+def test_noise_decks_take_the_sparse_solver():
+    print("sparse_solver: the noise deck leaves KLU for .noise, which refuses it")
+    text = '* deck\n.include "header.spice"\nr1 a 0 1k\n.control\nnoise v(a) v1 dec 20 1 1meg\n.endc\n.end\n'
+    changed = model_parameters.sparse_solver(text)
+    assert changed.index(".option sparse") < changed.index(".control")
+    assert changed.index(".option sparse") > changed.index(".include")
+    with pytest.raises(model_parameters.ParameterError):
+        model_parameters.sparse_solver("* deck\nr1 a 0 1k\n.end\n")
+
+
 def test_settling_takes_the_slower_step_in_either_order():
     period = model_parameters.PERIOD
     step = 0.2e-9
