@@ -7,12 +7,13 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
 # cores of each configuration run side by side
-# The two models configurations hold the long transients and share the cores, a quarter and three quarters:
-# the fully differential one's four transients are CI's longest runs and must start together, after its step
-# and mismatch runs, while the single-ended ones finish in two rounds; each drawn block takes one.
+# The fully differential configuration's four transients are CI's longest runs and start together only after its
+# step and mismatch runs, so it takes three quarters of the cores at the normal priority. The single-ended one
+# takes three eighths and each drawn block one, at a lower priority: they fill the cores that it leaves idle.
 CORES := $(shell nproc)
-CORES_flands := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+CORES_flands := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
 CORES_flands_fd := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+NICE_flands_fd := 0
 
 .PHONY: all tables sizing test pytest signoff modulator pilot clean layout extracted $(RUNS)
 
@@ -40,13 +41,13 @@ test: sizing extracted
 	$(MAKE) --no-print-directory -k -j $$(( $(words $(CONFIGS)) + 1 )) pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests 2>&1 | sed -u 's/^/pytest: /'
+	nice -n 5 $(PYTHON) -m pytest -q tests 2>&1 | sed -u 's/^/pytest: /'
 
 # every configuration side by side, each in its own folder, each line marked with its configuration
 signoff: $(RUNS)
 
 $(RUNS): signoff-%:
-	PYTHONUNBUFFERED=1 signoff run signoff/$*.toml -j $(or $(CORES_$*),1) --out build/signoff/$* 2>&1 | sed -u 's/^/$*: /'
+	PYTHONUNBUFFERED=1 nice -n $(or $(NICE_$*),5) signoff run signoff/$*.toml -j $(or $(CORES_$*),1) --out build/signoff/$* 2>&1 | sed -u 's/^/$*: /'
 
 # the whole modulator and the model's ones count at tt
 modulator:

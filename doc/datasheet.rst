@@ -5,7 +5,7 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
 
 Two delaying integrators with bottom-plate sampling make the loop (a1 = 1/4, a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor from the second integrator's output into the first integrator's sampling node moves the two noise-transfer zeros from DC into the band. A StrongARM comparator with an SR latch, strobed at the start of φ1, closes the loop, and a non-overlapping clock generator makes the early (top-plate) and delayed (bottom-plate) phases. Both integrators are drawn and their figures below come from their extracted layouts. The bias, comparator, clock generator and switch control are schematic.
 
-Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit a0cf5f3, 2026-12-26, 1911 s on a quiet 8-core machine with the fully differential version's configuration beside it, ``SIGNOFF PASS``).
+Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 0d29b70, 2026-12-27, with the fully differential version's configuration and the drawn blocks' beside it, all ending ``SIGNOFF PASS``).
 
 Operating conditions
 --------------------
@@ -375,7 +375,7 @@ The pin timing, ``dout`` and the test mode are the single-ended version's. The s
 Electrical characteristics of the fully differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures from the CI run of commit @CI@ (@CIDATE@), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
+Figures from the CI run of commit 0d29b70 (2026-12-27), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
 
 ===================== ================= ============ ======================= ===================================
 Row                   Limit             Typical (tt) Worst                   At
@@ -388,7 +388,7 @@ fd_int1_pm_hold       ≥ 45°             ..           68.5°                  
 fd_int2_pm_hold       ≥ 45°             ..           57.5°                   ff_hot
 fd_int1_cm_pm         ≥ 45°             99.0°        99.0°                   tt
 fd_int2_cm_pm         ≥ 45°             94.0°        94.0°                   tt
-fd_int1_settling      ≤ 0.1 % at 200 ns ..           0.031 %                 ss_cold
+fd_int1_settling      ≤ 0.1 % at 200 ns ..           0.032 %                 ss_cold
 fd_int2_settling      ≤ 0.1 % at 200 ns ..           0.086 %                 ss_cold
 fd_int1_mc_saturation ≥ 0 mV            ..           60.0 mV                 ss_cold, 30 samples
 fd_int2_mc_saturation ≥ 0 mV            ..           75.1 mV                 ss_cold, 30 samples
@@ -398,10 +398,10 @@ fd_offset_sigma       ≤ 4 mV            2.56 mV      ..                      t
 fd_ota2_offset_sigma  ≤ 4 mV (project)  2.22 mV      ..                      tt, 30 samples
 fd_function_tt        ≤ 5 counts        0            ..                      tt
 fd_ones_count         ≤ 5 counts        0            0                       all corners
-fd_startup            ≤ 50 mV           ..           29.72 mV                ff_hot
-fd_supply_current     ≤ 300 µA          185.24 µA    ..                      tt
+fd_startup            ≤ 50 mV           ..           28.66 mV                ff_hot
+fd_supply_current     ≤ 300 µA          185.25 µA    ..                      tt
 fd_model_agreement    ≤ 4 counts        0            0                       all corners
-fd_sndr               ≥ 80 dB           ..           86.95 dB                ss_hot (87.14 dB at ss_cold), model
+fd_sndr               ≥ 80 dB           ..           86.95 dB                ss_hot (87.63 dB at ss_cold), model
 fd_sndr_stretch       ≥ 86 dB (stretch) ..           86.95 dB                ss_hot, model
 fd_chop_function      0 failures        0            0                       all corners, schematic
 fd_chop_gap           ≥ 1 ns (project)  ..           1.61 ns                 ff_hot, schematic

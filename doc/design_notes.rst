@@ -480,3 +480,18 @@ Three changes that would widen the margin were tried on a copy of the project wi
 
 Each costs either the SNDR, which the stretch row already misses, or the hold margin, which is the design's narrowest; the circuit stays as it is.
 
+
+CI over its two hours
+---------------------
+
+The CI run of commit a45ef81 stopped at CI's two-hour limit inside ``signoff/flands_fd.toml``. Its rows run in the order of the limits file, so the four fully differential transients wait for the step and mismatch runs. The longer ``fd_int1_step`` (26 us of the whole chain at reltol 1e-4) took 21 to 22 minutes a corner, and in the configuration's own run of 2026-12-26 on 7 cores the transients started 15 and 21 minutes into the rows and took 73 to 82 minutes each, with the model's block benches after them, before the fault run. These changes cut the run:
+
+#. KLU for every bench, in each configuration's options. ``fd_int1_ac``'s sample 1 at ss_cold gave the same figures in 26.0 s against 51.8 s. ``fd_int1_step`` at ss_cold read 0.0321 % against 0.0315 % in about 30 % less time; single steps moved by up to 0.013 % of a step, the scatter of the timesteps at reltol 1e-4, and ``int1_step`` read 0.09703 % against 0.09704 %. ngspice's ``.noise`` refuses KLU ("Noise simulation is not (yet) supported with 'option KLU'"), which stopped the model's block benches in the first pilot with it; the model's noise decks take the sparse solver.
+#. Device bypass in the fully differential transient. The 16-cycle pilot at tt (the 10 us ramp and 18 cycles, reltol 3e-4, gear, KLU) kept its timepoints (10,948 against 10,943) in 328 s against 410 s of CPU time, each beside five other runs. In the CI run of commit 0d29b70 the four corners took 3484 to 3913 CPU-s against 3926 to 4477 without bypass in the configuration's run of 2026-12-26, and counted 160 ones at each corner as that run did; the output common mode moved by at most 1.1 mV (28.66 against 29.72 mV at ff_hot) and the supply current by 0.01 uA.
+#. The model's block benches run beside each whole-modulator transient instead of after it, 6 to 7 minutes at each corner.
+#. The unit tests run beside the configurations.
+#. A 5 ns step limit in ``fd_int1_step``: ngspice holds each step to the print step, 1 ns, unless told otherwise. The first 8 us at ss_cold took 206 against 294 CPU-s with half the timepoints. The whole bench at ss_cold (``signoff sim``, 2026-12-27) read 0.0003 to 0.0007 % lower on each of its 14 steps, worst 0.03181 against 0.03208 %, in about 10.5 minutes beside one other run, against 15.5 minutes beside five to seven with the 1 ns limit. ``int1_step`` keeps the 1 ns limit: with 5 ns its worst step read 0.09477 against 0.09703 %, and a setting that lowers a reading by 0.002 % is not taken where the row keeps only 3 % of its limit.
+
+The CI run of commit 0d29b70, with the first four changes, took 113.6 minutes. It gave the fully differential configuration three quarters of the cores and the single-ended one a quarter, at one priority: the fully differential configuration ended after 99 minutes of sign-off, but the single-ended one, on two cores, ended after 111, 9 minutes from the limit. The single-ended configuration now takes three eighths of the cores at a lower priority (nice 5) and the fully differential one three quarters at the normal priority, so the single-ended runs fill the cores that the fully differential one leaves idle without slowing its transients.
+
+Other settings tried on the same pilot, each beside four to seven other runs, and not taken: reltol 1e-3 (281 s; the latch held at balance, see above), trtol 10 (356 s), trapezoidal integration at 3e-4 (298 s with fewer timepoints, not compared with the adopted setting), abstol 1e-10 (397 s), vntol 1e-5 (403 s), itl4 40 (361 s, with the same timepoints and rejections, so the rejections come from the truncation error, not from Newton's limit) and, on ``fd_int1_ac``, noopiter (52 s against 26 s, under a heavier load and not repeated). The transient's cost lies in its devices: 560 transistors, of which the switch control, clock generator and chopper clock hold 400, at about 5 ms of device evaluation a Newton iteration and 5.3 iterations an accepted timepoint.

@@ -25,7 +25,7 @@ The fully differential version:
 
 ## Results
 
-Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed digital block (controller and decimator) with the flow's own extraction. Each figure was printed by the CI run of 2026-12-26 on commit a0cf5f3 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`): four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
+Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed digital block (controller and decimator) with the flow's own extraction. Each figure was printed by the CI run of 2026-12-27 on commit 0d29b70 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`), whose configurations all ended `SIGNOFF PASS`: four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -79,15 +79,15 @@ The project adds these rows to `signoff/flands.toml`:
 
 ### Fully differential version
 
-`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit @CI@ (@CIDATE@), whose `signoff/flands_fd.toml` ended `@FDVERDICT@`.
+`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit 0d29b70 (2026-12-27), whose `signoff/flands_fd.toml` ended `SIGNOFF PASS`.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
 | fd_function_tt | ≤ 5 counts from 160 | 0 (160 ones) | tt | extracted integrators | fd_modulator |
 | fd_ones_count | ≤ 5 counts from 160 | 0 | all four corners | extracted integrators | fd_modulator |
 | fd_model_agreement | ≤ 4 counts | 0 | all four corners | model against the extracted integrators | fd_modulator |
-| fd_startup | ≤ 50 mV | 29.72 mV | ff_hot | extracted integrators | fd_modulator |
-| fd_supply_current | ≤ 300 µA | 185.24 µA | tt | extracted integrators | fd_modulator |
+| fd_startup | ≤ 50 mV | 28.66 mV | ff_hot | extracted integrators | fd_modulator |
+| fd_supply_current | ≤ 300 µA | 185.25 µA | tt | extracted integrators | fd_modulator |
 | fd_int1_gain | ≥ 40 dB | 42.38 dB | ss_hot | extracted | fd_int1_ac |
 | fd_int2_gain | ≥ 40 dB | 48.04 dB | ss_hot | extracted | fd_int2_ac |
 | fd_int1_pm | ≥ 55° | 86.2° | ff_hot | extracted | fd_int1_ac |
@@ -96,7 +96,7 @@ The project adds these rows to `signoff/flands.toml`:
 | fd_int2_pm_hold | ≥ 45° | 57.5° | ff_hot | extracted | fd_int2_ac |
 | fd_int1_cm_pm | ≥ 45° | 99.0° | tt | extracted | fd_int1_ac |
 | fd_int2_cm_pm | ≥ 45° | 94.0° | tt | extracted | fd_int2_ac |
-| fd_int1_settling | ≤ 0.1 % | 0.031 % | ss_cold | extracted | fd_int1_step |
+| fd_int1_settling | ≤ 0.1 % | 0.032 % | ss_cold | extracted | fd_int1_step |
 | fd_int2_settling | ≤ 0.1 % | 0.086 % | ss_cold | extracted | fd_int2_step |
 | fd_int1_mc_saturation | ≥ 0 mV | 60.0 mV | ss_cold, sample 7 | extracted | fd_int1_ac, 30 samples |
 | fd_int2_mc_saturation | ≥ 0 mV | 75.1 mV | ss_cold, sample 12 | extracted | fd_int2_ac, 30 samples |
@@ -107,7 +107,7 @@ The project adds these rows to `signoff/flands.toml`:
 | fd_int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 42.88 dB | ss_cold, 1.55 V, sample 22 | extracted | fd_int1_ac, 30 samples |
 | fd_int2_mc_gain_1v55 | ≥ 40 dB (stretch) | 48.64 dB | ss_cold, 1.55 V, sample 15 | extracted | fd_int2_ac, 30 samples |
 | fd_offset_sigma | ≤ 4 mV | 2.56 mV | tt | extracted | fd_ota_offset, 30 samples |
-| fd_sndr | ≥ 80 dB | 86.95 dB (87.14 dB at ss_cold) | ss_hot | model | fd_model |
+| fd_sndr | ≥ 80 dB | 86.95 dB (87.63 dB at ss_cold) | ss_hot | model | fd_model |
 | fd_sndr_stretch | ≥ 86 dB (stretch) | 86.95 dB, CI seed; 86.96 dB on the mean of eight seeds (`make sndr`) | ss_hot | model | fd_model |
 
 Settling is read 200 ns after p2 rises, against the output 1 ns before p2 falls.
@@ -120,7 +120,7 @@ The project adds these rows to `signoff/flands_fd.toml`:
 | fd_chop_function | 0 failures | 0 | all | schematic | fd_chop_tran |
 | fd_chop_gap | ≥ 1 ns | 1.61 ns | ff_hot | schematic | fd_chop_tran |
 
-`make sndr` gives 87.48 dB at ss_cold and 86.96 dB at ss_hot on the mean of eight seeds and start phases at −6 dBFS, so the 86 dB aim holds on the plan's measure at both slow corners (model, parameters from the extracted integrators, 2026-12-27; the datasheet has the level sweep, 0.9 of full scale and the words at each R). The whole-modulator transient runs from a 10 µs supply ramp with every node discharged, then 2 cycles of reset, 2 more, and 256 counted at +0.25 of the differential full scale, at reltol 3e-4 with gear integration. A planted circuit fault, each side's resonator drawn and netlisted at three times its side, fails `fd_sndr` on the model, and a planted layout fault, one Ci1 unit of side p drawn on side n's plates, fails LVS of `flands_fd_int1`; both were caught in the CI run. The first integrator's step bench reaches 0.35 and 0.4 V from vcm a side in both chopper states; its sinks mirror the same B as its pushes, with fixed pushes feeding the trim fingers, so that a slewing step leaves the output common mode in place (`doc/design_notes.rst`). The fd benches and their design failures are in `doc/design_notes.rst`, and the faults that the plan's review found (22 to 26) in `doc/design_review.rst`. The version itself is described under [Fully differential version](#fully-differential-version-1).
+`make sndr` gives 87.48 dB at ss_cold and 86.96 dB at ss_hot on the mean of eight seeds and start phases at −6 dBFS, so the 86 dB aim holds on the plan's measure at both slow corners (model, parameters from the extracted integrators, 2026-12-27; the datasheet has the level sweep, 0.9 of full scale and the words at each R). The whole-modulator transient runs from a 10 µs supply ramp with every node discharged, then 2 cycles of reset, 2 more, and 256 counted at +0.25 of the differential full scale, at reltol 3e-4 with gear integration and device bypass. A planted circuit fault, each side's resonator drawn and netlisted at three times its side, fails `fd_sndr` on the model, and a planted layout fault, one Ci1 unit of side p drawn on side n's plates, fails LVS of `flands_fd_int1`; both were caught in the CI run. The first integrator's step bench reaches 0.35 and 0.4 V from vcm a side in both chopper states; its sinks mirror the same B as its pushes, with fixed pushes feeding the trim fingers, so that a slewing step leaves the output common mode in place (`doc/design_notes.rst`). The fd benches and their design failures are in `doc/design_notes.rst`, and the faults that the plan's review found (22 to 26) in `doc/design_review.rst`. The version itself is described under [Fully differential version](#fully-differential-version-1).
 
 Each drawn integrator also has its own configuration, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, whose one row (the integrating-phase phase margin at every corner, on Magic's own extraction) gives 76.9° and 77.3° worst at ff_hot. Both end `SIGNOFF PASS`.
 
@@ -141,13 +141,13 @@ One klayout.db script, `layout/flands_layout.py`, draws both single-ended integr
 | flands_fd_int1 | 227.9 × 386.0 µm | 220 | 8544 fF | no violation | match |
 | flands_fd_int2 | 197.9 × 265.4 µm | 130 | 3252 fF | no violation | match |
 
-The single-ended rows are from `signoff run signoff/flands_int1.toml` and `signoff run signoff/flands_int2.toml` (2026-12-25), the fully differential rows from `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml` in the CI run of commit @CI@ (@CIDATE@); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
+The rows are from the four drawn blocks' configurations (`signoff/flands_int1.toml`, `signoff/flands_int2.toml`, `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml`) in the CI run of commit 0d29b70 (2026-12-27); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
 
 ![First integrator layout](doc/layout_int1.png)
 
 ![Second integrator layout](doc/layout_int2.png)
 
-A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 86.24° (ff_hot) to 102.06° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit @CI@); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
+A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 86.24° (ff_hot) to 102.06° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit 0d29b70); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
 
 ![First fully differential integrator layout](doc/layout_fd_int1.png)
 
@@ -239,7 +239,7 @@ Its ports are the single-ended version's, with vinp and vinn in place of vin:
 
 You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy, pytest and matplotlib, a Python with the klayout module in `$PYTHON_EXE` (CI installs the klayout package where it is missing), GNU make, Icarus Verilog (CI installs it with apt where it is missing) for the model and the logic bench, OpenROAD and Yosys with the OpenROAD flow scripts at `$FLOW_HOME` for the digital block's flow (with KLayout, GNU time and PyYAML, which the flow uses), and the sign-off command `signoff`, which this project uses as it is installed and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the tests, then `signoff run` on each configuration in `signoff/`:
+Run the unit tests and `signoff run` on each configuration in `signoff/`, side by side:
 
 ```
 make test
@@ -386,14 +386,20 @@ Not run: the ss_cold runs and ff_hot at −0.9 at `reltol=3e-4` (and the working
 
 ## Run times
 
-`make test` runs the configurations side by side, each in its own folder under `build/signoff/`, with every line of their output marked with the configuration's name. `signoff/flands.toml` takes three eighths of the cores and `signoff/flands_fd.toml` five eighths, and each drawn block's configuration one, so the drawn blocks add CPU time and little wall time. The single-ended whole-modulator transient runs with KLU and gear integration at reltol 1e-3, about half the CPU time of the configurations' reltol 1e-4, after every corner's ones count was shown within one of the reltol 1e-4 run; the fully differential one at reltol 3e-4, because gear at 1e-3 held the comparator's latch at its balance point through whole phases (`doc/design_notes.rst`).
+`make test` runs the unit tests and the configurations side by side, each configuration in its own folder under `build/signoff/`, with every line of their output marked with its configuration's name. A configuration runs its rows in the order of its limits file, so the four fully differential transients, CI's longest runs, start together only after that configuration's step and mismatch runs. `signoff/flands_fd.toml` therefore takes three quarters of the cores at the normal priority; `signoff/flands.toml` takes three eighths, each drawn block's configuration one and the unit tests one, at a lower priority (nice 5), so that they fill the cores that the fully differential configuration leaves idle. Every bench takes ngspice's KLU solver, which gives an AC bench's figures unchanged in half the CPU time and a step bench's within the scatter of its timesteps in about two thirds (the model's noise decks keep the default solver, which `.noise` needs). The single-ended whole-modulator transient runs with gear integration at reltol 1e-3, about half the CPU time of the configurations' reltol 1e-4, after every corner's ones count was shown within one of the reltol 1e-4 run; the fully differential one at reltol 3e-4, because gear at 1e-3 held the comparator's latch at its balance point through whole phases, with device bypass, which kept the 16-cycle pilot's timepoints in a fifth less CPU time. Each modulator bench runs the model's block benches beside its transient (`doc/design_notes.rst`).
 
-A whole CI run (`.ci/run` on a clean clone of commit b3a6dff with an empty HOME, 8 cores, timed by GNU time) took 3723 s (62.1 minutes) of wall time and 17,989 CPU-s (299.8 CPU-minutes) on 2026-12-26, on a loaded machine: two to four other ngspice runs and, for its first 40 minutes, `make sndr`'s fully differential part and `make supply`'s fully differential deck ran beside it (load average 8 to 11). `signoff run` ended `SIGNOFF PASS` on `signoff/flands.toml` and on the four drawn integrators' configurations, and `SIGNOFF FAIL` on `signoff/flands_fd.toml` (its two offset rows not measured, see above). The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded. The fully differential transient alone took 29 to 35 CPU-minutes a corner at reltol 3e-4 on the extracted integrators, against 13 on the schematic at 1e-3, and its four corners set the run's length. The CI run before, of commit a0cf5f3 on a quiet machine, took 1911 s and 10,681 CPU-s.
+@RUN2@
 
-| Run, CI run of commit b3a6dff on a loaded machine (load average 8 to 11) | tt | ss_cold | ss_hot | ff_hot |
+The CI run before it (`.ci/run` on a clean clone of commit 0d29b70 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine) took 6817 s (113.6 minutes) of wall time and 39,667 CPU-s (661 CPU-minutes); every configuration ended `SIGNOFF PASS`, and its figures are the ones in the tables above. It gave `signoff/flands_fd.toml` three quarters of the cores at the same priority as the rest and `signoff/flands.toml` a quarter: the fully differential rows and fault ended after 99 minutes of sign-off, and the single-ended configuration, on two cores, last, after 111. The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded more than three times.
+
+| Run, CI run of commit 0d29b70 (load average 5 to 14) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| whole-modulator transient, 260 cycles, ngspice CPU-s | 517 s | 495 s | 509 s | 472 s |
-| fully differential transient on the extracted integrators, reltol 3e-4, ngspice CPU-s | 1780 s | 2070 s | 1717 s | 1859 s |
+| whole-modulator transient, 260 cycles, ngspice CPU-s | 1227 s | 1243 s | 1396 s | 1260 s |
+| fully differential transient, 10 us ramp and 260 cycles, reltol 3e-4 with device bypass, ngspice CPU-s | 3667 s | 3913 s | 3484 s | 3680 s |
+| `fd_int1_step`, 26 us of the whole chain at reltol 1e-4, wall time | 16.0 min | 17.2 min | 15.8 min | 15.7 min |
+| `int1_step`, 21.5 us, wall time | 7.0 min | 7.5 min | 5.4 min | 5.3 min |
+
+The fully differential transients started 20 minutes into their configuration's rows, after its step and mismatch runs, and its fault run took the last 9 minutes. The single-ended transients took about three times their time in the CI run of commit a0cf5f3 below, on the same circuits and settings; the cause was not found.
 
 | Run, CI run of commit a0cf5f3 on a quiet machine | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -402,7 +408,7 @@ A whole CI run (`.ci/run` on a clean clone of commit b3a6dff with an empty HOME,
 | model bench: block benches, two 65,536-cycle model runs and the decimator's RTL (wall, CPU of its children) | | 105 s, 105 CPU-s | 107 s, 107 CPU-s | |
 | fd model bench, the same for the fully differential version | | 145 s, 144 CPU-s | 134 s, 134 CPU-s | |
 
-The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner and the fully differential one 90, about three times the 29 to 35 CPU-minutes it took at reltol 3e-4 on the extracted integrators in the CI run of b3a6dff. The runs below were made on 2026-12-25 on a machine running several other simulations at once, which slowed each run by two to three times; they are kept as a record, not as the design's run time.
+The whole-circuit transient is the longest run. With the extracted integrators it takes about 1.1 times the schematic's time in side-by-side 16-cycle pilots, after each device's fingers are merged (1.5 times before). The modulator bench allows 75 minutes a corner and the fully differential one 150, about twice its longest run without device bypass (4477 CPU-s of ngspice at ss_cold, `signoff run signoff/flands_fd.toml` of 2026-12-26 on 7 cores, load 4 to 7). The runs below were made on 2026-12-25 on a machine running several other simulations at once, which slowed each run by two to three times; they are kept as a record, not as the design's run time.
 
 | Run, on a loaded machine | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
