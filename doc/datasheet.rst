@@ -5,7 +5,7 @@ FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on
 
 Two delaying integrators with bottom-plate sampling make the loop (a1 = 1/4, a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor from the second integrator's output into the first integrator's sampling node moves the two noise-transfer zeros from DC into the band. A StrongARM comparator with an SR latch, strobed at the start of φ1, closes the loop, and a non-overlapping clock generator makes the early (top-plate) and delayed (bottom-plate) phases. Both integrators are drawn and their figures below come from their extracted layouts. The bias, comparator, clock generator and switch control are schematic.
 
-Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 0d29b70, 2026-12-27, with the fully differential version's configuration and the drawn blocks' beside it, all ending ``SIGNOFF PASS``).
+Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 9f35ae5, 2026-12-27, with the fully differential version's configuration and the drawn blocks' beside it, all ending ``SIGNOFF PASS``).
 
 Operating conditions
 --------------------
@@ -375,7 +375,7 @@ The pin timing, ``dout`` and the test mode are the single-ended version's. The s
 Electrical characteristics of the fully differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures from the CI run of commit 0d29b70 (2026-12-27), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
+Figures from the CI run of commit 9f35ae5 (2026-12-27), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
 
 ===================== ================= ============ ======================= ===================================
 Row                   Limit             Typical (tt) Worst                   At

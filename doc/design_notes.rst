@@ -492,6 +492,6 @@ The CI run of commit a45ef81 stopped at CI's two-hour limit inside ``signoff/fla
 #. The unit tests run beside the configurations.
 #. A 5 ns step limit in ``fd_int1_step``: ngspice holds each step to the print step, 1 ns, unless told otherwise. The first 8 us at ss_cold took 206 against 294 CPU-s with half the timepoints. The whole bench at ss_cold (``signoff sim``, 2026-12-27) read 0.0003 to 0.0007 % lower on each of its 14 steps, worst 0.03181 against 0.03208 %, in about 10.5 minutes beside one other run, against 15.5 minutes beside five to seven with the 1 ns limit. ``int1_step`` keeps the 1 ns limit: with 5 ns its worst step read 0.09477 against 0.09703 %, and a setting that lowers a reading by 0.002 % is not taken where the row keeps only 3 % of its limit.
 
-The CI run of commit 0d29b70, with the first four changes, took 113.6 minutes. It gave the fully differential configuration three quarters of the cores and the single-ended one a quarter, at one priority: the fully differential configuration ended after 99 minutes of sign-off, but the single-ended one, on two cores, ended after 111, 9 minutes from the limit. The single-ended configuration now takes three eighths of the cores at a lower priority (nice 5) and the fully differential one three quarters at the normal priority, so the single-ended runs fill the cores that the fully differential one leaves idle without slowing its transients.
+The CI run of commit 0d29b70, with the first four changes, took 113.6 minutes. It gave the fully differential configuration three quarters of the cores and the single-ended one a quarter, at one priority: the fully differential configuration ended after 99 minutes of sign-off, but the single-ended one, on two cores, ended after 111, 9 minutes from the limit. The single-ended configuration now takes three eighths of the cores at a lower priority (nice 5) and the fully differential one three quarters at the normal priority, so the single-ended runs fill the cores that the fully differential one leaves idle without slowing its transients. The CI run of commit 9f35ae5, with both changes and the step limit, took 92.9 minutes and 624 CPU-minutes: the fully differential transients started 14 minutes into their configuration's rows instead of 20, the fully differential configuration ended after 90 minutes of sign-off and the single-ended one after 89, every configuration ``SIGNOFF PASS``.
 
 Other settings tried on the same pilot, each beside four to seven other runs, and not taken: reltol 1e-3 (281 s; the latch held at balance, see above), trtol 10 (356 s), trapezoidal integration at 3e-4 (298 s with fewer timepoints, not compared with the adopted setting), abstol 1e-10 (397 s), vntol 1e-5 (403 s), itl4 40 (361 s, with the same timepoints and rejections, so the rejections come from the truncation error, not from Newton's limit) and, on ``fd_int1_ac``, noopiter (52 s against 26 s, under a heavier load and not repeated). The transient's cost lies in its devices: 560 transistors, of which the switch control, clock generator and chopper clock hold 400, at about 5 ms of device evaluation a Newton iteration and 5.3 iterations an accepted timepoint.

@@ -25,7 +25,7 @@ The fully differential version:
 
 ## Results
 
-Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed digital block (controller and decimator) with the flow's own extraction. Each figure was printed by the CI run of 2026-12-27 on commit 0d29b70 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`), whose configurations all ended `SIGNOFF PASS`: four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
+Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed digital block (controller and decimator) with the flow's own extraction. Each figure was printed by the CI run of 2026-12-27 on commit 9f35ae5 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`), whose configurations all ended `SIGNOFF PASS`: four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The project adds these rows to `signoff/flands.toml`:
 
 ### Fully differential version
 
-`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit 0d29b70 (2026-12-27), whose `signoff/flands_fd.toml` ended `SIGNOFF PASS`.
+`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit 9f35ae5 (2026-12-27), whose `signoff/flands_fd.toml` ended `SIGNOFF PASS`.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -141,13 +141,13 @@ One klayout.db script, `layout/flands_layout.py`, draws both single-ended integr
 | flands_fd_int1 | 227.9 × 386.0 µm | 220 | 8544 fF | no violation | match |
 | flands_fd_int2 | 197.9 × 265.4 µm | 130 | 3252 fF | no violation | match |
 
-The rows are from the four drawn blocks' configurations (`signoff/flands_int1.toml`, `signoff/flands_int2.toml`, `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml`) in the CI run of commit 0d29b70 (2026-12-27); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
+The rows are from the four drawn blocks' configurations (`signoff/flands_int1.toml`, `signoff/flands_int2.toml`, `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml`) in the CI run of commit 9f35ae5 (2026-12-27); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
 
 ![First integrator layout](doc/layout_int1.png)
 
 ![Second integrator layout](doc/layout_int2.png)
 
-A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 86.24° (ff_hot) to 102.06° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit 0d29b70); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
+A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 86.24° (ff_hot) to 102.06° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit 9f35ae5); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
 
 ![First fully differential integrator layout](doc/layout_fd_int1.png)
 
@@ -388,9 +388,9 @@ Not run: the ss_cold runs and ff_hot at −0.9 at `reltol=3e-4` (and the working
 
 `make test` runs the unit tests and the configurations side by side, each configuration in its own folder under `build/signoff/`, with every line of their output marked with its configuration's name. A configuration runs its rows in the order of its limits file, so the four fully differential transients, CI's longest runs, start together only after that configuration's step and mismatch runs. `signoff/flands_fd.toml` therefore takes three quarters of the cores at the normal priority; `signoff/flands.toml` takes three eighths, each drawn block's configuration one and the unit tests one, at a lower priority (nice 5), so that they fill the cores that the fully differential configuration leaves idle. Every bench takes ngspice's KLU solver, which gives an AC bench's figures unchanged in half the CPU time and a step bench's within the scatter of its timesteps in about two thirds (the model's noise decks keep the default solver, which `.noise` needs). The single-ended whole-modulator transient runs with gear integration at reltol 1e-3, about half the CPU time of the configurations' reltol 1e-4, after every corner's ones count was shown within one of the reltol 1e-4 run; the fully differential one at reltol 3e-4, because gear at 1e-3 held the comparator's latch at its balance point through whole phases, with device bypass, which kept the 16-cycle pilot's timepoints in a fifth less CPU time. Each modulator bench runs the model's block benches beside its transient (`doc/design_notes.rst`).
 
-@RUN2@
+A whole CI run (`.ci/run` on a clean clone of commit 9f35ae5 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine) took 5575 s (92.9 minutes) of wall time and 37,426 CPU-s (624 CPU-minutes); every configuration ended `SIGNOFF PASS`. The fully differential transients started 14 minutes into their configuration's rows and the configuration ended after 90 minutes of sign-off; the single-ended one, at the lower priority, after 89. The four fully differential transients took 3765, 4037, 3573 and 3732 CPU-s of ngspice at tt, ss_cold, ss_hot and ff_hot, `fd_int1_step` 8.5 to 9.9 minutes a corner, and the fault run the last 6 minutes. The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded about three times.
 
-The CI run before it (`.ci/run` on a clean clone of commit 0d29b70 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine) took 6817 s (113.6 minutes) of wall time and 39,667 CPU-s (661 CPU-minutes); every configuration ended `SIGNOFF PASS`, and its figures are the ones in the tables above. It gave `signoff/flands_fd.toml` three quarters of the cores at the same priority as the rest and `signoff/flands.toml` a quarter: the fully differential rows and fault ended after 99 minutes of sign-off, and the single-ended configuration, on two cores, last, after 111. The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded more than three times.
+The CI run before it (`.ci/run` on a clean clone of commit 0d29b70 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine) took 6817 s (113.6 minutes) of wall time and 39,667 CPU-s (661 CPU-minutes); every configuration ended `SIGNOFF PASS`, and its figures equal the tables' above but for `fd_int1_settling` (0.03208 % at ss_cold, before its bench took a 5 ns step limit; `doc/design_notes.rst`). It gave `signoff/flands_fd.toml` three quarters of the cores at the same priority as the rest and `signoff/flands.toml` a quarter: the fully differential rows and fault ended after 99 minutes of sign-off, and the single-ended configuration, on two cores, last, after 111.
 
 | Run, CI run of commit 0d29b70 (load average 5 to 14) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
