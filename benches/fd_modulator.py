@@ -24,7 +24,7 @@ PHASE_END = 3e-9
 # Gear integration at reltol 1e-3 held the comparator's latch at its balance point through whole phases on
 # inputs of a few millivolts, which no real latch does; 3e-4 resolves it (doc/design_notes.rst). Device bypass
 # reuses a transistor's last evaluation while its terminal voltages move less than reltol: the same timepoints
-# in a fifth less CPU time on the 16-cycle pilot.
+# in a fifth less CPU time on the 16-cycle pilot, and about a tenth less on the whole run.
 TRANSIENT_OPTIONS = ".option reltol=3e-4 method=gear klu bypass=1"
 
 

@@ -388,7 +388,7 @@ Not run: the ss_cold runs and ff_hot at −0.9 at `reltol=3e-4` (and the working
 
 `make test` runs the unit tests and the configurations side by side, each configuration in its own folder under `build/signoff/`, with every line of their output marked with its configuration's name. A configuration runs its rows in the order of its limits file, so the four fully differential transients, CI's longest runs, start together only after that configuration's step and mismatch runs. `signoff/flands_fd.toml` therefore takes three quarters of the cores at the normal priority; `signoff/flands.toml` takes three eighths, each drawn block's configuration one and the unit tests one, at a lower priority (nice 5), so that they fill the cores that the fully differential configuration leaves idle. Every bench takes ngspice's KLU solver, which gives an AC bench's figures unchanged in half the CPU time and a step bench's within the scatter of its timesteps in about two thirds (the model's noise decks keep the default solver, which `.noise` needs). The single-ended whole-modulator transient runs with gear integration at reltol 1e-3, about half the CPU time of the configurations' reltol 1e-4, after every corner's ones count was shown within one of the reltol 1e-4 run; the fully differential one at reltol 3e-4, because gear at 1e-3 held the comparator's latch at its balance point through whole phases, with device bypass, which kept the 16-cycle pilot's timepoints in a fifth less CPU time. Each modulator bench runs the model's block benches beside its transient (`doc/design_notes.rst`).
 
-A whole CI run (`.ci/run` on a clean clone of commit 9f35ae5 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine) took 5575 s (92.9 minutes) of wall time and 37,426 CPU-s (624 CPU-minutes); every configuration ended `SIGNOFF PASS`. The fully differential transients started 14 minutes into their configuration's rows and the configuration ended after 90 minutes of sign-off; the single-ended one, at the lower priority, after 89. The four fully differential transients took 3765, 4037, 3573 and 3732 CPU-s of ngspice at tt, ss_cold, ss_hot and ff_hot, `fd_int1_step` 8.5 to 9.9 minutes a corner, and the fault run the last 6 minutes. The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded about three times.
+A whole CI run (`.ci/run` on a clean clone of commit 9f35ae5 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine, load average 3 to 13 from its own runs) took 5575 s (92.9 minutes) of wall time and 37,426 CPU-s (624 CPU-minutes); every configuration ended `SIGNOFF PASS`. The fully differential transients started 14 minutes into their configuration's rows and the configuration ended after 90 minutes of sign-off; the single-ended one, at the lower priority, after 89. The four fully differential transients took 3765, 4037, 3573 and 3732 CPU-s of ngspice at tt, ss_cold, ss_hot and ff_hot, `fd_int1_step` 8.5 to 9.9 minutes a corner, and the fault run the last 6 minutes. The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded about three times.
 
 The CI run before it (`.ci/run` on a clean clone of commit 0d29b70 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine) took 6817 s (113.6 minutes) of wall time and 39,667 CPU-s (661 CPU-minutes); every configuration ended `SIGNOFF PASS`, and its figures equal the tables' above but for `fd_int1_settling` (0.03208 % at ss_cold, before its bench took a 5 ns step limit; `doc/design_notes.rst`). It gave `signoff/flands_fd.toml` three quarters of the cores at the same priority as the rest and `signoff/flands.toml` a quarter: the fully differential rows and fault ended after 99 minutes of sign-off, and the single-ended configuration, on two cores, last, after 111.
 
