@@ -1,7 +1,6 @@
 """Gain, phase margins and saturation margin of a fully differential integrator AC bench."""
 import os
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -13,12 +12,6 @@ LEVELS = ("0", "0.35", "-0.35")
 NAMES = ("outp", "outn", "fbp", "fbn", "sump", "sumn", "ip", "in")
 # the deck's probe modes: 1 drives the sides in antiphase, 2 in phase
 MODES = {"d": 1, "c": 2}
-# Devices whose gate or source sits on a subtraction node (the adaptive diodes, their tail devices
-# and the clamp followers) carry current only while the pair is unbalanced or a clamp catches a
-# shortfall, so they may fall under the 1 % filter at one operating point and not at another.
-# The device that ties vbcm to the replica diode carries no DC current at all.
-SUBTRACTION_NODES = ("excess1", "excess2")
-GATE_ONLY_NET = "vbcm"
 
 
 def half(run, mode):
@@ -45,46 +38,13 @@ def ota_gain_db(freq, voltage):
 
 
 def ota_counts(deck_text):
-    """(least, most) count of the device under test's OTA devices that carry current, from its schematic, and the
-    same in fingers, as a drawn block's extracted netlist lists them."""
-    circuits = ROOT / "circuits"
-    integrator = int_ac.instance_cell(deck_text, "xdut", "run.sp")
-    ota = int_ac.instance_cell((circuits / f"{integrator}.spice").read_text(), "xota", f"circuits/{integrator}.spice")
-    devices = conditional = finger_total = finger_conditional = 0
-    for line in re.sub(r"\n\+", " ", (circuits / f"{ota}.spice").read_text()).splitlines():
-        tokens = line.split()
-        if tokens and tokens[0].lower().startswith("x") and re.search(r"sky130_fd_pr__[np]fet", line):
-            found = re.search(r"\bnf=(\d+)\b", line)
-            fingers = int(found.group(1)) if found else 1
-            maybe = tokens[2] in SUBTRACTION_NODES or tokens[3] in SUBTRACTION_NODES or tokens[1] == GATE_ONLY_NET
-            devices += 1
-            conditional += maybe
-            finger_total += fingers
-            finger_conditional += fingers * maybe
-    if devices == 0:
-        raise SystemExit(f"fd_int_ac: no transistor in circuits/{ota}.spice")
-    return (devices - conditional, devices), (finger_total - finger_conditional, finger_total)
+    """(least, most) count of the device under test's OTA devices that carry current, and the same in fingers."""
+    return int_ac.ota_counts(deck_text, "fd_int_ac")
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = (folder / "run.log").read_text()
-
-    # saturation margin over every operating point
-    (least, most), (least_fingers, most_fingers) = ota_counts((folder / "run.sp").read_text())
-    print(f"OTA of {most} devices, {most - least} of them conducting only under imbalance or not at all")
-    allowed = list(range(least, most + 1)) + list(range(least_fingers, most_fingers + 1))
-    parts = measure.sections(log)
-    if len(parts) != 2 * len(LEVELS):
-        raise SystemExit(f"fd_int_ac: found {len(parts)} operating points in run.log, expected {2 * len(LEVELS)}")
-    margins = []
-    for name, text in parts.items():
-        devices = measure.read_devices(text)
-        prefix = "m.xdut.xota." if any(d["name"].startswith("m.xdut.xota.") for d in devices) else "m.xdut."
-        margin, chosen = measure.saturation_margin(devices, prefix, expected=allowed)
-        worst = min(chosen, key=lambda device: abs(device["vds"]) - abs(device["vdsat"]))
-        print(f"{name}: {len(chosen)} devices conducting, least margin {1000 * margin:.1f} mV at {worst['name']}")
-        margins.append(margin)
+    margins = int_ac.saturation_margins(folder, LEVELS, "fd_int_ac")
 
     # differential and common-mode loops at each output level
     gains, margins_phi2, margins_phi1, margins_cm = [], [], [], []

@@ -10,6 +10,12 @@ import measure
 
 LEVELS = ("0", "0.35", "-0.35")
 NAMES = ("out", "fb", "sum", "vcm", "i")
+# Devices whose gate or source sits on a subtraction node (the adaptive diodes, their tail devices
+# and the clamp followers) carry current only while the pair is unbalanced or a clamp catches a
+# shortfall, so they may fall under the 1 % filter at one operating point and not at another.
+# The device that ties a fully differential OTA's vbcm to its replica diode carries no DC current at all.
+SUBTRACTION_NODES = ("excess1", "excess2")
+GATE_ONLY_NET = "vbcm"
 
 
 def loop(folder, phase, level):
@@ -31,36 +37,51 @@ def instance_cell(text, instance, where):
     raise SystemExit(f"int_ac: no instance {instance} in {where}")
 
 
-def ota_counts(deck_text):
-    """(devices, fingers) of the device under test's OTA, from the schematic netlists in circuits/."""
+def ota_counts(deck_text, bench="int_ac"):
+    """(least, most) count of the device under test's OTA devices that carry current, from its schematic, and the
+    same in fingers, as a drawn block's extracted netlist lists them."""
     circuits = ROOT / "circuits"
     integrator = instance_cell(deck_text, "xdut", "run.sp")
     ota = instance_cell((circuits / f"{integrator}.spice").read_text(), "xota", f"circuits/{integrator}.spice")
-    devices = fingers = 0
+    devices = conditional = finger_total = finger_conditional = 0
     for line in re.sub(r"\n\+", " ", (circuits / f"{ota}.spice").read_text()).splitlines():
         tokens = line.split()
         if tokens and tokens[0].lower().startswith("x") and re.search(r"sky130_fd_pr__[np]fet", line):
             found = re.search(r"\bnf=(\d+)\b", line)
+            fingers = int(found.group(1)) if found else 1
+            maybe = tokens[2] in SUBTRACTION_NODES or tokens[3] in SUBTRACTION_NODES or tokens[1] == GATE_ONLY_NET
             devices += 1
-            fingers += int(found.group(1)) if found else 1
+            conditional += maybe
+            finger_total += fingers
+            finger_conditional += fingers * maybe
     if devices == 0:
-        raise SystemExit(f"int_ac: no transistor in circuits/{ota}.spice")
-    return devices, fingers
+        raise SystemExit(f"{bench}: no transistor in circuits/{ota}.spice")
+    return (devices - conditional, devices), (finger_total - finger_conditional, finger_total)
+
+
+def saturation_margins(folder, levels, bench="int_ac"):
+    """Least |VDS| - |VDSAT| of the OTA's conducting devices at each operating point of run.log."""
+    (least, most), (least_fingers, most_fingers) = ota_counts((folder / "run.sp").read_text(), bench)
+    print(f"OTA of {most} devices, {most - least} of them conducting only under imbalance or not at all")
+    allowed = list(range(least, most + 1)) + list(range(least_fingers, most_fingers + 1))
+    parts = measure.sections((folder / "run.log").read_text())
+    if len(parts) != 2 * len(levels):
+        raise SystemExit(f"{bench}: found {len(parts)} operating points in run.log, expected {2 * len(levels)}")
+    margins = []
+    for name, text in parts.items():
+        devices = measure.read_devices(text)
+        # the schematic keeps the OTA under xota, an extracted layout lists each finger flat
+        prefix = "m.xdut.xota." if any(d["name"].startswith("m.xdut.xota.") for d in devices) else "m.xdut."
+        margin, chosen = measure.saturation_margin(devices, prefix, expected=allowed)
+        worst = min(chosen, key=lambda device: abs(device["vds"]) - abs(device["vdsat"]))
+        print(f"{name}: {len(chosen)} devices conducting, least margin {1000 * margin:.1f} mV at {worst['name']}")
+        margins.append(margin)
+    return margins
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = (folder / "run.log").read_text()
-
-    # saturation margin over every operating point: the schematic lists each OTA device once, the extracted
-    # layout each finger
-    counts = ota_counts((folder / "run.sp").read_text())
-    print(f"OTA of {counts[0]} devices in {counts[1]} fingers")
-    parts = measure.sections(log)
-    if len(parts) != 2 * len(LEVELS):
-        raise SystemExit(f"int_ac: found {len(parts)} operating points in run.log, expected {2 * len(LEVELS)}")
-    margins = [measure.saturation_margin(measure.read_devices(text), "m.xdut.", expected=counts)[0]
-               for text in parts.values()]
+    margins = saturation_margins(folder, LEVELS)
 
     # gain and phase margin at each output level
     gains, margins_phi2, margins_phi1 = [], [], []

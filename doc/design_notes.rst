@@ -470,7 +470,9 @@ The third is the design, redrawn (the fixed pushes in an island beside each pMOS
 First integrator's falling steps toward the low edge of its range
 -----------------------------------------------------------------
 
-``int1_step`` now also steps y1 into 0.35, 0.44 and 0.48 V below vcm and as far above it (the steady peak at -0.9 of full scale is 0.46 V). At ss_cold the falling steps read 0.0924, 0.0955 and 0.0970 % and the rising ones 0.006 % (``signoff sim signoff/flands.toml int1_step --corner ss_cold``, merged extraction, 2026-12-27): the row holds by 3 %. The falling steps settle slowly after their slew, with a time constant near 19 ns against 14 ns for the rising ones, and the error grows a little as the step ends lower. Moving the next input 25, 40 or 120 ns into the phi2, or repeating the steps between -0.23 and -0.48 V, moved the worst by less than 0.001 % (0.0966 to 0.0979 %). The first step, whose input still moves 244 ns into phi2, reads 0.080 %; with its input moved early it reads 0.053 %, the rest being the input's coupling into the summing node after the settling sample.
+``int1_step`` now also steps y1 into 0.35, 0.44 and 0.48 V below vcm and as far above it (the steady peak at -0.9 of full scale is 0.46 V). Without an adaptive tail, at ss_cold the falling steps read 0.0924, 0.0955 and 0.0970 % and the rising ones 0.006 % (``signoff sim signoff/flands.toml int1_step --corner ss_cold``, merged extraction, 2026-12-27): the row held by 3 %. The falling steps settle slowly after their slew, with a time constant near 19 ns against 14 ns for the rising ones, and the error grows a little as the step ends lower. Moving the next input 25, 40 or 120 ns into the phi2, or repeating the steps between -0.23 and -0.48 V, moved the worst by less than 0.001 % (0.0966 to 0.0979 %). The first step, whose input still moves 244 ns into phi2, reads 0.080 %; with its input moved early it reads 0.053 %, the rest being the input's coupling into the summing node after the settling sample.
+
+Neither the solver nor the time step made the bench fail: the worst step read 0.0906 % at ngspice's default reltol and a 1 ns step, 0.0996 % at the default reltol and 0.5 ns, and 0.0973 % at reltol 1e-4 and 0.5 ns against 0.0970 % at 1 ns (2026-12-27). The reading falls by about 5 % a nanosecond at the 200 ns sample, so 0.102 % is the reading 0.9 ns earlier: the margin was under a nanosecond of settling at ss_cold.
 
 Three changes that would widen the margin were tried on a copy of the project with the merged extraction and the OTA's netlist changed alike (``int1_ac`` at the four corners, ``int1_step`` at ss_cold, ``model`` at ss_hot; 2026-12-27), and none was taken:
 
@@ -478,8 +480,9 @@ Three changes that would widen the margin were tried on a copy of the project wi
 #. The output nMOS mirror twice as wide (22.6 um at L = 3 um): 0.0880 %, but ``sndr`` 81.95 dB, the wider lvt mirror's 1/f noise, and ``int1_pm_hold`` 46.4 deg at ff_hot.
 #. The output nMOS mirror at L = 4 um and the same W/L (15.07 um): 0.0866 % and ``sndr`` 82.60 dB, but ``int1_pm_hold`` 44.53 deg at ff_hot, under the specification's 45 deg, from the mirror pole that the longer gates lower.
 
-Each costs either the SNDR, which the stretch row already misses, or the hold margin, which is the design's narrowest; the circuit stays as it is.
+These ``sndr`` figures are single runs at the CI bench's seed. Eight seeds and start phases at -6 dBFS and ss_hot (``tools/sndr.py``'s ``one_run``, 2026-12-27) spread single runs of one circuit over 80.93 to 82.16 dB, so differences of a few tenths between single runs say little about the circuit.
 
+The step is slew-limited: at a falling phase edge the output first jumps about 0.6 V the wrong way with the summing node, then slews about 0.9 V at 11 V/us, and only the last 100 ns are linear settling. The fourth change, taken, is the adaptive tail that the fully differential OTAs already carry (Degrauwe's scheme): one-finger copies of each pair current (a fourteenth), subtraction nodes with a dead zone of 1.5, so that both sit on their clamp followers at balance, and 11 adaptive tail fingers on each adaptive diode's one (A = 0.79, a ceiling of 4.7 times the tail). The rest of the OTA is unchanged. With the netlist changed alone, the worst step read 0.0369 % and the falling edge steps 0.013 %; redrawn (two more nMOS rows and the copies at the ends of the pMOS rows, 143.0 x 209.4 um against 143.0 x 175.4 um) and re-extracted, ``int1_step`` reads 0.0282 % at ss_cold, the worst being the first step, whose input moves after the sample, with the edge steps at 0.0148 % or less, and 0.0390 % at ff_hot (``signoff sim``, merged extraction, 2026-12-27). ``int1_ac`` keeps its gain (45.05 dB at ss_hot) and gives ``int1_pm_hold`` 46.48 deg at ff_hot against 48.4 deg, the copies' gates and wiring on the diode nodes; ``int1_mc_saturation`` reads 90.0 mV at ss_cold against 99.2 mV, the least margin now at a dead-zone sink (M25) in one sample. The model at ss_hot gives 81.61 dB at the CI seed (82.43 dB before) and 81.56 dB on the mean noise power of the eight seeds above, against 81.52 dB before: the SNDR is unchanged and the CI seed's figure moved within its scatter. The copies and clamps draw about 7 uA.
 
 CI over its two hours
 ---------------------

@@ -208,3 +208,8 @@ The plan for ``flands_fd`` was reviewed on its own, with the specification, the 
      - Steps ending 0.4 V from vcm a side, ss_cold: slewing pushed 9/8, pulled 7/8; the common mode rose 85 mV, returned slowly: 0.114 %.
      - Sinks mirror all of B; fixed pushes feed the trim.
      - ``fd_int1_settling``'s edge-of-range steps
+   * - 28
+     - moderate
+     - ota1's falling steps to 0.48 V below vcm, ss_cold: slew-limited, 0.097 % against 0.1 %, under 1 ns of margin.
+     - An adaptive tail as in the fd OTAs: dead zone 1.5, A = 0.79.
+     - ``int1_settling``'s edge-of-range steps

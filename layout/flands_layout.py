@@ -17,6 +17,20 @@ OTA1 = {
     "m8": ("nlvt", 5.65, 3, 2, "out", "d5", "vss"),
     "m9": ("n", 4.55, 2, 1, "ibias", "ibias", "vss"),
     "m10": ("n", 4.55, 2, 8, "tail", "ibias", "vss"),
+    "m11": ("p", 5.05, 1, 1, "d6", "d2", "vdd"),
+    "m33": ("p", 5.05, 1, 1, "d7", "d1", "vdd"),
+    "m19": ("p", 5.05, 1, 1, "excess1", "d1", "vdd"),
+    "m24": ("p", 5.05, 1, 1, "excess2", "d2", "vdd"),
+    "m13": ("n", 0.5, 1, 2, "d6", "d6", "vss"),
+    "m34": ("n", 0.5, 1, 2, "d7", "d7", "vss"),
+    "m20": ("n", 0.5, 1, 3, "excess1", "d6", "vss"),
+    "m25": ("n", 0.5, 1, 3, "excess2", "d7", "vss"),
+    "m21": ("n", 1.15, 0.5, 1, "excess1", "excess1", "vss"),
+    "m22": ("n", 1.15, 0.5, 11, "tail", "excess1", "vss"),
+    "m26": ("n", 1.15, 0.5, 1, "excess2", "excess2", "vss"),
+    "m27": ("n", 1.15, 0.5, 11, "tail", "excess2", "vss"),
+    "m23": ("nlvt", 5, 1, 2, "vdd", "ibias", "excess1"),
+    "m28": ("nlvt", 5, 1, 2, "vdd", "ibias", "excess2"),
 }
 OTA2 = {
     "m1": ("nlvt", 5.75, 2, 2, "d1", "inn", "tail"),
@@ -36,10 +50,14 @@ RESONATOR = 2.2
 
 # Finger order of each row, top row first; D is a dummy, | breaks the diffusion
 OTA1_ROWS = {
-    "p": ["D 3 3 6 6 5 5 4 4 3 3 6 6 4 4 5 5 6 6 3 3 4 4 5 5 6 6 3 3 D",
-          "D 4 4 5 5 6 6 3 3 4 4 5 5 6 6 3 3 5 5 4 4 3 3 6 6 5 5 4 4 D"],
+    # the adaptive tail's one-finger copies take the ends of the mirror rows, beside the dummies
+    "p": ["D 19 3 3 6 6 5 5 4 4 3 3 6 6 4 4 5 5 6 6 3 3 4 4 5 5 6 6 3 3 24 D",
+          "D 33 4 4 5 5 6 6 3 3 4 4 5 5 6 6 3 3 5 5 4 4 3 3 6 6 5 5 4 4 11 D"],
     "n": ["D 1 1 2 2 2 2 1 1 1 1 2 2 D", "D 2 2 1 1 1 1 2 2 2 2 1 1 D",
-          "D 7 7 8 8 D", "D 10 10 10 10 10 10 10 10 9 D"],
+          "D 7 7 8 8 D", "D 10 10 10 10 10 10 10 10 9 D",
+          "D 13 13 20 20 20 | 34 34 25 25 25 D",
+          "D 21 22 22 22 22 22 22 22 22 22 22 22 | 26 27 27 27 27 27 27 27 27 27 27 27 D",
+          "D 23 28 28 23 D"],
 }
 OTA2_ROWS = {
     "p": ["D 6 6 3 3 5 5 5 5 4 4 6 6 D"],
@@ -483,6 +501,8 @@ def build(name, layout):
 
     # amplifier under the left of the array, switches under the right
     ota_nets = ["vdd", "vss", "inp", "inn", "out", "ibias", "tail", "d1", "d2", "d5"]
+    if name == "flands_int1":
+        ota_nets += ["d6", "d7", "excess1", "excess2"]
     groups = ota_groups(devices, patterns)
     check_fingers(devices, groups)
     ota_x = 0.0

@@ -178,9 +178,10 @@ def test_extracted_listing_needs_a_count_it_can_explain():
 def test_ota_counts_come_from_the_schematic():
     import int_ac
 
+    print("int_ac: ota1's 24 devices, six of them on the subtraction nodes; ota2's 10")
     deck = "* bench\nxbias iref ibias1 ibias2 vdd 0 flands_bias\nxdut vin vcm\n+ vdd 0 flands_int1\n"
-    assert int_ac.ota_counts(deck) == (10, 93)
-    assert int_ac.ota_counts(deck.replace("flands_int1", "flands_int2")) == (10, 25)
+    assert int_ac.ota_counts(deck) == ((18, 24), (107, 135))
+    assert int_ac.ota_counts(deck.replace("flands_int1", "flands_int2")) == ((10, 10), (25, 25))
     with pytest.raises(SystemExit, match="no instance xdut"):
         int_ac.ota_counts("* bench\nxload a b flands_int2\n")
     with pytest.raises(FileNotFoundError):
@@ -565,3 +566,39 @@ def test_ones_command(tmp_path):
     assert result.returncode != 0 and "ones =" not in result.stdout
     result = run_script("ones", stream, *common[:-2], "--vdd", 3.0, "--ideal", 160)
     assert result.returncode != 0 and "ones =" not in result.stdout
+
+
+def ota_listing(names, margins, currents):
+    """One ngspice device block: every device at vdsat 0.1 V plus its margin."""
+    columns = [f"{name:>30}" for name in names]
+    rows = [("device", columns),
+            ("model", [f"{'x:nshort_model.2':>30}"] * len(names)),
+            ("id", [f"{current:>30g}" for current in currents]),
+            ("vds", [f"{0.1 + margin:>30g}" for margin in margins]),
+            ("vdsat", [f"{0.1:>30g}"] * len(names)),
+            ("gm", [f"{1e-4:>30g}"] * len(names))]
+    return " BSIM4v5: Berkeley Short Channel IGFET Model-4\n" + "\n".join(
+        f"{label:>11}" + "".join(values) for label, values in rows) + "\n\n"
+
+
+def test_saturation_margins_of_each_operating_point(tmp_path):
+    import int_ac
+
+    print("int_ac: six operating points of ota2, the least margin of each, a missing point and a dead device")
+    names = [f"m.xdut.xota.xm{index}.msky130_fd" for index in range(1, 11)]
+    (tmp_path / "run.sp").write_text("* bench\nxdut a b c flands_int2\n")
+    expected = [0.12, 0.03, 0.2, -0.05, 0.08, 0.15]
+    sections = []
+    for number, least in enumerate(expected):
+        margins = [0.3] * 10
+        margins[number % 10] = least
+        sections.append(f"@@ op {number}\n" + ota_listing(names, margins, [2e-5] * 10))
+    (tmp_path / "run.log").write_text("".join(sections))
+    assert int_ac.saturation_margins(tmp_path, ("a", "b", "c")) == pytest.approx(expected, abs=1e-9)
+    (tmp_path / "run.log").write_text("".join(sections[:5]))
+    with pytest.raises(SystemExit, match="found 5 operating points"):
+        int_ac.saturation_margins(tmp_path, ("a", "b", "c"))
+    dead = ota_listing(names, [0.3] * 10, [2e-5] * 9 + [1e-9])
+    (tmp_path / "run.log").write_text("".join(sections[:5]) + "@@ op 5\n" + dead)
+    with pytest.raises(MeasureError, match="9 devices"):
+        int_ac.saturation_margins(tmp_path, ("a", "b", "c"))

@@ -25,14 +25,17 @@ def read_sizes():
         return json.load(handle)
 
 
-@pytest.mark.parametrize("name", sorted(sizing.OTAS))
-def test_netlist_carries_the_script_sizes(name):
-    print(f"{name}: netlist against sizes.json")
+@pytest.mark.parametrize("name, count", [("flands_ota1", 24), ("flands_ota2", 10)])
+def test_netlist_carries_the_script_sizes(name, count):
+    print(f"{name}: netlist against sizes.json, {count} devices")
     expected = read_sizes()[name]
+    names = sizing.ota_names(sizing.OTAS[name])
+    assert len(names) == len(set(names)) == count
+    assert sorted(expected) == sorted(names)
     netlist = sizing.read_subcircuit(os.path.join(ROOT, "circuits", f"{name}.spice"), name)
     assert netlist["ports"] == list(sizing.PORTS)
-    assert sorted(netlist["devices"]) == sorted(sizing.NAMES)
-    for device_name in sizing.NAMES:
+    assert sorted(netlist["devices"]) == sorted(names)
+    for device_name in names:
         device = netlist["devices"][device_name]
         size = expected[device_name]
         print(f"  {device_name}: {size}")
@@ -61,8 +64,38 @@ def test_mirror_and_tail_ratios_are_set_by_fingers(name):
     assert finger("M5") == pytest.approx(finger("M3"))
     assert devices["M10"]["nf"] == spec["tail_ratio"] * devices["M9"]["nf"]
     assert finger("M10") == pytest.approx(finger("M9"))
-    for left, right in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8")):
+    pairs = (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"))
+    adaptive = spec["adaptive"]
+    if not adaptive:
+        assert not set(devices) & set(sizing.ADAPTIVE_NAMES)
+    else:
+        print("  adaptive tail: copies one finger of M3, dead zone 3 on 2, adaptive 11 on 1")
+        pairs += sizing.ADAPTIVE_PAIRS
+        assert devices["M3"]["nf"] == adaptive["copy_fingers"] == 14
+        for name in ("M11", "M33", "M19", "M24"):
+            assert devices[name]["nf"] == 1 and devices[name]["device"] == devices["M3"]["device"]
+            assert finger(name) == pytest.approx(finger("M3"))
+            assert devices[name]["l"] == devices["M3"]["l"]
+        for diode, sink in (("M13", "M20"), ("M34", "M25")):
+            assert (devices[diode]["nf"], devices[sink]["nf"]) == (2, 3)
+            assert finger(sink) == pytest.approx(finger(diode)) == pytest.approx(0.5)
+            assert devices[sink]["l"] == devices[diode]["l"] == 1.0
+            assert devices[sink]["nf"] / devices[diode]["nf"] == pytest.approx(sizing.FD_DEAD_ZONE)
+        for diode, tail in (("M21", "M22"), ("M26", "M27")):
+            assert (devices[diode]["nf"], devices[tail]["nf"]) == (1, 11)
+            assert finger(tail) == pytest.approx(finger(diode))
+            assert devices[tail]["l"] == devices[diode]["l"] == 0.5
+            # one finger at M9's W/L, within the 0.05 um grid
+            assert finger(diode) / devices[diode]["l"] == pytest.approx(
+                devices["M9"]["w"] / devices["M9"]["l"], abs=sizing.WIDTH_GRID / 0.5)
+            share = devices[tail]["nf"] / (devices[diode]["nf"] * devices["M3"]["nf"])
+            assert share == pytest.approx(sizing.fd_adaptive_factor(adaptive)) == pytest.approx(11 / 14)
+        for name in ("M23", "M28"):
+            assert devices[name]["device"] == "nfet_01v8_lvt"
+            assert (devices[name]["w"], devices[name]["l"], devices[name]["nf"]) == (10.0, 1.0, 2)
+    for left, right in pairs:
         assert devices[left]["w"] == devices[right]["w"] and devices[left]["l"] == devices[right]["l"]
+        assert devices[left]["nf"] == devices[right]["nf"]
 
 
 @pytest.mark.parametrize("case", ["sizing_ota_multiplier.spice", "sizing_ota_eleven.spice",
@@ -77,6 +110,20 @@ def test_read_subcircuit_rejects_a_missing_subcircuit():
     print("a netlist without the named subcircuit must fail")
     with pytest.raises(sizing.SizingError):
         sizing.read_subcircuit(os.path.join(ROOT, "circuits", "flands_ota1.spice"), "flands_ota9")
+
+
+def test_read_subcircuit_holds_each_ota_to_its_own_devices():
+    print("ota1 read as a plain OTA, ota2 read as an adaptive one, and ota1 short of M28 must fail")
+    adaptive = sizing.ota_names(sizing.OTAS["flands_ota1"])
+    with pytest.raises(sizing.SizingError, match="unexpected instance"):
+        sizing.read_subcircuit(os.path.join(ROOT, "circuits", "flands_ota1.spice"), "flands_ota1",
+                               sizing.NAMES)
+    with pytest.raises(sizing.SizingError, match="10 MOSFETs, expected exactly 24"):
+        sizing.read_subcircuit(os.path.join(ROOT, "circuits", "flands_ota2.spice"), "flands_ota2",
+                               adaptive)
+    with pytest.raises(sizing.SizingError, match="23 MOSFETs, expected exactly 24"):
+        sizing.read_subcircuit(os.path.join(CASES, "sizing_ota_adaptive_short.spice"),
+                               "flands_ota_case", adaptive)
 
 
 def test_spice_numbers():
@@ -202,9 +249,9 @@ def test_flicker_split_rejects_garbled_input(fault):
         sizing.flicker_split(frequency, density)
 
 
-def margin_text(sizes, missing=None):
+def margin_text(sizes, names, missing=None):
     lines = ["v(out) = 8.000000e-01"]
-    for index, device_name in enumerate(sizing.NAMES):
+    for index, device_name in enumerate(names):
         if device_name == missing:
             continue
         sign = -1 if sizes[device_name]["device"].startswith("p") else 1
@@ -214,19 +261,22 @@ def margin_text(sizes, missing=None):
 
 
 def test_read_margins_known_answer_and_missing_device():
-    print("margins from printed operating points, then with M7 missing")
+    print("margins of ota1's 24 devices from printed operating points, then with M7 or M22 missing")
     sizes = read_sizes()["flands_ota1"]
-    result = sizing.read_margins(margin_text(sizes), sizes)
+    names = sizing.ota_names(sizing.OTAS["flands_ota1"])
+    result = sizing.read_margins(margin_text(sizes, names), sizes, names)
     assert result["out"] == pytest.approx(0.8)
-    for index, device_name in enumerate(sizing.NAMES):
+    assert sorted(result["margins"]) == sorted(names)
+    for index, device_name in enumerate(names):
         assert result["margins"][device_name] == pytest.approx(0.2 + 0.01 * index, abs=1e-9)
+    for missing in ("M7", "M22"):
+        with pytest.raises(sizing.SizingError, match=missing):
+            sizing.read_margins(margin_text(sizes, names, missing=missing), sizes, names)
     with pytest.raises(sizing.SizingError):
-        sizing.read_margins(margin_text(sizes, missing="M7"), sizes)
-    with pytest.raises(sizing.SizingError):
-        sizing.read_margins("v(out) = garbled\n", sizes)
+        sizing.read_margins("v(out) = garbled\n", sizes, names)
 
 
-def fake_result(corner, gains, margin, ratios, tail, gmid_pair=20.0):
+def fake_result(corner, gains, margin, ratios, tail, clamp, gmid_pair=20.0):
     levels = [{"gain_db": gain, "margins": {name: margin + 0.01 * index
                                             for index, name in enumerate(sizing.NAMES)}}
               for gain in gains]
@@ -236,6 +286,7 @@ def fake_result(corner, gains, margin, ratios, tail, gmid_pair=20.0):
         "loops": {loop: {"pole_ratio": ratio, "phase_margin": 60.0 + ratio, "tau": 12e-9}
                   for loop, ratio in ratios.items()},
         "gmid": {"M1": gmid_pair, "M3": 10.0, "M7": 8.0},
+        "clamp": clamp, "diode_vgs": 0.5,
     }
 
 
@@ -244,9 +295,9 @@ def test_summarize_picks_the_worst_in_either_order(order):
     print(f"worst figures over corners and levels, order {order}")
     sizes = {name: {"device": "nfet_01v8_lvt", "w": 10.0, "l": 1.0} for name in sizing.NAMES}
     first = {"gains": [45.0, 44.0, 46.0], "ratios": {"integrating": 4.0, "hold": 2.5}, "tail": 39e-6,
-             "margin": 0.12, "gmid_pair": 20.0}
+             "margin": 0.12, "clamp": 0.25, "gmid_pair": 20.0}
     second = {"gains": [47.0, 43.0, 45.5], "ratios": {"integrating": 3.5, "hold": 2.8}, "tail": 37e-6,
-              "margin": 0.09, "gmid_pair": 15.0}
+              "margin": 0.09, "clamp": 0.3, "gmid_pair": 15.0}
     corners = ["ss_cold", "ss_hot"] if order == 0 else ["ss_hot", "ss_cold"]
     results = {corners[0]: fake_result(corners[0], **first),
                corners[1]: fake_result(corners[1], **second)}
@@ -254,6 +305,11 @@ def test_summarize_picks_the_worst_in_either_order(order):
     assert summary["gain_db"] == pytest.approx(43.0)
     assert summary["pole_ratio"] == {"integrating": pytest.approx(3.5), "hold": pytest.approx(2.5)}
     assert summary["slew"] == pytest.approx(37e-6)
+    # the clamp nearest the adaptive diode's 0.5 V, and B Itail / (1 - 11/14) at the ceiling
+    assert summary["clamp_gap"] == pytest.approx(0.2)
+    assert summary["slew_ceiling"] == pytest.approx(37e-6 * 14 / 3)
+    plain = sizing.summarize(dict(sizing.OTAS["flands_ota1"], adaptive=None), sizes, results)
+    assert "clamp_gap" not in plain and "slew_ceiling" not in plain
     cold_margin = (first if corners[0] == "ss_cold" else second)["margin"]
     assert summary["headroom"] == pytest.approx(cold_margin)
     weaker_pair = results[corners[1]]
@@ -267,18 +323,25 @@ def test_violations_name_each_broken_rule():
     summary = {"headroom": sizing.HEADROOM_DESIGN, "vsg": sizing.VSG_LIMIT, "tau": sizing.TAU_MAX,
                "gain_db": spec["gain_floor_db"], "offset": spec["offset_max"],
                "slew": spec["slew_min"], "input_capacitance": spec["input_capacitance_max"],
-               "pole_ratio": dict(spec["pole_floor"]), "phase_margin": dict(spec["phase_floor"])}
+               "pole_ratio": dict(spec["pole_floor"]), "phase_margin": dict(spec["phase_floor"]),
+               "clamp_gap": sizing.FD_CLAMP_GAP}
     assert sizing.violations(spec, summary) == []
-    broken = dict(summary, headroom=0.07, tau=18e-9, gain_db=42.9,
+    broken = dict(summary, headroom=0.07, tau=18e-9, gain_db=42.9, clamp_gap=0.04,
                   pole_ratio={"integrating": 2.9, "hold": 0.0})
-    assert sizing.violations(spec, broken) == ["headroom", "tau", "gain", "poles_integrating"]
+    assert sizing.violations(spec, broken) == ["headroom", "tau", "gain", "clamp", "poles_integrating"]
+    print("  an OTA without the adaptive tail has no clamp rule")
+    plain = dict(spec, adaptive=None)
+    assert sizing.violations(plain, {key: value for key, value in broken.items() if key != "clamp_gap"}) == [
+        "headroom", "tau", "gain", "poles_integrating"]
+    with pytest.raises(KeyError):
+        sizing.violations(spec, {key: value for key, value in summary.items() if key != "clamp_gap"})
 
 
 class FakeLookup:
     """Fixed operating points: nMOS VGS 0.6 V, pMOS VSG 1.1 V, VDSAT 0.1 V."""
 
     def __init__(self):
-        self.table = SimpleNamespace(vds=np.array([0.05]))
+        self.table = SimpleNamespace(vds=np.array([0.05]), vdd=1.6)
 
     @staticmethod
     def point(kind, by, value):
@@ -308,7 +371,7 @@ def unit_sizes(tail_ratio):
 @pytest.mark.parametrize("ratio", [1, 2])
 def test_evaluate_corner_known_answers(ratio):
     print(f"operating point arithmetic with fixed device points, B = {ratio}")
-    spec = dict(sizing.OTAS["flands_ota1"], mirror_ratio=ratio)
+    spec = dict(sizing.OTAS["flands_ota1"], mirror_ratio=ratio, adaptive=None)
     result = sizing.evaluate_corner(FakeLookup(), "ss_cold", unit_sizes(8), spec)
 
     # tail from the M10 look-up: density 1 uA times W/L of 40
@@ -342,6 +405,105 @@ def test_evaluate_corner_known_answers(ratio):
         (1e-4 / (2 * math.pi * 228e-15)) / unity)
 
 
+def unit_adaptive_sizes():
+    sizes = unit_sizes(8)
+    sizes["M3"]["nf"] = sizes["M4"]["nf"] = 14
+    for names, kind, count in ((("M11", "M33", "M19", "M24"), "pfet_01v8", 1),
+                               (("M13", "M34"), "nfet_01v8", 2), (("M20", "M25"), "nfet_01v8", 3),
+                               (("M21", "M26"), "nfet_01v8", 1), (("M22", "M27"), "nfet_01v8", 11),
+                               (("M23", "M28"), "nfet_01v8_lvt", 2)):
+        for name in names:
+            sizes[name] = {"device": kind, "w": tables.WIDTH, "l": 1.0, "nf": count}
+    return sizes
+
+
+class FakeLvtLookup(FakeLookup):
+    """As FakeLookup, with the lvt devices at VGS 0.35 V."""
+
+    @staticmethod
+    def point(kind, by, value):
+        point = FakeLookup.point(kind, by, value)
+        if kind.endswith("_lvt"):
+            point["vgs"] = 0.35
+        return point
+
+
+def test_evaluate_corner_adaptive_known_answers():
+    print("adaptive tail with fixed device points: copies of 1/14, clamp, margins, copies' gate load")
+    spec = sizing.OTAS["flands_ota1"]
+    result = sizing.evaluate_corner(FakeLvtLookup(), "ss_cold", unit_adaptive_sizes(), spec)
+    copy = 20e-6 / 14
+    assert result["copy"] == pytest.approx(copy)
+    # two copies into the nMOS diodes, two into sinks of 1.5 copies each fed by the followers
+    assert result["adaptive_supply"] == pytest.approx(5 * copy)
+    # follower gate at M9's VGS 0.6 V less its own 0.35 V; the tail node at vcm less the pair's 0.35 V
+    assert result["clamp"] == pytest.approx(0.25)
+    assert result["diode_vgs"] == pytest.approx(0.6)
+    assert result["source"] == pytest.approx(0.45)
+    margins = result["levels"][0]["margins"]
+    assert sorted(margins) == sorted(sizing.ota_names(spec))
+    expected = {"M11": 1.6 - 0.6 - 0.1, "M13": 0.5, "M19": 1.6 - 0.25 - 0.1, "M20": 0.25 - 0.1,
+                "M21": 0.5, "M22": 0.45 - 0.1, "M23": 1.6 - 0.25 - 0.1}
+    for left, right in sizing.ADAPTIVE_PAIRS:
+        assert margins[left] == pytest.approx(expected[left]) and margins[right] == margins[left]
+    # the rules' poles leave the copies off d1 and d2; with them each node gains two 100 fF gates
+    assert result["capacitance"]["d2"] == pytest.approx(228e-15)
+    loaded = sizing.evaluate_corner(FakeLvtLookup(), "ss_cold", unit_adaptive_sizes(), spec,
+                                    copy_gates=True)
+    assert loaded["capacitance"]["d2"] == pytest.approx(428e-15)
+    assert loaded["capacitance"]["d1"] == pytest.approx(428e-15)
+    assert loaded["poles"]["M4/M6"] == pytest.approx(result["poles"]["M4/M6"] * 228 / 428)
+    print("  plain sizes under the adaptive spec must fail")
+    with pytest.raises(KeyError):
+        sizing.evaluate_corner(FakeLvtLookup(), "ss_cold", unit_sizes(8), spec)
+
+
+def test_adaptive_factor_of_the_first_ota():
+    print("A of ota1: 11 tail fingers on 1 diode finger of a copy of 1/14, and its ceiling")
+    adaptive = sizing.OTAS["flands_ota1"]["adaptive"]
+    assert sizing.fd_adaptive_factor(adaptive) == pytest.approx(11 / 14)
+    assert 1 / (1 - sizing.fd_adaptive_factor(adaptive)) == pytest.approx(14 / 3)
+    assert sizing.fd_adaptive_factor(dict(adaptive, adaptive_fingers=(2, 11))) == pytest.approx(11 / 28)
+    assert sizing.fd_adaptive_factor(dict(adaptive, copy_fingers=7)) == pytest.approx(11 / 7)
+    assert sizing.ota_names(sizing.OTAS["flands_ota2"]) == sizing.NAMES
+    assert len(sizing.ota_names(sizing.OTAS["flands_ota1"])) == 24
+
+
+def test_adaptive_sizes_known_answers():
+    print("adaptive devices from M3's finger, M9's W/L and the stated copy diodes and followers")
+    adaptive = sizing.OTAS["flands_ota1"]["adaptive"]
+    sizes = {"M3": sizing.device("pfet_01v8", 5.05, 1.0, 14), "M9": sizing.device("nfet_01v8", 4.55, 2.0, 1)}
+    result = sizing.adaptive_sizes(adaptive, sizes)
+    assert sorted(result) == sorted(sizing.ADAPTIVE_NAMES)
+    expected = {"M11": ("pfet_01v8", 5.05, 1.0, 1), "M19": ("pfet_01v8", 5.05, 1.0, 1),
+                "M13": ("nfet_01v8", 1.0, 1.0, 2), "M20": ("nfet_01v8", 1.5, 1.0, 3),
+                "M21": ("nfet_01v8", 1.15, 0.5, 1), "M22": ("nfet_01v8", 12.65, 0.5, 11),
+                "M23": ("nfet_01v8_lvt", 10.0, 1.0, 2)}
+    for left, right in sizing.ADAPTIVE_PAIRS:
+        kind, width, length, count = expected[left]
+        for name in (left, right):
+            size = result[name]
+            assert size["device"] == kind and size["nf"] == count
+            assert size["w"] == pytest.approx(width) and size["l"] == pytest.approx(length)
+    print("  a dead zone of 1.5 on one finger is no whole count and must fail")
+    with pytest.raises(sizing.SizingError):
+        sizing.adaptive_sizes(dict(adaptive, copy_diode_fingers=1), sizes)
+
+
+def test_subcircuit_carries_each_otas_devices():
+    print("bare subcircuits: ota1 with its 24 devices and adaptive wire loads, ota2 with its 10")
+    sizes = read_sizes()
+    first = sizing.subcircuit("flands_ota1", sizes["flands_ota1"]).splitlines()
+    second = sizing.subcircuit("flands_ota2", sizes["flands_ota2"]).splitlines()
+    assert len([line for line in first if line.startswith("xm")]) == 24
+    assert len([line for line in second if line.startswith("xm")]) == 10
+    assert "xm22 tail excess1 vss vss sky130_fd_pr__nfet_01v8 w=12.65 l=0.5 nf=11 ad=2.001 as=2.001 " \
+           "pd=17.28 ps=17.28" in first
+    assert "c_excess1 excess1 vss 2f" in first and not any("excess" in line for line in second)
+    with pytest.raises(KeyError):
+        sizing.subcircuit("flands_ota1", sizes["flands_ota2"])
+
+
 def test_loop_load_scales_the_mim_share_only():
     print("loop load at high and low capacitance")
     loop = {"mim": 2e-12, "other": 0.5e-12}
@@ -363,6 +525,13 @@ def test_netlist_differences_names_a_changed_device():
     assert sizing.netlist_differences(path, "flands_ota2", sizes) == []
     changed = dict(sizes, M8=dict(sizes["M8"], nf=sizes["M8"]["nf"] - 1))
     assert sizing.netlist_differences(path, "flands_ota2", changed) == ["M8"]
+    print("  ota1 against sizes with M22 one finger short, and read as a plain OTA")
+    sizes = read_sizes()["flands_ota1"]
+    path = os.path.join(ROOT, "circuits", "flands_ota1.spice")
+    assert sizing.netlist_differences(path, "flands_ota1", sizes) == []
+    changed = dict(sizes, M22=dict(sizes["M22"], nf=10))
+    assert sizing.netlist_differences(path, "flands_ota1", changed) == ["M22"]
+    assert len(sizing.netlist_differences(path, "flands_ota1", sizes, sizing.NAMES)) == 1
     garbled = os.path.join(CASES, "sizing_ota_garbled.spice")
     assert len(sizing.netlist_differences(garbled, "flands_ota_case", sizes)) == 1
 

@@ -455,8 +455,9 @@ def flicker_shares(corner, netlist, folder):
         found = re.fullmatch(r"onoise_total\.m\.xota\.x(m\d+)\.msky130_fd_pr__\w+\.1overf", key)
         if found:
             flicker[found[1].upper()] = value ** 2
-    if sorted(flicker) != sorted(sizing.NAMES):
-        raise NoiseError(f"{corner}: 1/f summary names {sorted(flicker)}, expected the OTA's ten")
+    names = sizing.ota_names(spec)
+    if sorted(flicker) != sorted(names):
+        raise NoiseError(f"{corner}: 1/f summary names {sorted(flicker)}, expected the OTA's {len(names)}")
     whole = sum(flicker.values())
     if whole <= 0:
         raise NoiseError(f"{corner}: no 1/f noise in the summary")

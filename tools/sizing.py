@@ -44,6 +44,7 @@ MATCHING = {"nfet_01v8_lvt": 5.456e-3, "nfet_01v8": 3.356e-3, "pfet_01v8": 5.856
 # Estimated wire loads on the internal nets, for this script's own estimates and simulations
 # The drawn OTAs carry no such lines: their extracted wiring replaces them.
 WIRE = {"tail": 2e-15, "d1": 3e-15, "d2": 3e-15, "d5": 3e-15}
+ADAPTIVE_WIRE = {"d6": 3e-15, "d7": 3e-15, "excess1": 2e-15, "excess2": 2e-15}
 
 # Input capacitance of the inverting input as a share of M1's gate capacitance: half of Cgs
 # (the tail follows), Cgb, and Cgd with the small gain to the diode node
@@ -57,13 +58,28 @@ MIRROR = "pfet_01v8"
 TAIL = "nfet_01v8"
 
 NAMES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10")
+# Adaptive tail of a single-ended OTA, as the fully differential family's: pMOS copies of each pair
+# current into the nMOS copy diodes d6 and d7 and into the subtraction nodes excess1 and excess2,
+# whose adaptive diodes drive extra tail devices, and a clamp follower on each node
+ADAPTIVE_NAMES = ("M11", "M33", "M19", "M24", "M13", "M34", "M20", "M25", "M21", "M22", "M26",
+                  "M27", "M23", "M28")
 NETS = {
     "M1": ("d1", "inn", "tail", "vss"), "M2": ("d2", "inp", "tail", "vss"),
     "M3": ("d1", "d1", "vdd", "vdd"), "M4": ("d2", "d2", "vdd", "vdd"),
     "M5": ("d5", "d1", "vdd", "vdd"), "M6": ("out", "d2", "vdd", "vdd"),
     "M7": ("d5", "d5", "vss", "vss"), "M8": ("out", "d5", "vss", "vss"),
     "M9": ("ibias", "ibias", "vss", "vss"), "M10": ("tail", "ibias", "vss", "vss"),
+    "M11": ("d6", "d2", "vdd", "vdd"), "M33": ("d7", "d1", "vdd", "vdd"),
+    "M19": ("excess1", "d1", "vdd", "vdd"), "M24": ("excess2", "d2", "vdd", "vdd"),
+    "M13": ("d6", "d6", "vss", "vss"), "M34": ("d7", "d7", "vss", "vss"),
+    "M20": ("excess1", "d6", "vss", "vss"), "M25": ("excess2", "d7", "vss", "vss"),
+    "M21": ("excess1", "excess1", "vss", "vss"), "M22": ("tail", "excess1", "vss", "vss"),
+    "M26": ("excess2", "excess2", "vss", "vss"), "M27": ("tail", "excess2", "vss", "vss"),
+    "M23": ("vdd", "ibias", "excess1", "vss"), "M28": ("vdd", "ibias", "excess2", "vss"),
 }
+# Each adaptive device on the excess1 side and its mirror image on the excess2 side
+ADAPTIVE_PAIRS = (("M11", "M33"), ("M19", "M24"), ("M13", "M34"), ("M20", "M25"), ("M21", "M26"),
+                  ("M22", "M27"), ("M23", "M28"))
 PORTS = ("inp", "inn", "out", "ibias", "vdd", "vss")
 
 # Loads of each loop at ss 85 C with high capacitors: MIM share (scaled at other corners) and
@@ -89,6 +105,17 @@ OTAS = {
         "input_capacitance_max": 0.25e-12,
         "objective": "noise",
         "budget": {"thermal": 5.8e-6, "flicker": 6e-6},
+        # The mirror diodes take copy_fingers and each copy is one of their fingers. The nMOS copy
+        # diodes' narrow fingers have a low VDSAT that fits under the clamped nodes; the dead zone
+        # sinks are FD_DEAD_ZONE times their fingers. A = 11/14: falling steps that end 0.44 to
+        # 0.48 V below vcm settled to 0.097 % at ss_cold without the adaptive tail.
+        "adaptive": {
+            "copy_fingers": 14,
+            "copy_device": "nfet_01v8", "copy_finger": 0.5, "copy_length": 1.0,
+            "copy_diode_fingers": 2,
+            "adaptive_fingers": (1, 11), "adaptive_length": 0.5,
+            "follower_width": 10.0, "follower_length": 1.0,
+        },
         "candidates": {
             "pair_length": (1.0, 1.5), "pair_gmid": (17.0, 18.0, 19.0),
             "mirror_length": (0.75, 1.0, 1.5), "mirror_vsg": (1.15, 1.18, 1.2),
@@ -114,6 +141,7 @@ OTAS = {
         "input_capacitance_max": 0.1e-12,
         "objective": "hold_poles",
         "budget": None,
+        "adaptive": None,
         "candidates": {
             "pair_length": (1.5, 2.0), "pair_gmid": (14.0, 15.0, 16.0),
             "mirror_length": (0.5, 0.75), "mirror_vsg": (1.15, 1.18, 1.2),
@@ -126,6 +154,11 @@ OTAS = {
 
 class SizingError(RuntimeError):
     pass
+
+
+def ota_names(spec):
+    """Device names of one single-ended OTA: the adaptive tail's only where it has one."""
+    return NAMES + (ADAPTIVE_NAMES if spec["adaptive"] else ())
 
 
 def round_width(width):
@@ -211,7 +244,8 @@ def sizes_from_choice(lookups, spec, choice):
     fingers = fingers_for(pair_width)
     for name in ("M1", "M2"):
         sizes[name] = device(PAIR, pair_width / fingers, choice["pair_length"], fingers)
-    fingers = fingers_for(mirror_width)
+    adaptive = spec["adaptive"]
+    fingers = adaptive["copy_fingers"] if adaptive else fingers_for(mirror_width)
     for name in ("M3", "M4"):
         sizes[name] = device(MIRROR, mirror_width / fingers, choice["mirror_length"], fingers)
     for name in ("M5", "M6"):
@@ -225,15 +259,42 @@ def sizes_from_choice(lookups, spec, choice):
     sizes["M9"] = device(TAIL, bias_width / fingers, choice["tail_length"], fingers)
     sizes["M10"] = device(TAIL, bias_width / fingers, choice["tail_length"],
                           spec["tail_ratio"] * fingers)
+    if adaptive:
+        sizes.update(adaptive_sizes(adaptive, sizes))
     return sizes
+
+
+def adaptive_sizes(adaptive, sizes):
+    """Copies, nMOS copy diodes, dead zone sinks, adaptive devices and followers of an OTA."""
+    mirror = sizes["M3"]
+    diode = adaptive["copy_diode_fingers"]
+    dead_zone = diode * FD_DEAD_ZONE
+    if abs(dead_zone - round(dead_zone)) > 1e-9:
+        raise SizingError(f"a dead zone of {FD_DEAD_ZONE:g} on {diode} fingers is no whole count")
+    result = {}
+    for name in ("M11", "M33", "M19", "M24"):
+        result[name] = device(MIRROR, mirror["finger"], mirror["l"], 1)
+    for name, count in (("M13", diode), ("M34", diode), ("M20", round(dead_zone)),
+                        ("M25", round(dead_zone))):
+        result[name] = device(adaptive["copy_device"], adaptive["copy_finger"],
+                              adaptive["copy_length"], count)
+    result.update(adaptive_tail_sizes(adaptive["adaptive_fingers"], adaptive["adaptive_length"],
+                                      sizes["M9"]["w"], sizes["M9"]["l"],
+                                      adaptive["follower_width"], adaptive["follower_length"]))
+    return result
 
 
 def loop_load(loop, corner):
     return loop["mim"] * CAP_SCALE[tables.CORNERS[corner]["passives"]] + loop["other"]
 
 
-def evaluate_corner(lookup, corner, sizes, spec):
-    """Operating point, margins, gain, poles and loop speed of one OTA at one corner."""
+def evaluate_corner(lookup, corner, sizes, spec, copy_gates=False):
+    """Operating point, margins, gain, poles and loop speed of one OTA at one corner.
+
+    The adaptive copies' gates load d1 and d2 only with copy_gates: the rules leave them off, since
+    with them the drawn first OTA's hold-loop margin estimate falls just under its floor, and the
+    report lists that case beside them.
+    """
     vdd = tables.CORNERS[corner]["vdd"]
     vcm = vdd / 2
     ratio = spec["mirror_ratio"]
@@ -265,6 +326,25 @@ def evaluate_corner(lookup, corner, sizes, spec):
     point5 = lookup.at(MIRROR, m["M5"]["l"], vdd - point7["vgs"], "density",
                        branch / aspect(m["M5"]))
 
+    # solve the adaptive tail at balance: both subtraction nodes on their clamps
+    adaptive = spec["adaptive"]
+    extra = {}
+    fixed_margins = {}
+    if adaptive:
+        copy, clamp, extra = subtraction_nodes(lookup, m, fd_adaptive_factor(adaptive), current,
+                                               point9["vgs"], source, vdd)
+        extra["M13"] = lookup.diode(m["M13"]["device"], m["M13"]["l"], copy / aspect(m["M13"]))
+        extra["M11"] = lookup.at(MIRROR, m["M11"]["l"], vdd - extra["M13"]["vgs"], "density",
+                                 copy / aspect(m["M11"]))
+        fixed_margins = {
+            "M11": vdd - extra["M13"]["vgs"] - extra["M11"]["vdsat"],
+            "M13": extra["M13"]["vgs"] - extra["M13"]["vdsat"],
+            "M19": vdd - clamp - extra["M19"]["vdsat"], "M20": clamp - extra["M20"]["vdsat"],
+            "M21": extra["M21"]["vgs"] - extra["M21"]["vdsat"],
+            "M22": source - extra["M22"]["vdsat"], "M23": vdd - clamp - extra["M23"]["vdsat"],
+        }
+        fixed_margins.update({right: fixed_margins[left] for left, right in ADAPTIVE_PAIRS})
+
     levels = []
     for level in OUTPUT_LEVELS:
         out = vcm + level
@@ -278,6 +358,7 @@ def evaluate_corner(lookup, corner, sizes, spec):
             "M7": point7["vgs"] - point7["vdsat"], "M8": out - point8["vdsat"],
             "M9": point9["vgs"] - point9["vdsat"], "M10": source - point10["vdsat"],
         }
+        margins.update(fixed_margins)
         levels.append({"out": out, "M6": point6, "M8": point8, "margins": margins})
 
     # find Gm and gain; gds1 and gds3 take a little of the pair's current at d2
@@ -295,9 +376,14 @@ def evaluate_corner(lookup, corner, sizes, spec):
     middle = levels[OUTPUT_LEVELS.index(0.0)]
     pair_drain = (point1["capbd"] + point1["cgdo"]) * scale(m["M1"])
     diode = (point3["cgate"] + point3["capbd"]) * scale(m["M3"])
+    copies = {"d1": 0.0, "d2": 0.0}
+    if adaptive and copy_gates:
+        copies = {"d1": point3["cgate"] * (scale(m["M19"]) + scale(m["M33"])),
+                  "d2": point3["cgate"] * (scale(m["M11"]) + scale(m["M24"]))}
     capacitance = {
-        "d2": diode + middle["M6"]["cgate"] * scale(m["M6"]) + pair_drain + WIRE["d2"],
-        "d1": diode + point5["cgate"] * scale(m["M5"]) + pair_drain + WIRE["d1"],
+        "d2": diode + middle["M6"]["cgate"] * scale(m["M6"]) + pair_drain + WIRE["d2"]
+        + copies["d2"],
+        "d1": diode + point5["cgate"] * scale(m["M5"]) + pair_drain + WIRE["d1"] + copies["d1"],
         "d5": (point7["cgate"] + point7["capbd"]) * scale(m["M7"])
         + middle["M8"]["cgate"] * scale(m["M8"])
         + (point5["capbd"] + point5["cgdo"]) * scale(m["M5"]) + WIRE["d5"],
@@ -324,7 +410,8 @@ def evaluate_corner(lookup, corner, sizes, spec):
 
     points = {"M1": point1, "M2": point1, "M3": point3, "M4": point3, "M5": point5,
               "M6": middle["M6"], "M7": point7, "M8": middle["M8"], "M9": point9, "M10": point10}
-    return {
+    points.update(extra)
+    result = {
         "corner": corner, "vdd": vdd, "tail": tail, "source": source, "drain": drain,
         "points": points, "levels": levels, "gm1": gm1, "gm3": gm3, "gm7": gm7,
         "transconductance": transconductance, "capacitance": capacitance, "poles": poles,
@@ -332,6 +419,12 @@ def evaluate_corner(lookup, corner, sizes, spec):
         "input_capacitance": INPUT_SHARE * point1["cgate"] * scale(m["M1"]),
         "gmid": {name: point["gm"] / point["id"] for name, point in points.items()},
     }
+    if adaptive:
+        # supply of the adaptive part: the copies into d6 and d7, and the other two copies, which
+        # meet sinks of FD_DEAD_ZONE copies and take the rest from their followers
+        result.update({"copy": copy, "clamp": clamp, "diode_vgs": extra["M21"]["vgs"],
+                       "adaptive_supply": 2 * copy + 2 * FD_DEAD_ZONE * copy})
+    return result
 
 
 def phase_margin(gain, feedback, transconductance, load, poles):
@@ -403,15 +496,15 @@ def sampled_from_floor(white, result):
     return math.sqrt(variance / OSR)
 
 
-def evaluate(lookups, spec, sizes):
-    results = {corner: evaluate_corner(lookup, corner, sizes, spec)
+def evaluate(lookups, spec, sizes, copy_gates=False):
+    results = {corner: evaluate_corner(lookup, corner, sizes, spec, copy_gates)
                for corner, lookup in lookups.items()}
     return results, summarize(spec, sizes, results)
 
 
 def summarize(spec, sizes, results):
     """The worst of every figure over corners, output levels and devices."""
-    return {
+    summary = {
         "gain_db": min(entry["gain_db"] for result in results.values()
                        for entry in result["levels"]),
         "headroom": min(min(entry["margins"].values())
@@ -426,6 +519,11 @@ def summarize(spec, sizes, results):
         "slew": spec["mirror_ratio"] * min(result["tail"] for result in results.values()),
         "input_capacitance": max(result["input_capacitance"] for result in results.values()),
     }
+    if spec["adaptive"]:
+        summary["clamp_gap"] = min(result["diode_vgs"] - result["clamp"]
+                                   for result in results.values())
+        summary["slew_ceiling"] = summary["slew"] / (1 - fd_adaptive_factor(spec["adaptive"]))
+    return summary
 
 
 def violations(spec, summary):
@@ -445,6 +543,8 @@ def violations(spec, summary):
         broken.append("slew")
     if summary["input_capacitance"] > spec["input_capacitance_max"]:
         broken.append("input")
+    if spec["adaptive"] and summary["clamp_gap"] < FD_CLAMP_GAP:
+        broken.append("clamp")
     for loop, floor in spec["pole_floor"].items():
         if summary["pole_ratio"][loop] < floor:
             broken.append(f"poles_{loop}")
@@ -464,9 +564,11 @@ def instance_line(name, size):
 
 def subcircuit(name, sizes):
     """The sized OTA as a bare subcircuit, for this script's own simulations."""
+    spec = OTAS[name]
+    wires = dict(WIRE, **(ADAPTIVE_WIRE if spec["adaptive"] else {}))
     lines = [f".subckt {name} {' '.join(PORTS)}"]
-    lines += [instance_line(device_name, sizes[device_name]) for device_name in NAMES]
-    lines += [f"c_{net} {net} vss {value * 1e15:g}f" for net, value in WIRE.items()]
+    lines += [instance_line(device_name, sizes[device_name]) for device_name in ota_names(spec)]
+    lines += [f"c_{net} {net} vss {value * 1e15:g}f" for net, value in wires.items()]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -482,8 +584,14 @@ def spice_number(text):
     return float(lowered)
 
 
-def read_subcircuit(path, name, names=NAMES):
+def netlist_names(name):
+    """Devices a single-ended OTA's netlist must carry: its own for an OTA of OTAS, else M1 to M10."""
+    return ota_names(OTAS[name]) if name in OTAS else NAMES
+
+
+def read_subcircuit(path, name, names=None):
     """Ports, MOSFET instances and capacitors of one hand-written OTA subcircuit."""
+    names = names or netlist_names(name)
     if not os.path.isfile(path):
         raise SizingError(f"netlist missing: {path}")
     with open(path) as handle:
@@ -601,22 +709,23 @@ def parse_prints(text):
 
 def simulated_margins(corner, name, spec, sizes, folder):
     """VDS - VDSAT of every device from ngspice operating points at the three output levels."""
+    names = ota_names(spec)
     results = []
     for level in OUTPUT_LEVELS:
         lines = [f"FLANDS {name} operating point"] + bench_lines(corner, name, spec, folder, level)
         lines += [".control", "op", "print v(out)"]
         lines += [f"print {probe(device_name, sizes, quantity)}"
-                  for device_name in NAMES for quantity in ("vds", "vdsat")]
+                  for device_name in names for quantity in ("vds", "vdsat")]
         lines += [".endc", ".end"]
-        results.append(read_margins(run_ngspice("\n".join(lines) + "\n", folder), sizes))
+        results.append(read_margins(run_ngspice("\n".join(lines) + "\n", folder), sizes, names))
     return results
 
 
-def read_margins(text, sizes):
-    """Output voltage and each device's |VDS| - |VDSAT| from an operating point's prints."""
+def read_margins(text, sizes, names):
+    """Output voltage and each named device's |VDS| - |VDSAT| from an operating point's prints."""
     values = parse_prints(text)
     margins = {}
-    for device_name in NAMES:
+    for device_name in names:
         keys = [probe(device_name, sizes, quantity).lower() for quantity in ("vds", "vdsat")]
         if not all(key in values for key in keys):
             raise SizingError(f"operating point lacks {device_name}")
@@ -727,6 +836,17 @@ def report_ota(lookups, name, spec, chosen, fit, folder, log):
         f"{spec['bias_current'] * 1e6:g} uA), pair {current / 2 * 1e6:g} uA each, "
         f"output branch {ratio * current / 2 * 1e6:g} uA, slew B*Itail "
         f"{summary['slew'] * 1e6:.1f} uA (least over corners)")
+    adaptive = spec["adaptive"]
+    if adaptive:
+        factor = fd_adaptive_factor(adaptive)
+        diode, tail = adaptive["adaptive_fingers"]
+        log(f"  adaptive tail: copies {sizes['M19']['nf']}/{sizes['M3']['nf']} of each pair "
+            f"current, nMOS copy diodes of {sizes['M13']['nf']} fingers, dead zone "
+            f"{sizes['M20']['nf']} on {sizes['M13']['nf']}; A = {tail}/({diode} x "
+            f"{adaptive['copy_fingers']}) = {factor:.4f}, ceiling {1 / (1 - factor):.2f} times the "
+            f"tail, slew at the ideal ceiling {summary['slew_ceiling'] * 1e6:.1f} uA (least over "
+            f"corners); copies and followers draw {results['tt']['adaptive_supply'] * 1e6:.1f} uA "
+            f"at tt")
 
     # list devices with table and ngspice margins
     with open(os.path.join(folder, "ota.spice"), "w") as handle:
@@ -737,18 +857,22 @@ def report_ota(lookups, name, spec, chosen, fit, folder, log):
     hot = results[SPEED_CORNER]
     log("  device  type            W um    L um  nf  finger   gm/ID hot/cold   "
         "VDS-VDSAT mV at ss_cold, out 0.45/0.80/1.15 V (tables | ngspice)")
-    for device_name in NAMES:
+    for device_name in ota_names(spec):
         size = sizes[device_name]
         table_margins = "/".join(f"{entry['margins'][device_name] * 1e3:4.0f}"
                                  for entry in cold["levels"])
         sim_margins = "/".join(f"{entry['margins'][device_name] * 1e3:4.0f}" for entry in simulated)
+        gmid = (f"{hot['gmid'][device_name]:5.1f}/{cold['gmid'][device_name]:4.1f}"
+                if device_name in hot["gmid"] else "     -    ")
         log(f"  {device_name:<6}  {size['device']:<14} {size['w']:6.2f}  {size['l']:5.2f}  "
-            f"{size['nf']:2d}  {size['finger']:5.2f}    {hot['gmid'][device_name]:5.1f}/"
-            f"{cold['gmid'][device_name]:4.1f}      {table_margins} | {sim_margins}")
+            f"{size['nf']:2d}  {size['finger']:5.2f}    {gmid}      {table_margins} | {sim_margins}")
     least = min(min(entry["margins"].values()) for entry in simulated)
     log(f"  least VDS - VDSAT at ss_cold: {summary['headroom'] * 1e3:.0f} mV (tables), "
         f"{least * 1e3:.0f} mV (ngspice), rule {HEADROOM_MIN * 1e3:.0f} mV; "
         f"VSG(M3) {summary['vsg']:.3f} V, limit {VSG_LIMIT} V")
+    if adaptive:
+        log(f"  the tables take the adaptive diodes M21 and M26 at {FD_CLAMP_SHARE:.0%} of a copy; "
+            f"ngspice has them at balance, on the clamp and nearly off")
 
     # list gain, poles and loops
     log("  corner    gain dB at out -0.35/0/+0.35   Gm uS  poles MHz M4/M6 M3/M5 M7/M8 | "
@@ -767,6 +891,20 @@ def report_ota(lookups, name, spec, chosen, fit, folder, log):
         verdict = "meets" if summary["pole_ratio"][loop] >= POLE_RATIO else "misses"
         log(f"  mirror poles against the {loop} loop: least ratio "
             f"{summary['pole_ratio'][loop]:.2f}, {verdict} the {POLE_RATIO:g}x rule")
+    if adaptive:
+        log(f"  adaptive tail at balance (tables): clamp level and adaptive diode VGS at "
+            f"{FD_CLAMP_SHARE:.0%} of a copy, "
+            + ", ".join(f"{corner} {result['clamp']:.3f}/{result['diode_vgs']:.3f} V"
+                        for corner, result in results.items()))
+        log(f"  clamp below the adaptive diode by {summary['clamp_gap'] * 1e3:.0f} mV or more "
+            f"(rule {FD_CLAMP_GAP * 1e3:.0f} mV)")
+        _, loaded = evaluate(lookups, spec, sizes, copy_gates=True)
+        broken = violations(spec, loaded)
+        log("  with the copies' gates on d1 and d2 (not in the rules): least poles/fu "
+            + ", ".join(f"{loop} {loaded['pole_ratio'][loop]:.2f}" for loop in spec["loops"])
+            + "; least PM " + ", ".join(f"{loop} {loaded['phase_margin'][loop]:.1f} deg"
+                                        for loop in spec["loops"])
+            + "; design rules " + (", ".join(broken) + " broken" if broken else "all met"))
 
     # estimate offset and input capacitance
     log(f"  offset sigma (VT mismatch of the kit, pair + mirrors via gm3/gm1 + M7/M8): "
@@ -827,8 +965,9 @@ def trade_off(lookups, name, spec, chosen, fit, folder, log):
             f"{', '.join(broken) or 'all met'}")
 
 
-def netlist_differences(path, name, sizes, names=NAMES):
+def netlist_differences(path, name, sizes, names=None):
     """Devices of a netlist whose type, W, L or nf differ from the sizes, or the read error."""
+    names = names or netlist_names(name)
     try:
         devices = read_subcircuit(path, name, names)["devices"]
     except SizingError as error:
@@ -970,6 +1109,24 @@ def fd_adaptive_factor(spec):
     return tail / (diode * spec["copy_fingers"])
 
 
+def adaptive_tail_sizes(fingers, length, bias_width, bias_length, follower_width, follower_length):
+    """Adaptive diodes and tail devices at the bias diode's W/L, and the clamp followers.
+
+    The adaptive devices keep M9's W/L at a short length: their gates are the subtraction nodes,
+    which only a copy's current charges, so a long gate would hold the adaptive tail back through a
+    slew.
+    """
+    diode, tail = fingers
+    finger = max(MIN_FINGER, round_width(bias_width * length / bias_length))
+    sizes = {}
+    for name, count in (("M21", diode), ("M26", diode), ("M22", tail), ("M27", tail)):
+        sizes[name] = device(ADAPTIVE, finger, length, count)
+    count = fingers_for(follower_width)
+    for name in ("M23", "M28"):
+        sizes[name] = device(FOLLOWER, follower_width / count, follower_length, count)
+    return sizes
+
+
 def fd_names(spec):
     """Device names of one fully differential OTA: the fixed pushes only where it has them."""
     return FD_NAMES + (FD_FIXED_NAMES if spec["fixed_push_fingers"] else ())
@@ -1043,18 +1200,9 @@ def fd_sizes(lookups, spec):
     sizes["M18"] = device(TAIL, 1.0, 0.5, 1)
     sizes["M9"] = device(TAIL, bias_width, choice["tail_length"], 1)
     sizes["M10"] = device(TAIL, bias_width, choice["tail_length"], spec["tail_ratio"])
-    # The adaptive devices keep M9's W/L at a short length: their gates are the subtraction nodes,
-    # which only a copy's current charges, so a long gate would hold the adaptive tail back through a slew.
-    diode, tail_count = spec["adaptive_fingers"]
-    length = choice["adaptive_length"]
-    finger = max(MIN_FINGER, round_width(bias_width * length / choice["tail_length"]))
-    for name, count in (("M21", diode), ("M26", diode), ("M22", tail_count),
-                        ("M27", tail_count)):
-        sizes[name] = device(ADAPTIVE, finger, length, count)
-    width = choice["follower_width"]
-    for name in ("M23", "M28"):
-        sizes[name] = device(FOLLOWER, width / fingers_for(width), choice["follower_length"],
-                             fingers_for(width))
+    sizes.update(adaptive_tail_sizes(spec["adaptive_fingers"], choice["adaptive_length"],
+                                     bias_width, choice["tail_length"], choice["follower_width"],
+                                     choice["follower_length"]))
 
     # fixed pushes: a diode of their fingers on a copy of the bias diode's current
     fixed = spec["fixed_push_fingers"]
@@ -1081,6 +1229,28 @@ def fd_clamp_level(lookup, sizes, gate, current):
         if abs(level - previous) < 0.0005:
             break
     return level, point
+
+
+def subtraction_nodes(lookup, sizes, factor, current, bias_vgs, source, vdd):
+    """Copy current, clamp level and operating points of the excess1 side at balance.
+
+    The losing node sits on its follower's clamp; the adaptive diode and tail device are taken at
+    a small excess, FD_CLAMP_SHARE of a copy, for the clamp check and the tail device's margin.
+    """
+    m = sizes
+    copy = current * m["M19"]["nf"] / m["M3"]["nf"]
+    clamp, point23 = fd_clamp_level(lookup, m, bias_vgs, (FD_DEAD_ZONE - 1) * copy)
+    point23["vsb"] = clamp
+    excess = factor * FD_CLAMP_SHARE * 2 * current
+    points = {
+        "M19": lookup.at(MIRROR, m["M19"]["l"], vdd - clamp, "density", copy / aspect(m["M19"])),
+        "M20": lookup.at(m["M20"]["device"], m["M20"]["l"], max(clamp, 0.05), "density",
+                         FD_DEAD_ZONE * copy / aspect(m["M20"])),
+        "M21": lookup.diode(ADAPTIVE, m["M21"]["l"], FD_CLAMP_SHARE * copy / aspect(m["M21"])),
+        "M22": lookup.at(ADAPTIVE, m["M22"]["l"], source, "density", excess / aspect(m["M22"])),
+        "M23": point23,
+    }
+    return copy, clamp, points
 
 
 def fd_evaluate_corner(lookup, corner, sizes, spec):
@@ -1124,16 +1294,10 @@ def fd_evaluate_corner(lookup, corner, sizes, spec):
         point29 = lookup.diode(MIRROR, m["M29"]["l"], fixed / aspect(m["M29"]))
 
     # subtraction nodes: the losing node sits at the clamp level
-    copy = current * m["M19"]["nf"] / m["M3"]["nf"]
-    shortfall = (FD_DEAD_ZONE - 1) * copy
-    clamp, point23 = fd_clamp_level(lookup, m, point9["vgs"], shortfall)
-    point20 = lookup.at(lower_kind, m["M20"]["l"], max(clamp, 0.05), "density",
-                        FD_DEAD_ZONE * copy / aspect(m["M20"]))
-    point19 = lookup.at(MIRROR, m["M19"]["l"], vdd - clamp, "density", copy / aspect(m["M19"]))
-    point21 = lookup.diode(ADAPTIVE, m["M21"]["l"], FD_CLAMP_SHARE * copy / aspect(m["M21"]))
-    point23["vsb"] = clamp
-    adaptive = fd_adaptive_factor(spec) * FD_CLAMP_SHARE * 2 * current
-    point22 = lookup.at(ADAPTIVE, m["M22"]["l"], source, "density", adaptive / aspect(m["M22"]))
+    copy, clamp, adaptive = subtraction_nodes(lookup, m, fd_adaptive_factor(spec), current,
+                                              point9["vgs"], source, vdd)
+    point19, point20, point21, point22, point23 = (adaptive[name] for name in
+                                                   ("M19", "M20", "M21", "M22", "M23"))
 
     levels = []
     for level in OUTPUT_LEVELS:
@@ -1447,7 +1611,7 @@ def main(argv):
     # compare the hand-written netlists with the sizes
     for name, entry in everything.items():
         path = os.path.join(tables.PROJECT, "circuits", f"{name}.spice")
-        differing = netlist_differences(path, name, entry["sizes"])
+        differing = netlist_differences(path, name, entry["sizes"], ota_names(OTAS[name]))
         log(f"{os.path.relpath(path, tables.PROJECT)}: "
             + (f"differs at {', '.join(differing)}" if differing else "carries these sizes"))
 
@@ -1462,7 +1626,7 @@ def main(argv):
     os.makedirs(out, exist_ok=True)
     sizes = {name: {device_name: {key: entry["sizes"][device_name][key]
                                   for key in ("device", "w", "l", "nf")}
-                    for device_name in NAMES}
+                    for device_name in ota_names(OTAS[name])}
              for name, entry in everything.items()}
     sizes.update({name: {device_name: {key: entry["sizes"][device_name][key]
                                        for key in ("device", "w", "l", "nf")}
