@@ -90,6 +90,29 @@ Run times
 
 One thread a run. The 40 runs took 3676 s in all (wall time of single-threaded runs, printed by the driver): about 740 s a crossing, of which ``comparator_tran`` takes 240 s, ``control_tran`` 125 to 155 s, the pilot 105 to 135 s (ngspice's CPU seconds, 106 to 134 s), the step benches 65 to 115 s, ``clockgen_tran`` 50 to 70 s and the AC benches under 10 s.
 
+The first integrator with ota1's adaptive tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After ota1 took its adaptive tail, the benches that hold the first integrator ran again at the five crossings on the drawn integrators (merged extraction, as the project's configuration simulates them): ``python3 crossings/run_crossings.py --benches int1_ac,int1_step,modulator --out build/crossings_ota1 -j 3`` on commit 24f9b59, 2026-12-27, 982 s of wall time and 3116 CPU-s with the SNDR records beside it (load average 4 to 7). Every row holds.
+
+=============== ================ ================= =========== ======= ========== ============ ============== ===============
+Bench           Figure           Row               Limit       ss_cold ff_hot_1v6 ff_cold_1v98 ss_cold_rc_low ff_cold_rc_high
+=============== ================ ================= =========== ======= ========== ============ ============== ===============
+int1_ac         gain_db          int1_gain         >= 40 dB    45.696  44.994     46.955       45.696         46.955
+int1_ac         pm_deg           int1_pm           >= 55 deg   90.71   78.74      75.83        85.56          81.99
+int1_ac         pm_hold_deg      int1_pm_hold      >= 45 deg   49      49.43      46.37        47.73          52.07
+int1_ac         sat_margin_mv    —                 —           103.8   141.6      148.1        103.8          148.1
+int1_step       settle_error_pct int1_settling     <= 0.1 %    0.02815 0.04218    0.04409      0.02227        0.03266
+modulator       ones             —                 —           7       7          9            7              12
+modulator       ones_model       —                 —           7       7          8            7              8
+modulator       ones_gap         model_agreement   <= 4 counts 0       0          1            0              4
+modulator       supply_ua        —                 —           129.27  133.77     131.88       128.94         132.09
+=============== ================ ================= =========== ======= ========== ============ ============== ===============
+
+``int1_pm_hold`` reads 46.37 deg at ff_cold_1v98, the lowest of these crossings and the signed-off corners (46.48 deg at ff_hot).
+
+The pilot at ff_cold_rc_high counted 12 ones in 12 cycles against the model's 8. y2 stayed above vcm at every strobe, so every bit was 1, but on four of the counted cycles y1 rose by 0.155 V, the step of a 0 bit, instead of falling by 0.094 V: the first integrator's reference did not follow the bit. The drawn integrators without the adaptive tail (commit afcbc58, the same command for that crossing and ff_cold_1v98) did the same on two cycles and counted 11 ones against 8; the schematic run of 2026-12-25 counted 7. The cause is not found; ``signoff/pending`` lists it. At the signed-off corners every 256-cycle count equals the model's.
+
 DC range
 --------
 

@@ -1,11 +1,11 @@
 FLANDS datasheet
 ================
 
-FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128) and gives one bit a cycle on ``dout``. A sinc3 decimator, ``flands_decimator``, turns the bits into 24-bit words at 16, 8 or 4 kS/s. It runs from 1.6 to 1.98 V over −40 to 85 °C and draws about 126 µA. You supply the mid-rail ``vcm``, the references ``vrefp`` and ``vrefn`` (vcm ± 0.5 V) and a 10 µA bias current. A test-mode controller, ``flands_test_ctrl``, screens a die in 3,162 cycles with no extra reference. The decimator and the controller form the digital block ``flands_digital``, which you take as RTL.
+FLANDS is a second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 for the housekeeping ADC of a low-power microcontroller. It converts an input of vcm ± 0.5 V in a 4 kHz band from a 1.024 MHz clock (oversampling ratio 128) and gives one bit a cycle on ``dout``. A sinc3 decimator, ``flands_decimator``, turns the bits into 24-bit words at 16, 8 or 4 kS/s. It runs from 1.6 to 1.98 V over −40 to 85 °C and draws about 134 µA. You supply the mid-rail ``vcm``, the references ``vrefp`` and ``vrefn`` (vcm ± 0.5 V) and a 10 µA bias current. A test-mode controller, ``flands_test_ctrl``, screens a die in 3,162 cycles with no extra reference. The decimator and the controller form the digital block ``flands_digital``, which you take as RTL.
 
 Two delaying integrators with bottom-plate sampling make the loop (a1 = 1/4, a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor from the second integrator's output into the first integrator's sampling node moves the two noise-transfer zeros from DC into the band. A StrongARM comparator with an SR latch, strobed at the start of φ1, closes the loop, and a non-overlapping clock generator makes the early (top-plate) and delayed (bottom-plate) phases. Both integrators are drawn and their figures below come from their extracted layouts. The bias, comparator, clock generator and switch control are schematic.
 
-Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 9f35ae5, 2026-12-27, with the fully differential version's configuration and the drawn blocks' beside it, all ending ``SIGNOFF PASS``).
+Each figure on this page names the run that made it and whether it comes from the model, the schematic or an extracted layout. "CI run" means ``.ci/run`` on a clean clone, which runs ``signoff run signoff/flands.toml`` (commit 24f9b59, 2026-12-27, with the fully differential version's configuration and the drawn blocks' beside it, all ending ``SIGNOFF PASS``).
 
 Operating conditions
 --------------------
@@ -78,32 +78,32 @@ Row                       Limit              Typical (tt) Worst                A
 ========================= ================== ============ ==================== ========================= ==================================
 int1_gain                 ≥ 40 dB            46.42 dB     45.05 dB             ss_hot                    extracted (``int1_ac``)
 int2_gain                 ≥ 40 dB            42.89 dB     41.50 dB             ss_hot                    extracted (``int2_ac``)
-int1_pm                   ≥ 55°              83.4°        76.9°                ff_hot                    extracted
+int1_pm                   ≥ 55°              81.8°        75.2°                ff_hot                    extracted
 int2_pm                   ≥ 55°              80.1°        77.3°                ff_hot                    extracted
-int1_pm_hold              ≥ 45°              53.2°        48.4°                ff_hot                    extracted
+int1_pm_hold              ≥ 45°              51.3°        46.5°                ff_hot                    extracted
 int2_pm_hold              ≥ 45°              54.1°        51.6°                ff_hot                    extracted
-int1_settling             ≤ 0.1 % at 200 ns  0.031 %      0.097 %              ss_cold                   extracted (``int1_step``)
+int1_settling             ≤ 0.1 % at 200 ns  0.043 %      0.043 %              tt                        extracted (``int1_step``)
 int2_settling             ≤ 0.1 % at 200 ns  0.064 %      0.073 %              ff_hot                    extracted (``int2_step``)
-int1_mc_saturation        ≥ 0 mV             ..           99.2 mV              ss_cold, 30 samples       extracted
+int1_mc_saturation        ≥ 0 mV             ..           90.0 mV              ss_cold, 30 samples       extracted
 int2_mc_saturation        ≥ 0 mV             ..           82.5 mV              ss_cold, 30 samples       extracted
-int1_mc_gain              ≥ 40 dB            ..           45.64 dB             ss_cold, 30 samples       extracted
+int1_mc_gain              ≥ 40 dB            ..           45.65 dB             ss_cold, 30 samples       extracted
 int2_mc_gain              ≥ 40 dB            ..           42.37 dB             ss_cold, 30 samples       extracted
-saturation at 1.55 V      ≥ 0 mV (stretch)   ..           77.7 and 61.6 mV     ss_cold, 1.55 V           extracted
-gain at 1.55 V            ≥ 40 dB (stretch)  ..           45.36 and 42.06 dB   ss_cold, 1.55 V           extracted
-offset_sigma              ≤ 4 mV             1.44 mV      ..                   tt, 30 samples            extracted (``ota_offset``)
+saturation at 1.55 V      ≥ 0 mV (stretch)   ..           78.1 and 61.6 mV     ss_cold, 1.55 V           extracted
+gain at 1.55 V            ≥ 40 dB (stretch)  ..           45.37 and 42.06 dB   ss_cold, 1.55 V           extracted
+offset_sigma              ≤ 4 mV             1.68 mV      ..                   tt, 30 samples            extracted (``ota_offset``)
 function_tt               ≤ 5 counts         0            ..                   tt                        extracted integrators
-ones_count                ≤ 5 counts         0            1                    tt, ff_hot                extracted integrators
-supply_current            ≤ 300 µA           125.8 µA     129.6 µA (ff_hot)    tt                        extracted integrators
-model_agreement           ≤ 4 counts         0            1                    tt, ff_hot                model against transistors
-sndr                      ≥ 80 dB            ..           82.43 dB             ss_hot (83.69 at ss_cold) model
-sndr_stretch              ≥ 86 dB (stretch)  ..           82.43 dB, missed     ss_hot                    model
+ones_count                ≤ 5 counts         0            0                    all corners               extracted integrators
+supply_current            ≤ 300 µA           133.9 µA     138.4 µA (ff_hot)    tt                        extracted integrators
+model_agreement           ≤ 4 counts         0            0                    all corners               model against transistors
+sndr                      ≥ 80 dB            ..           81.61 dB             ss_hot (83.15 at ss_cold) model
+sndr_stretch              ≥ 86 dB (stretch)  ..           81.61 dB, missed     ss_hot                    model
 logic_bench               0 failures         0            ..                   RTL                       Icarus, controller and decimator
 logic_reset               0 unknown          0            ..                   RTL                       Icarus, ``flands_digital``
 flow_setup_slack          ≥ 0 ns             381.68 ns    ..                   slow Liberty corner       routed digital block
 flow_hold_slack           ≥ 0 ns             0.214 ns     ..                   fast Liberty corner       routed digital block
 flow_violations           0                  0            ..                                             routed digital block
-decimated_sndr            ≥ 80 dB            ..           83.47 dB             ss_hot (84.45 at ss_cold) model bits through the RTL
-ota2_offset_sigma         ≤ 4 mV             2.74 mV      ..                   tt, 30 samples            extracted
+decimated_sndr            ≥ 80 dB            ..           82.52 dB             ss_hot (84.10 at ss_cold) model bits through the RTL
+ota2_offset_sigma         ≤ 4 mV             3.90 mV      ..                   tt, 30 samples            extracted
 comparator_offset_sigma   ≤ 25 mV            3.33 mV      ..                   tt, 30 samples            schematic
 clock_gap                 ≥ 5 ns             10.87 ns     9.25 ns              ff_hot                    schematic
 clock_lead                ≥ 1 ns             3.75 ns      3.17 ns              ff_hot                    schematic
@@ -116,7 +116,7 @@ dout_delay                ≤ 50 ns            19.17 ns     30.68 ns            
 
 Settling is read 200 ns after p2 rises, against the output 1 ns before p2 falls.
 
-A ".." marks a row with no figure of that kind (mismatch rows run only at ss_cold, sigma rows and the test-mode rows at one corner, SNDR only at the slow corners). The supply row's limit applies at tt; the ff_hot figure is the modulator bench's print there. The model's ones count equals the ideal 160 at every corner, one more than the transistors' 159 at ff_hot. The stretch row of 86 dB is missed; it gates nothing.
+A ".." marks a row with no figure of that kind (mismatch rows run only at ss_cold, sigma rows and the test-mode rows at one corner, SNDR only at the slow corners). The supply row's limit applies at tt; the ff_hot figure is the modulator bench's print there. The model's and the transistors' ones counts equal the ideal 160 at every corner. The stretch row of 86 dB is missed; it gates nothing.
 
 SNDR on the model
 -----------------
@@ -132,11 +132,11 @@ finite gain and its variation       summing-node error against output level, a c
                                     nine levels from −0.4 to +0.4 V in ``int1_ac``'s and
                                     ``int2_ac``'s circuits at DC
 offset                              the same fit at vcm                                            −0.68 mV (int1)
-slewing and settling in each phase  ``int1_step`` and ``int2_step``: the jump at the phase edge,    11.4 V/µs, 16.3 ns, 4.24 times
+slewing and settling in each phase  ``int1_step`` and ``int2_step``: the jump at the phase edge,    26.8 V/µs, 14.7 ns, 4.24 times
                                     the steepest slope after it and the time to go from 3 % to
                                     0.1 % of the excursion
 kT/C                                kT/C of Cs1, Cr and Cs2 in φ1, with the corner's temperature   3.2 µV a sample (Cs1)
-OTA thermal noise                   ``.noise`` across Ci1 and Ci2 in φ2, integrated from 10 Hz to  22.6 µV a φ2 on y1
+OTA thermal noise                   ``.noise`` across Ci1 and Ci2 in φ2, integrated from 10 Hz to  22.7 µV a φ2 on y1
                                     1 GHz less its 1/f part; one sample a φ2
 OTA 1/f noise                       ``.noise`` of each summing node, K/f fitted from 10 Hz to      K = 1.85e-11 V²
                                     10 kHz, made by a bank of twelve first-order sections
@@ -149,7 +149,7 @@ The capacitance from ``res`` to the summing node measures 16.6 fF on the extract
 
 The CI row ``sndr`` runs 65,536 cycles with one seed, at −6 dBFS (0.5 of full scale) with the tone on bin 67 (1,046.875 Hz), and measures the SNDR in bins 3 to 256 (47 Hz to 4 kHz) with a Blackman window. The measurement refuses a tone off its bin. The same bench prints ``distortion_uv``, the rms of the in-band harmonics with every noise source of the model off.
 
-``make sndr`` (``tools/sndr.py``, outside CI) repeats the model bench at both slow corners and runs the model at eight seeds and start phases, across input level, and at 0.9 of full scale. From the run of 2026-12-25 (model, with parameters from the extracted integrators):
+``make sndr`` (``tools/sndr.py``, outside CI) repeats the model bench at both slow corners and runs the model at eight seeds and start phases, across input level, and at 0.9 of full scale. From the run of 2026-12-25 (model, with parameters from the extracted integrators, on the circuit before ota1's adaptive tail; with it, the mean noise power of the same eight seeds at ss_hot reads 81.56 against 81.52 dB):
 
 =========================================== ============== ==============
 Figure                                      ss_cold        ss_hot
@@ -277,19 +277,19 @@ The words fall under 80 dB at every tone at R = 64, whose band holds the modulat
 Supply current
 --------------
 
-The whole modulator draws 125.8 µA at tt (the CI run's ``supply_current``), 129.6 µA at ff_hot. ``make supply`` runs the whole modulator at tt with one supply a block (``supply/flands_supply.toml``, integrators extracted, the rest schematic, 2026-12-25):
+The whole modulator draws 133.9 µA at tt (the CI run's ``supply_current``), 138.4 µA at ff_hot. ``make supply`` runs the whole modulator at tt with one supply a block (``supply/flands_supply.toml``, integrators extracted, the rest schematic, 2026-12-27, 32 counted cycles):
 
 ===================================================== ========= ==================
 Block                                                 Current   Budget of the plan
 ===================================================== ========= ==================
-ota1 with its bias branch                             82.98 µA  ≤ 85 µA
+ota1 with its bias branch                             90.57 µA  ≤ 85 µA
 ota2 with its bias branch                             31.00 µA  ≤ 30 µA
 bias reference (iref)                                 10.05 µA  10 µA
 comparator, clock generator, control, switch drive    1.79 µA   ≤ 30 µA
-total                                                 125.81 µA ≤ 150 µA
+total                                                 133.41 µA ≤ 150 µA
 ===================================================== ========= ==================
 
-ota2 is 1.0 µA over its share of the plan's budget, by design (a 10 µA tail with mirrors of ratio 2, and its bias branch); the total is under half of the specification's 300 µA. ``doc/supply.rst`` says how each supply's figure is read.
+ota1 is 5.57 µA over its share of the plan's budget: its adaptive tail's copies and clamps draw about 7 µA at balance and more while a step slews, which buys the first integrator's settling margin at ss_cold. ota2 is 1.0 µA over its share, by design (a 10 µA tail with mirrors of ratio 2, and its bias branch); the total is under half of the specification's 300 µA. ``doc/supply.rst`` says how each supply's figure is read.
 
 Test mode
 ---------
@@ -340,7 +340,7 @@ Area
 =============================== ===================== ===================================
 Block                           Size                  Source
 =============================== ===================== ===================================
-flands_int1                     143.0 × 175.4 µm      drawn (``layout/flands_layout.py``)
+flands_int1                     143.0 × 209.4 µm      drawn (``layout/flands_layout.py``)
 flands_int2                     104.0 × 135.6 µm      drawn
 flands_digital                  200.5 × 200.5 µm die  stock OpenROAD flow, 18,787 µm² of cells
 =============================== ===================== ===================================
@@ -354,7 +354,7 @@ The bias, comparator, clock generator and control are not drawn yet.
 Fully differential version
 --------------------------
 
-``flands_fd_modulator`` is the IP's second modulator. It keeps the single-ended version's loop, clock, band, comparator, clock generator, switch control, test mode and decimator, and makes both integrators fully differential: each side has the single-ended capacitors (the first integrator twice them), ota1 is chopped at fs/2 by switches on its inputs and outputs, and switched-capacitor feedback on trim fingers at each OTA's outputs sets the output common mode. Choose it where you need more than the single-ended version's 80 dB: it gives 87.0 to 87.5 dB on the model at the slow corners (mean of eight seeds) for about 60 µA more supply current (185.2 against 125.8 µA at tt) and about 0.10 mm² more integrator area (0.14 against 0.04 mm²). Its input is differential, so you drive vinp and vinn in antiphase around vcm. Both integrators are drawn and every figure below that comes from a transistor run was simulated on their merged extractions; the chopper clock and the bias are schematic with estimated wire loads, and the comparator, clock generator and control are the single-ended version's schematics.
+``flands_fd_modulator`` is the IP's second modulator. It keeps the single-ended version's loop, clock, band, comparator, clock generator, switch control, test mode and decimator, and makes both integrators fully differential: each side has the single-ended capacitors (the first integrator twice them), ota1 is chopped at fs/2 by switches on its inputs and outputs, and switched-capacitor feedback on trim fingers at each OTA's outputs sets the output common mode. Choose it where you need more than the single-ended version's 80 dB: it gives 87.0 to 87.5 dB on the model at the slow corners (mean of eight seeds) for about 51 µA more supply current (185.2 against 133.9 µA at tt) and about 0.10 mm² more integrator area (0.14 against 0.04 mm²). Its input is differential, so you drive vinp and vinn in antiphase around vcm. Both integrators are drawn and every figure below that comes from a transistor run was simulated on their merged extractions; the chopper clock and the bias are schematic with estimated wire loads, and the comparator, clock generator and control are the single-ended version's schematics.
 
 ============= ========= ========================================================================
 Port          Direction Description
@@ -375,7 +375,7 @@ The pin timing, ``dout`` and the test mode are the single-ended version's. The s
 Electrical characteristics of the fully differential version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures from the CI run of commit 9f35ae5 (2026-12-27), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
+Figures from the CI run of commit 24f9b59 (2026-12-27), ``signoff run signoff/flands_fd.toml``; transistor figures on the integrators' merged extractions with the other blocks schematic.
 
 ===================== ================= ============ ======================= ===================================
 Row                   Limit             Typical (tt) Worst                   At

@@ -482,7 +482,15 @@ Three changes that would widen the margin were tried on a copy of the project wi
 
 These ``sndr`` figures are single runs at the CI bench's seed. Eight seeds and start phases at -6 dBFS and ss_hot (``tools/sndr.py``'s ``one_run``, 2026-12-27) spread single runs of one circuit over 80.93 to 82.16 dB, so differences of a few tenths between single runs say little about the circuit.
 
-The step is slew-limited: at a falling phase edge the output first jumps about 0.6 V the wrong way with the summing node, then slews about 0.9 V at 11 V/us, and only the last 100 ns are linear settling. The fourth change, taken, is the adaptive tail that the fully differential OTAs already carry (Degrauwe's scheme): one-finger copies of each pair current (a fourteenth), subtraction nodes with a dead zone of 1.5, so that both sit on their clamp followers at balance, and 11 adaptive tail fingers on each adaptive diode's one (A = 0.79, a ceiling of 4.7 times the tail). The rest of the OTA is unchanged. With the netlist changed alone, the worst step read 0.0369 % and the falling edge steps 0.013 %; redrawn (two more nMOS rows and the copies at the ends of the pMOS rows, 143.0 x 209.4 um against 143.0 x 175.4 um) and re-extracted, ``int1_step`` reads 0.0282 % at ss_cold, the worst being the first step, whose input moves after the sample, with the edge steps at 0.0148 % or less, and 0.0390 % at ff_hot (``signoff sim``, merged extraction, 2026-12-27). ``int1_ac`` keeps its gain (45.05 dB at ss_hot) and gives ``int1_pm_hold`` 46.48 deg at ff_hot against 48.4 deg, the copies' gates and wiring on the diode nodes; ``int1_mc_saturation`` reads 90.0 mV at ss_cold against 99.2 mV, the least margin now at a dead-zone sink (M25) in one sample. The model at ss_hot gives 81.61 dB at the CI seed (82.43 dB before) and 81.56 dB on the mean noise power of the eight seeds above, against 81.52 dB before: the SNDR is unchanged and the CI seed's figure moved within its scatter. The copies and clamps draw about 7 uA.
+The step is slew-limited: at a falling phase edge the output first jumps about 0.6 V the wrong way with the summing node, then slews about 0.9 V at 11 V/us, and only the last 100 ns are linear settling. The fourth change, taken, is the adaptive tail that the fully differential OTAs already carry (Degrauwe's scheme): one-finger copies of each pair current (a fourteenth), subtraction nodes with a dead zone of 1.5, so that both sit on their clamp followers at balance, and 11 adaptive tail fingers on each adaptive diode's one (A = 0.79, a ceiling of 4.7 times the tail). The rest of the OTA is unchanged. With the netlist changed alone, the worst step read 0.0369 % and the falling edge steps 0.013 %; redrawn (two more nMOS rows and the copies at the ends of the pMOS rows, 143.0 x 209.4 um against 143.0 x 175.4 um) and re-extracted, ``int1_step`` reads 0.0282 % at ss_cold, the worst being the first step, whose input moves after the sample, with the edge steps at 0.0148 % or less, and 0.0390 % at ff_hot (``signoff sim``, merged extraction, 2026-12-27). ``int1_ac`` keeps its gain (45.05 dB at ss_hot) and gives ``int1_pm_hold`` 46.48 deg at ff_hot against 48.4 deg, the copies' gates and wiring on the diode nodes; ``int1_mc_saturation`` reads 90.0 mV at ss_cold against 99.2 mV, the least margin now at a dead-zone sink (M25) in one sample. The model at ss_hot gives 81.61 dB at the CI seed (82.43 dB before) and 81.56 dB on the mean noise power of the eight seeds above, against 81.52 dB before, and 81.51 against 81.37 dB on sixteen other seeds and start phases: the SNDR is unchanged and the CI seed's figure moved within its scatter. The copies and clamps draw about 7 uA.
+
+In the CI run of commit 24f9b59 (2026-12-27) every configuration ended ``SIGNOFF PASS``. ``int1_settling`` read 0.043 % at worst, at tt, on the first falling step, whose input moves after the sample; the edge steps read 0.015 % or less at every corner. ``supply_current`` rose from 125.8 to 133.9 uA at tt, the ones counts read 160 at every corner on the transistors and the model, and the single-ended transients took 1342 to 1462 CPU-s a corner. ``ota2_offset_sigma`` read 3.90 mV against 2.74 mV before with ota2 unchanged: the ``ota_offset`` deck holds both integrators, so ota1's new devices moved the 30 samples' draws (the sizing script estimates 3.64 mV).
+
+The pilot at the crossing ff_cold_rc_high
+-----------------------------------------
+
+The 16-cycle pilot at ff_cold_rc_high (ff, 1.98 V, -40 C, high passives) counted 12 ones against the model's 8 with ota1's adaptive tail, and 11 on the drawn integrators without it (``python3 crossings/run_crossings.py --benches modulator --corners ff_cold_rc_high,ff_cold_1v98``, 2026-12-27); the schematic run of 2026-12-25 counted 7. In both drawn runs, on some cycles whose bit was 1 (y2 above vcm at the strobe before), y1 rose by 0.155 V, the step of a 0 bit, instead of falling by 0.094 V (four cycles with the adaptive tail, two without), as if the first integrator's bottom plate had met vrefn while the bit was 1. The cause is not found; the control, the comparator and the clock generator are schematic with estimated wire loads, and the node waveforms that would show the race were not saved. At the four signed-off corners every 256-cycle count equals the model's. ``signoff/pending`` lists it.
+
 
 CI over its two hours
 ---------------------

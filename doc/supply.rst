@@ -1,7 +1,7 @@
 Supply current by block
 =======================
 
-FLANDS draws almost all of its current in the two OTAs, which run class A from a mirror of the 10 µA bias current: ota1 has a 40 µA tail with mirrors of ratio 1, ota2 a 10 µA tail with mirrors of ratio 2. The comparator, the clock generator and the control are CMOS logic and a StrongARM latch, which draw current only when they switch. This page shows you how the whole modulator's supply current splits between its blocks at the specification's typical corner (tt, 1.8 V, 27 C), against the shares in FLANDS architecture, section Budgets.
+FLANDS draws almost all of its current in the two OTAs, which run from a mirror of the 10 µA bias current: ota1 has a 40 µA tail with mirrors of ratio 1 and an adaptive tail that adds current only while a step unbalances its pair, ota2 a 10 µA tail with mirrors of ratio 2. The comparator, the clock generator and the control are CMOS logic and a StrongARM latch, which draw current only when they switch. This page shows you how the whole modulator's supply current splits between its blocks at the specification's typical corner (tt, 1.8 V, 27 C), against the shares in FLANDS architecture, section Budgets.
 
 The bench
 ---------
@@ -15,7 +15,7 @@ which runs ``signoff sim supply/flands_supply.toml supply --corner tt --samples 
 How to read each figure
 -----------------------
 
-- ``int1_ua``, ``int2_ua``: each OTA's input pair, pFET mirrors and output branch. The switches in each integrator take their gate charge from the clock generator and the control, not from this supply. The current that charges the capacitors comes from the input, the references and the OTA's own output.
+- ``int1_ua``, ``int2_ua``: each OTA's input pair, pFET mirrors and output branch, and in ota1 its adaptive tail's copies, clamp followers and the extra tail current while it slews. The switches in each integrator take their gate charge from the clock generator and the control, not from this supply. The current that charges the capacitors comes from the input, the references and the OTA's own output.
 - ``bias_ua``: the bias diode carries the bench's 10 µA from its own supply to the ``iref`` pin, and both mirror outputs carry each OTA's M9 current from the same supply through M9 to ground. So each OTA's M9 branch is in the bias supply's figure, not in its integrator's. ``ibias1_ua`` and ``ibias2_ua`` give the two mirror outputs.
 - ``clockgen_ua``: the clock generator, with the charge of all eight phase lines: the top-plate and bottom-plate switch gates of both integrators and the comparator's clock input.
 - ``control_ua``: the registers, the decoder and the enable drivers, with the charge of the sampling, reference and reset switch gates, and ``dout`` into its 20 fF load.
@@ -24,19 +24,19 @@ How to read each figure
 Results
 -------
 
-From ``make supply`` on 2026-12-25, at tt: the integrators are Magic's extractions of the drawn layouts (fingers merged, as in the project's configuration); the bias, comparator, clock generator and control are schematic. The counted cycles gave 20 ones (ideal 20, no undecided bit). ngspice took 245 CPU-s.
+From ``make supply``'s single-ended run on 2026-12-27 at tt (commit 24f9b59): the integrators are Magic's extractions of the drawn layouts (fingers merged, as in the project's configuration); the bias, comparator, clock generator and control are schematic. The counted cycles gave 20 ones (ideal 20, no undecided bit). The run took 360 CPU-s, with the SNDR records beside it (load average about 6).
 
 ===================================================== ========= ======================================================= =====================
 Block                                                 Current   Figures                                                 Budget
 ===================================================== ========= ======================================================= =====================
-ota1 with its M9 branch                               82.98 µA  int1_ua 77.96 + ibias1_ua 5.02                          ≤ 85 µA
+ota1 with its M9 branch                               90.57 µA  int1_ua 85.55 + ibias1_ua 5.02                          ≤ 85 µA: 5.57 µA over
 ota2 with its M9 branch                               31.00 µA  int2_ua 28.49 + ibias2_ua 2.51                          ≤ 30 µA: 1.00 µA over
 bias reference                                        10.05 µA  bias_ua 17.58 − ibias1_ua − ibias2_ua                   10 µA
 comparator, clock generator, control and switch drive 1.79 µA   comparator_ua 0.26 + clockgen_ua 1.19 + control_ua 0.34 ≤ 30 µA
-total                                                 125.81 µA total_ua                                                ≤ 150 µA
+total                                                 133.41 µA total_ua                                                ≤ 150 µA
 ===================================================== ========= ======================================================= =====================
 
-The total is within 0.01 µA of the modulator bench's one-supply figure at tt (125.8 µA in the CI run of 2026-12-25), and under the specification's 300 µA. Only ota2 with its M9 branch is over its budgeted share, by 1.0 µA: its tail and mirrors draw 28.49 µA against 30 µA by design (10 µA tail, mirror ratio 2), and its M9 carries another 2.51 µA.
+The total is 0.53 µA under the modulator bench's one-supply figure at tt (133.9 µA in the CI run of commit 24f9b59), which averages 256 counted cycles against these 32: ota1's adaptive tail adds current only while a step slews, so its mean follows the bits. The total is under the specification's 300 µA. Two shares are over the plan's budget. ota1 with its M9 branch is 5.57 µA over: its adaptive tail's four one-finger copies (about 1.4 µA each) and the clamp followers' shortfall draw about 7 µA at balance, the price of the first integrator's settling margin at ss_cold (``doc/design_notes.rst``). ota2 with its M9 branch is 1.0 µA over: its tail and mirrors draw 28.49 µA against 30 µA by design (10 µA tail, mirror ratio 2), and its M9 carries another 2.51 µA.
 
 Fully differential version
 --------------------------

@@ -25,33 +25,33 @@ The fully differential version:
 
 ## Results
 
-Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed digital block (controller and decimator) with the flow's own extraction. Each figure was printed by the CI run of 2026-12-27 on commit 9f35ae5 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`), whose configurations all ended `SIGNOFF PASS`: four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
+Every row of the specification's limits file is listed, then the project's own rows. The integrators' figures come from their extracted layouts (Magic's extraction with merged fingers, see Layout); the bias, comparator, clock generator and control stay schematic, with junction areas and estimated wire loads. The SNDR rows come from the model, with parameters from the block benches at each corner on the extracted integrators; the logic rows from the RTL in Icarus; the flow rows from the routed digital block (controller and decimator) with the flow's own extraction. Each figure was printed by the CI run of 2026-12-27 on commit 24f9b59 (`.ci/run` on a clean clone, which runs `signoff run signoff/flands.toml`), whose configurations all ended `SIGNOFF PASS`: four corners, and 30 mismatch samples at ss_cold (at 1.6 V, and at 1.55 V for the stretch rows) or at tt for the offset rows.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
 | int1_gain | ≥ 40 dB | 45.05 dB | ss_hot | extracted | int1_ac |
 | int2_gain | ≥ 40 dB | 41.50 dB | ss_hot | extracted | int2_ac |
-| int1_pm | ≥ 55° | 76.9° | ff_hot | extracted | int1_ac |
+| int1_pm | ≥ 55° | 75.2° | ff_hot | extracted | int1_ac |
 | int2_pm | ≥ 55° | 77.3° | ff_hot | extracted | int2_ac |
-| int1_pm_hold | ≥ 45° | 48.4° | ff_hot | extracted | int1_ac |
+| int1_pm_hold | ≥ 45° | 46.5° | ff_hot | extracted | int1_ac |
 | int2_pm_hold | ≥ 45° | 51.6° | ff_hot | extracted | int2_ac |
-| int1_settling | ≤ 0.1 % | 0.097 % | ss_cold | extracted | int1_step |
+| int1_settling | ≤ 0.1 % | 0.043 % | tt | extracted | int1_step |
 | int2_settling | ≤ 0.1 % | 0.073 % | ff_hot | extracted | int2_step |
-| int1_mc_saturation | ≥ 0 mV | 99.2 mV | ss_cold, sample 8 | extracted | int1_ac, 30 samples |
+| int1_mc_saturation | ≥ 0 mV | 90.0 mV | ss_cold, sample 7 | extracted | int1_ac, 30 samples |
 | int2_mc_saturation | ≥ 0 mV | 82.5 mV | ss_cold, sample 26 | extracted | int2_ac, 30 samples |
-| int1_mc_gain | ≥ 40 dB | 45.64 dB | ss_cold, sample 20 | extracted | int1_ac, 30 samples |
+| int1_mc_gain | ≥ 40 dB | 45.65 dB | ss_cold, sample 29 | extracted | int1_ac, 30 samples |
 | int2_mc_gain | ≥ 40 dB | 42.37 dB | ss_cold, sample 8 | extracted | int2_ac, 30 samples |
-| int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 77.7 mV | ss_cold, 1.55 V, sample 8 | extracted | int1_ac, 30 samples |
+| int1_mc_saturation_1v55 | ≥ 0 mV (stretch) | 78.1 mV | ss_cold, 1.55 V, sample 11 | extracted | int1_ac, 30 samples |
 | int2_mc_saturation_1v55 | ≥ 0 mV (stretch) | 61.6 mV | ss_cold, 1.55 V, sample 26 | extracted | int2_ac, 30 samples |
-| int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 45.36 dB | ss_cold, 1.55 V, sample 14 | extracted | int1_ac, 30 samples |
+| int1_mc_gain_1v55 | ≥ 40 dB (stretch) | 45.37 dB | ss_cold, 1.55 V, sample 29 | extracted | int1_ac, 30 samples |
 | int2_mc_gain_1v55 | ≥ 40 dB (stretch) | 42.06 dB | ss_cold, 1.55 V, sample 8 | extracted | int2_ac, 30 samples |
-| offset_sigma | ≤ 4 mV | 1.44 mV | tt | extracted | ota_offset, 30 samples |
+| offset_sigma | ≤ 4 mV | 1.68 mV | tt | extracted | ota_offset, 30 samples |
 | function_tt | ≤ 5 counts from 160 | 0 (160 ones) | tt | extracted integrators | modulator |
-| ones_count | ≤ 5 counts from 160 | 1 (159 ones) | ff_hot | extracted integrators | modulator |
-| supply_current | ≤ 300 µA | 125.8 µA (129.6 µA at ff_hot) | tt | extracted integrators | modulator |
-| model_agreement | ≤ 4 counts | 1 (model 160, transistors 159) | ff_hot | model against the extracted integrators | modulator |
-| sndr | ≥ 80 dB | 82.43 dB (83.69 dB at ss_cold) | ss_hot | model | model |
-| sndr_stretch | ≥ 86 dB (stretch) | 82.43 dB, missed | ss_hot | model | model |
+| ones_count | ≤ 5 counts from 160 | 0 (160 ones at every corner) | all | extracted integrators | modulator |
+| supply_current | ≤ 300 µA | 133.9 µA (138.4 µA at ff_hot) | tt | extracted integrators | modulator |
+| model_agreement | ≤ 4 counts | 0 (model and transistors 160 at every corner) | all | model against the extracted integrators | modulator |
+| sndr | ≥ 80 dB | 81.61 dB (83.15 dB at ss_cold) | ss_hot | model | model |
+| sndr_stretch | ≥ 86 dB (stretch) | 81.61 dB, missed | ss_hot | model | model |
 | logic_bench | 0 failures | 0 | register-transfer level | RTL of the controller and the decimator, and the model, in Icarus | logic |
 | logic_reset | 0 unknown outputs | 0 | register-transfer level | RTL of flands_digital in Icarus | logic |
 | flow_setup_slack | ≥ 0 ns | 381.68 ns | slow Liberty corner | routed digital block | flow |
@@ -66,8 +66,8 @@ The project adds these rows to `signoff/flands.toml`:
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
-| decimated_sndr | ≥ 80 dB | 83.47 dB (84.45 dB at ss_cold) | ss_hot | model bits through the decimator's RTL | model |
-| ota2_offset_sigma | ≤ 4 mV | 2.74 mV | tt | extracted | ota_offset, 30 samples |
+| decimated_sndr | ≥ 80 dB | 82.52 dB (84.10 dB at ss_cold) | ss_hot | model bits through the decimator's RTL | model |
+| ota2_offset_sigma | ≤ 4 mV | 3.90 mV | tt | extracted | ota_offset, 30 samples |
 | clock_gap | ≥ 5 ns | 9.25 ns | ff_hot | schematic | clockgen_tran |
 | clock_lead | ≥ 1 ns | 3.17 ns | ff_hot | schematic | clockgen_tran |
 | control_function | 0 failures | 0 of 391 samples | all | schematic | control_tran |
@@ -79,7 +79,7 @@ The project adds these rows to `signoff/flands.toml`:
 
 ### Fully differential version
 
-`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit 9f35ae5 (2026-12-27), whose `signoff/flands_fd.toml` ended `SIGNOFF PASS`.
+`signoff/flands_fd.toml` judges the rows of its own locked limits file at the same four corners. Both integrators are drawn, and every transistor figure below comes from their merged extractions with the other blocks schematic (the SNDR rows from the model, with parameters from the fd block benches on those extractions). All figures are from the CI run of commit 24f9b59 (2026-12-27), whose `signoff/flands_fd.toml` ended `SIGNOFF PASS`.
 
 | Row | Limit | Worst figure | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -122,32 +122,32 @@ The project adds these rows to `signoff/flands_fd.toml`:
 
 `make sndr` gives 87.48 dB at ss_cold and 86.96 dB at ss_hot on the mean of eight seeds and start phases at −6 dBFS, so the 86 dB aim holds on the plan's measure at both slow corners (model, parameters from the extracted integrators, 2026-12-27; the datasheet has the level sweep, 0.9 of full scale and the words at each R). The whole-modulator transient runs from a 10 µs supply ramp with every node discharged, then 2 cycles of reset, 2 more, and 256 counted at +0.25 of the differential full scale, at reltol 3e-4 with gear integration and device bypass. A planted circuit fault, each side's resonator drawn and netlisted at three times its side, fails `fd_sndr` on the model, and a planted layout fault, one Ci1 unit of side p drawn on side n's plates, fails LVS of `flands_fd_int1`; both were caught in the CI run. The first integrator's step bench reaches 0.35 and 0.4 V from vcm a side in both chopper states; its sinks mirror the same B as its pushes, with fixed pushes feeding the trim fingers, so that a slewing step leaves the output common mode in place (`doc/design_notes.rst`). The fd benches and their design failures are in `doc/design_notes.rst`, and the faults that the plan's review found (22 to 26) in `doc/design_review.rst`. The version itself is described under [Fully differential version](#fully-differential-version-1).
 
-Each drawn integrator also has its own configuration, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, whose one row (the integrating-phase phase margin at every corner, on Magic's own extraction) gives 76.9° and 77.3° worst at ff_hot. Both end `SIGNOFF PASS`.
+Each drawn integrator also has its own configuration, `signoff/flands_int1.toml` and `signoff/flands_int2.toml`, whose one row (the integrating-phase phase margin at every corner, on Magic's own extraction) gives 75.2° and 77.3° worst at ff_hot. Both end `SIGNOFF PASS`.
 
-After extraction `int1_settling` keeps 3 % of its limit, on the falling steps that end 0.44 to 0.48 V below vcm, and `int2_settling` 27 %, against about 65 % on the schematic, because extraction adds about 5 % to each capacitor array and 119 fF from Ci1's bottom plate to the substrate; three changes that would widen the first integrator's margin cost the SNDR or the hold margin (see `doc/design_notes.rst`).
+After extraction `int1_settling` keeps 57 % of its limit and `int2_settling` 27 %, against about 65 % on the schematic, because extraction adds about 5 % to each capacitor array and 119 fF from Ci1's bottom plate to the substrate. The first integrator's worst step is the first falling one, whose input still moves after the settling sample; its falling steps that end 0.44 to 0.48 V below vcm read 0.015 % or less at every corner with ota1's adaptive tail, against 0.097 % at ss_cold without it (`doc/design_notes.rst`). `ota2_offset_sigma` read 2.74 mV in the CI run before this one: ota2 is unchanged, but the `ota_offset` deck holds both integrators, so ota1's new devices moved the 30 samples' draws; the sizing script estimates 3.64 mV.
 
 Five planted faults are caught in CI: a length slip in ota2's output mirror, drawn and netlisted alike, fails `int2_gain` at every corner (38.16 to 39.33 dB); the resonator capacitor drawn and netlisted at three times its side moves the noise-transfer zeros out of the band and fails `sndr` on the model (67.85 dB at ss_hot, 69.40 dB at ss_cold); the +0.25 and −0.25 count windows of the test-mode controller swapped fail `logic_bench` (5 failures); the decimator's R = 64 words scaled by 2^4 instead of 2^5 fail `logic_bench` (56 failures); and a Cs1 unit drawn on group A's bottom plate instead of group B's fails LVS of `flands_int1`.
 
-`signoff/pending`, which CI prints, lists rows not met and parts not built: today the fully differential version's crossings and DC-range records on its final circuits, the leaves and macro not yet drawn, and the resonator's extracted g. The comparator's offset row holds 4 sigma within 100 mV, which keeps y2's peak of 0.25 V at 0.9 of full scale inside the OTA's 0.35 V range; the loop refers that offset to the input about 300 times smaller.
+`signoff/pending`, which CI prints, lists rows not met, parts not built and open findings: today the fully differential version's crossings and DC-range records on its final circuits, the leaves and macro not yet drawn, the resonator's extracted g, and the pilot at the crossing ff_cold_rc_high, whose first integrator took the step of a 0 bit on some cycles whose bit was 1 (`doc/crossings.rst`). The comparator's offset row holds 4 sigma within 100 mV, which keeps y2's peak of 0.25 V at 0.9 of full scale inside the OTA's 0.35 V range; the loop refers that offset to the input about 300 times smaller.
 
 ## Layout
 
-One klayout.db script, `layout/flands_layout.py`, draws both single-ended integrators whole (OTA, switches and capacitor array), and `make layout` writes them to `build/layout/`. Each OTA has a common-centroid input pair, interdigitated mirrors with dummies whose gate, source and drain are tied, a p+ ring round the nMOS and an n-well with an n+ ring round the pMOS. In the first integrator's capacitor array the 32 units of Ci1 surround groups A and B of Cs1, with Cr in the middle. In the second, the 16 units of Ci2 surround the two halves of Cs2 and its two output-load units. Every port is labelled on metal in the top cell.
+One klayout.db script, `layout/flands_layout.py`, draws both single-ended integrators whole (OTA, switches and capacitor array), and `make layout` writes them to `build/layout/`. Each OTA has a common-centroid input pair, interdigitated mirrors with dummies whose gate, source and drain are tied, a p+ ring round the nMOS and an n-well with an n+ ring round the pMOS. ota1's adaptive tail takes the ends of its pMOS mirror rows for its one-finger copies and three more nMOS rows for its copy diodes and sinks, its adaptive devices and its clamp followers. In the first integrator's capacitor array the 32 units of Ci1 surround groups A and B of Cs1, with Cr in the middle. In the second, the 16 units of Ci2 surround the two halves of Cs2 and its two output-load units. Every port is labelled on metal in the top cell.
 
 | Block | Size | Devices (LVS) | Wiring capacitance | DRC (KLayout and Magic) | LVS |
 |---|---|---|---|---|---|
-| flands_int1 | 143.0 × 175.4 µm | 81 | 1820 fF | no violation | match |
+| flands_int1 | 143.0 × 209.4 µm | 95 | 2135 fF | no violation | match |
 | flands_int2 | 104.0 × 135.6 µm | 48 | 861 fF | no violation | match |
 | flands_fd_int1 | 227.9 × 386.0 µm | 220 | 8544 fF | no violation | match |
 | flands_fd_int2 | 197.9 × 265.4 µm | 130 | 3252 fF | no violation | match |
 
-The rows are from the four drawn blocks' configurations (`signoff/flands_int1.toml`, `signoff/flands_int2.toml`, `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml`) in the CI run of commit 9f35ae5 (2026-12-27); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
+The rows are from the four drawn blocks' configurations (`signoff/flands_int1.toml`, `signoff/flands_int2.toml`, `signoff/flands_fd_int1.toml` and `signoff/flands_fd_int2.toml`) in the CI run of commit 24f9b59 (2026-12-27); all four end `SIGNOFF PASS`. Each of these configurations judges its block's integrating-phase phase margin at every corner on Magic's extraction. `signoff/flands.toml` simulates the same extraction with each device's fingers merged into one instance (`make extracted`, `tools/merge_fingers.py`), which keeps every capacitor and shortens the whole-modulator transient.
 
 ![First integrator layout](doc/layout_int1.png)
 
 ![Second integrator layout](doc/layout_int2.png)
 
-A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 86.24° (ff_hot) to 102.06° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit 9f35ae5); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
+A second script, `layout/flands_fd_layout.py`, draws the fully differential integrators with the same rows, rings and blocks. The two sides' capacitor arrays interleave column by column and mirror each other, so that each side's Ci1 (or Ci2) and each of its sampling groups have their centroids on the array's middle row, with groups A and B of both sides inside the integrating capacitors and the two resonator capacitors side by side at the centre. Each OTA's pair and mirrors are in common centroid over two rows with dummies, side p's switches take one row and side n's the mirrored next one, the chopper's switches are mirrored about the middle of their row, and both sides' common-mode feedback capacitors sit in one symmetric row. Their own configurations judge the integrating-phase phase margin on Magic's netlist: 86.24° (ff_hot) to 102.06° for the first and 72.99° (ff_hot) to 84.09° for the second (CI run of commit 24f9b59); `signoff/flands_fd.toml` simulates their merged extractions. A planted layout fault, one Ci1 unit of side p drawn on side n's plates, is caught by LVS of `flands_fd_int1`.
 
 ![First fully differential integrator layout](doc/layout_fd_int1.png)
 
@@ -155,13 +155,13 @@ A second script, `layout/flands_fd_layout.py`, draws the fully differential inte
 
 ## Design
 
-Both integrators are parasitic-insensitive with bottom-plate sampling. Integrator 1 samples vin on Cs1 (8 units of 0.37 pF) in φ1 and connects Cs1 to the DAC level in φ2 (a1 = Cs1/Ci1 = 1/4). Integrator 2 samples y1 on both halves of Cs2 (4 units of 0.3 pF) and in φ2 returns one half to the DAC level and the other to vcm (a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor Cr of 9.7 fF shares the top plate of Cs1. Its bottom plate sits at vcm in φ1 and at y2 in φ2, so each φ2 takes g·(y2 − vcm) out of y1 with g = Cr/Ci1 = 8.1·10⁻⁴, which moves the two noise-transfer zeros from DC to about 0.58 of the band edge. Integrator 1's unit capacitor is 1.25 times integrator 2's, because its sampled OTA thermal noise and its kT/C noise fall with the load and not with the OTA's current. Each integrator has its own symmetrical current-mirror OTA: an nfet_01v8_lvt pair, pfet_01v8 mirrors of ratio B and an nMOS output mirror.
+Both integrators are parasitic-insensitive with bottom-plate sampling. Integrator 1 samples vin on Cs1 (8 units of 0.37 pF) in φ1 and connects Cs1 to the DAC level in φ2 (a1 = Cs1/Ci1 = 1/4). Integrator 2 samples y1 on both halves of Cs2 (4 units of 0.3 pF) and in φ2 returns one half to the DAC level and the other to vcm (a2 = 1/4, b2 = 1/8), so the noise transfer is (1 − z⁻¹)² for any comparator gain. A resonator capacitor Cr of 9.7 fF shares the top plate of Cs1. Its bottom plate sits at vcm in φ1 and at y2 in φ2, so each φ2 takes g·(y2 − vcm) out of y1 with g = Cr/Ci1 = 8.1·10⁻⁴, which moves the two noise-transfer zeros from DC to about 0.58 of the band edge. Integrator 1's unit capacitor is 1.25 times integrator 2's, because its sampled OTA thermal noise and its kT/C noise fall with the load and not with the OTA's current. Each integrator has its own symmetrical current-mirror OTA: an nfet_01v8_lvt pair, pfet_01v8 mirrors of ratio B and an nMOS output mirror. ota1 also has an adaptive tail (Degrauwe, Rijmenants, Vittoz and De Man, "Adaptive biasing CMOS amplifiers", IEEE JSSC 1982), as the fully differential OTAs do: one-finger copies of each pair current meet sinks of 1.5 copies, so at balance both subtraction nodes sit on their clamp followers and the tail stays at 40 µA, and while a step unbalances the pair the tail grows up to 4.7 times. A full-reference step slews about 0.9 V, first away from its final value with the summing node, so the slewing current sets most of the settling time at ss_cold.
 
-The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the model's run at 0.9 of full scale in `make sndr` gives 0.41 V and 0.33 V at ss_hot), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 99.2 mV (ota1) and 82.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (extracted, the CI run of 2026-12-26).
+The circuit is built around the headroom at 1.6 V, slow and −40 °C, where the pfet_01v8 mirrors need about 1.2 V of source-gate voltage and leave about 0.4 V for the input pair and its tail together. Three choices keep every OTA device saturated there. The loop is scaled (a2 = 1/4 and b2 = 1/8 rather than 1/2 and 1/4) so that both integrator outputs stay within ±0.4 V of vcm up to 0.9 of full scale (the model's run at 0.9 of full scale in `make sndr` gives 0.41 V and 0.33 V at ss_hot), and the OTAs need only a ±0.35 V output range. The first sampling array is split 5 to 3, so that the test-mode inputs of ±0.25 full scale come from the references themselves and no extra reference or wider range is needed. Each OTA is sized from device tables at the corner where it is weakest: headroom at ss_cold, with the mirrors in weak inversion at VSG ≤ 1.2 V and the pair's gm/ID chosen so that vcm − VGS splits the remaining 0.4 V between pair and tail, and speed and gain at ss_hot with high capacitors. The result is a least VDS − VDSAT of 90.0 mV (ota1, at a dead-zone sink of its adaptive tail) and 82.5 mV (ota2) over 30 mismatch samples at ss_cold with the outputs at vcm and vcm ± 0.35 V (extracted, the CI run of commit 24f9b59).
 
 | Block | File | Contents |
 |---|---|---|
-| flands_ota1 | circuits/flands_ota1.spice | symmetrical OTA, B = 1, 40 µA tail |
+| flands_ota1 | circuits/flands_ota1.spice | symmetrical OTA, B = 1, 40 µA tail, adaptive tail up to 4.7 times (A = 11/14) |
 | flands_ota2 | circuits/flands_ota2.spice | symmetrical OTA, B = 2, 10 µA tail |
 | flands_tg | circuits/flands_tg.spice | transmission gate, nfet_01v8_lvt and pfet_01v8_lvt |
 | flands_int1 | circuits/flands_int1.spice | ota1, Cs1 = 8 units of 0.37 pF (groups of 5 and 3), Ci1 = 32 units, resonator Cr, switches, reset |
@@ -279,7 +279,7 @@ The aim of 82 dB is met at ss_cold and missed by 0.14 dB at ss_hot, after three 
 
 ## SNDR on the model
 
-The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-26, 2454 s on its three workers, load average about 3 from those alone) gave:
+The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-26, 2454 s on its three workers, load average about 3 from those alone), on the circuit before ota1's adaptive tail, gave the figures below; with the adaptive tail the mean noise power of the same eight seeds at ss_hot reads 81.56 against 81.52 dB (`doc/design_notes.rst`):
 
 | Figure | ss_cold | ss_hot |
 |---|---|---|
@@ -307,7 +307,7 @@ At R = 128 the words read about 1 dB above the bits, because the filter's droop 
 
 ## Crossings and DC range
 
-`doc/crossings.rst` gives every figure of each block's shortest bench at five crossings of process, supply, temperature and passives, and the whole modulator's ones count over 512 cycles at DC inputs of ±0.9 of full scale at ss_cold and ff_hot. These ran on the schematic, with the integrators' estimated wire loads, before the integrators were drawn. The DC runs at mid-rail ran on the drawn integrators. Every row holds at every crossing, and each DC count lies within one count of ideal. The runs at ±0.5 of full scale were not run.
+`doc/crossings.rst` gives every figure of each block's shortest bench at five crossings of process, supply, temperature and passives, and the whole modulator's ones count over 512 cycles at DC inputs of ±0.9 of full scale at ss_cold and ff_hot. These ran on the schematic, with the integrators' estimated wire loads, before the integrators were drawn. The DC runs at mid-rail ran on the drawn integrators. Every row holds at every crossing, and each DC count lies within one count of ideal. The runs at ±0.5 of full scale were not run. After ota1 took its adaptive tail, `int1_ac`, `int1_step` and the 16-cycle pilot ran again at the five crossings on the drawn integrators (2026-12-27): every row holds, but the pilot at ff_cold_rc_high counted 12 ones against the model's 8, as the drawn integrators before the change did on a smaller scale; its cause is not found and `signoff/pending` lists it. The other crossing benches and the DC range were not run again on the drawn circuits.
 
 ### Fully differential crossings and DC range
 
@@ -388,9 +388,11 @@ Not run: the ss_cold runs and ff_hot at −0.9 at `reltol=3e-4` (and the working
 
 `make test` runs the unit tests and the configurations side by side, each configuration in its own folder under `build/signoff/`, with every line of their output marked with its configuration's name. A configuration runs its rows in the order of its limits file, so the four fully differential transients, CI's longest runs, start together only after that configuration's step and mismatch runs. `signoff/flands_fd.toml` therefore takes three quarters of the cores at the normal priority; `signoff/flands.toml` takes three eighths, each drawn block's configuration one and the unit tests one, at a lower priority (nice 5), so that they fill the cores that the fully differential configuration leaves idle. Every bench takes ngspice's KLU solver, which gives an AC bench's figures unchanged in half the CPU time and a step bench's within the scatter of its timesteps in about two thirds (the model's noise decks keep the default solver, which `.noise` needs). The single-ended whole-modulator transient runs with gear integration at reltol 1e-3, about half the CPU time of the configurations' reltol 1e-4, after every corner's ones count was shown within one of the reltol 1e-4 run; the fully differential one at reltol 3e-4, because gear at 1e-3 held the comparator's latch at its balance point through whole phases, with device bypass, which kept the 16-cycle pilot's timepoints in a fifth less CPU time. Each modulator bench runs the model's block benches beside its transient (`doc/design_notes.rst`).
 
-A whole CI run (`.ci/run` on a clean clone of commit 9f35ae5 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine, load average 3 to 13 from its own runs) took 5575 s (92.9 minutes) of wall time and 37,426 CPU-s (624 CPU-minutes); every configuration ended `SIGNOFF PASS`. The fully differential transients started 14 minutes into their configuration's rows and the configuration ended after 90 minutes of sign-off; the single-ended one, at the lower priority, after 89. The four fully differential transients took 3765, 4037, 3573 and 3732 CPU-s of ngspice at tt, ss_cold, ss_hot and ff_hot, `fd_int1_step` 8.5 to 9.9 minutes a corner, and the fault run the last 6 minutes. The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded about three times.
+A whole CI run (`.ci/run` on a clean clone of commit 24f9b59 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine, load average 8 to 11 from its own runs) took 5836 s (97.3 minutes) of wall time and 38,481 CPU-s (641 CPU-minutes); every configuration ended `SIGNOFF PASS` and the unit tests passed (399). The single-ended configuration ended last, after 94 minutes of sign-off, and the fully differential one after 92. The single-ended transients took 1462, 1342, 1382 and 1434 CPU-s of ngspice at tt, ss_cold, ss_hot and ff_hot, with ota1's adaptive tail in the first integrator, and the fully differential ones 3794, 4072, 3707 and 3758 CPU-s. The margin to CI's two hours is about 23 minutes on this machine.
 
-The CI run before it (`.ci/run` on a clean clone of commit 0d29b70 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine) took 6817 s (113.6 minutes) of wall time and 39,667 CPU-s (661 CPU-minutes); every configuration ended `SIGNOFF PASS`, and its figures equal the tables' above but for `fd_int1_settling` (0.03208 % at ss_cold, before its bench took a 5 ns step limit; `doc/design_notes.rst`). It gave `signoff/flands_fd.toml` three quarters of the cores at the same priority as the rest and `signoff/flands.toml` a quarter: the fully differential rows and fault ended after 99 minutes of sign-off, and the single-ended configuration, on two cores, last, after 111.
+The CI run before it (`.ci/run` on a clean clone of commit 9f35ae5 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine, load average 3 to 13 from its own runs) took 5575 s (92.9 minutes) of wall time and 37,426 CPU-s (624 CPU-minutes); every configuration ended `SIGNOFF PASS`. The fully differential transients started 14 minutes into their configuration's rows and the configuration ended after 90 minutes of sign-off; the single-ended one, at the lower priority, after 89. The four fully differential transients took 3765, 4037, 3573 and 3732 CPU-s of ngspice at tt, ss_cold, ss_hot and ff_hot, `fd_int1_step` 8.5 to 9.9 minutes a corner, and the fault run the last 6 minutes. The budget is 30 minutes on 8 cores and 200 CPU-minutes in all: both are exceeded about three times.
+
+The CI run before that (`.ci/run` on a clean clone of commit 0d29b70 with an empty HOME, 8 cores, timed by GNU time, 2026-12-27, no other work on the machine) took 6817 s (113.6 minutes) of wall time and 39,667 CPU-s (661 CPU-minutes); every configuration ended `SIGNOFF PASS`, and its fully differential figures equal the tables' above but for `fd_int1_settling` (0.03208 % at ss_cold, before its bench took a 5 ns step limit; `doc/design_notes.rst`). It gave `signoff/flands_fd.toml` three quarters of the cores at the same priority as the rest and `signoff/flands.toml` a quarter: the fully differential rows and fault ended after 99 minutes of sign-off, and the single-ended configuration, on two cores, last, after 111.
 
 | Run, CI run of commit 0d29b70 (load average 5 to 14) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
