@@ -149,7 +149,7 @@ The capacitance from ``res`` to the summing node measures 16.6 fF on the extract
 
 The CI row ``sndr`` runs 65,536 cycles with one seed, at −6 dBFS (0.5 of full scale) with the tone on bin 67 (1,046.875 Hz), and measures the SNDR in bins 3 to 256 (47 Hz to 4 kHz) with a Blackman window. The measurement refuses a tone off its bin. The same bench prints ``distortion_uv``, the rms of the in-band harmonics with every noise source of the model off.
 
-``make sndr`` (``tools/sndr.py``, outside CI) repeats the model bench at both slow corners and runs the model at eight seeds and start phases, across input level, and at 0.9 of full scale. From the run of 2026-12-25 (model, with parameters from the extracted integrators, on the circuit before ota1's adaptive tail; with it, the mean noise power of the same eight seeds at ss_hot reads 81.56 against 81.52 dB):
+``make sndr`` (``tools/sndr.py``, outside CI) repeats the model bench at both slow corners and runs the model at eight seeds and start phases, across input level, and at 0.9 of full scale. From the run of 2026-12-25 (model, with parameters from the extracted integrators, on the circuit before ota1's adaptive tail; with it, the mean noise power of the same eight seeds reads 82.86 against 82.84 dB at ss_cold and 81.56 against 81.52 dB at ss_hot, and the harmonics at ss_cold 2.13 against 2.76 µV, from a rerun stopped after its ss_cold seeds, levels and tones and from the design notes' seed comparison):
 
 =========================================== ============== ==============
 Figure                                      ss_cold        ss_hot
@@ -232,7 +232,7 @@ The filter starts again after ``reset_n``, after a change of ``osr``, after ``os
 Decimated words
 ~~~~~~~~~~~~~~~
 
-The model bench passes its bits through the decimator's RTL in Icarus at R = 128 and prints ``decimated_sndr_db`` over the 512 words that span the same 65,536 cycles as the bits (tone on bin 67 of 512, 47 Hz to 4 kHz less the tone's lobe, periodic Blackman window). The project row ``decimated_sndr`` holds it to at least 80 dB at ss_cold and ss_hot. ``make sndr`` runs the model's eight seeds and start phases at −6 dBFS through the RTL at each R, and the words at 21 DC inputs and at mid-rail (model with parameters from the extracted integrators, decimator RTL in Icarus, 2026-12-26, 2454 s):
+The model bench passes its bits through the decimator's RTL in Icarus at R = 128 and prints ``decimated_sndr_db`` over the 512 words that span the same 65,536 cycles as the bits (tone on bin 67 of 512, 47 Hz to 4 kHz less the tone's lobe, periodic Blackman window). The project row ``decimated_sndr`` holds it to at least 80 dB at ss_cold and ss_hot. ``make sndr`` runs the model's eight seeds and start phases at −6 dBFS through the RTL at each R, and the words at 21 DC inputs and at mid-rail (model with parameters from the extracted integrators, decimator RTL in Icarus, 2026-12-26, 2454 s, on the circuit before ota1's adaptive tail; with it the words of the same seeds read 75.73, 83.53 and 83.33 dB at ss_cold for R = 64, 128 and 256):
 
 =============================================================== ====================== ======================
 Figure                                                          ss_cold                ss_hot
@@ -256,7 +256,7 @@ At R = 128 the words read about 1 dB above the bits of the same run (83.47 again
 
 The INL stays within about ±150 ppm up to ±0.63 of full scale and steepens to about ±400 ppm at ±0.9, where the transfer compresses. At a steady −0.9 of full scale the model's second integrator reaches its assumed output limit and the first reaches 0.46 V, beyond the ±0.4 V for which the loop is scaled (that scaling holds for a sine of 0.9 of full scale). Keep steady inputs within about ±0.7 of full scale where linearity matters. The offset is the modulator's own, mostly ota1's (−0.68 mV among the model's parameters at ss_hot); the decimator's arithmetic is exact and adds none.
 
-The filter's droop grows across each band, so a tone high in the band loses signal while the noise stays. ``make sndr`` also runs −6 dBFS tones at about a quarter, a half and 0.6 of each R's band through the RTL. Each tone sits on an odd bin of the 65,536-cycle run, which is the same bin of the words' record, chosen so that its harmonics up to the fifth fold into the band clear of the tone's lobe, of DC and of the Nyquist bin. Each figure is the mean noise power of eight seeds and start phases, with single runs in brackets (model with parameters from the extracted integrators, decimator RTL in Icarus, ``python3 tools/sndr.py FOLDER --only tones --workers 2``, the part of ``make sndr`` that makes this table, 2026-12-26, 1062 s on two workers with a load average of about 4.5 from other runs):
+The filter's droop grows across each band, so a tone high in the band loses signal while the noise stays. ``make sndr`` also runs −6 dBFS tones at about a quarter, a half and 0.6 of each R's band through the RTL. Each tone sits on an odd bin of the 65,536-cycle run, which is the same bin of the words' record, chosen so that its harmonics up to the fifth fold into the band clear of the tone's lobe, of DC and of the Nyquist bin. Each figure is the mean noise power of eight seeds and start phases, with single runs in brackets (model with parameters from the extracted integrators, decimator RTL in Icarus, ``python3 tools/sndr.py FOLDER --only tones --workers 2``, the part of ``make sndr`` that makes this table, 2026-12-26, 1062 s on two workers with a load average of about 4.5 from other runs, on the circuit before ota1's adaptive tail):
 
 ===== ==================== ================ ====================== ======================
 R     Tone (bin of 65,536) Share of band    ss_cold                ss_hot

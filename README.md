@@ -279,7 +279,7 @@ The aim of 82 dB is met at ss_cold and missed by 0.14 dB at ss_hot, after three 
 
 ## SNDR on the model
 
-The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-26, 2454 s on its three workers, load average about 3 from those alone), on the circuit before ota1's adaptive tail, gave the figures below; with the adaptive tail the mean noise power of the same eight seeds at ss_hot reads 81.56 against 81.52 dB (`doc/design_notes.rst`):
+The model (`model/flands_model.sv`, run in Icarus by `benches/model.py`) carries both integrators with the resonator, each one's summing-node error as a cubic of its output level, its slewing and settling in each phase, its offset, the kT/C of every sampling capacitor, one sample a φ2 of the OTA thermal noise left across each integrating capacitor, the summing nodes' 1/f noise as an in-band process, and the comparator's offset. Every parameter comes from the block benches at the bench's own corner, on the extracted integrators; the datasheet lists them. `make sndr` (`tools/sndr.py`, 2026-12-26, 2454 s on its three workers, load average about 3 from those alone), on the circuit before ota1's adaptive tail, gave the figures below. With the adaptive tail the same eight seeds' mean noise power reads 82.86 against 82.84 dB at ss_cold, their words 75.73, 83.53 and 83.33 dB at R = 64, 128 and 256 against 75.64, 83.48 and 83.21 dB, and the harmonics 2.13 against 2.76 µV (`python3 tools/sndr.py build/sndr --workers 7`, 2026-12-27, stopped during its ss_cold DC inputs, so neither the rest of ss_cold nor ss_hot ran), and 81.56 against 81.52 dB at ss_hot (`doc/design_notes.rst`):
 
 | Figure | ss_cold | ss_hot |
 |---|---|---|
