@@ -34,8 +34,8 @@ xm21 excess1 excess1 vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.5 nf=1 ad=0.3335
 xm22 tail excess1 vss vss sky130_fd_pr__nfet_01v8 w=12.65 l=0.5 nf=11 ad=2.001 as=2.001 pd=17.28 ps=17.28
 xm26 excess2 excess2 vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.5 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 xm27 tail excess2 vss vss sky130_fd_pr__nfet_01v8 w=12.65 l=0.5 nf=11 ad=2.001 as=2.001 pd=17.28 ps=17.28
-* clamp followers from vdd on M9's gate: W/L = 10 holds the losing node near 0.27 V, above the copies' VDSAT and
-* below the adaptive diode's VGS
+* clamp followers from vdd on M9's gate: W/L = 10 holds the losing node at 0.21 to 0.27 V over the corners, above
+* the copies' VDSAT and below the adaptive diode's VGS
 xm23 vdd ibias excess1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm28 vdd ibias excess2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends flands_ota1

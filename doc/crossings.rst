@@ -111,7 +111,7 @@ modulator       supply_ua        —                 —           129.27  133.7
 
 ``int1_pm_hold`` reads 46.37 deg at ff_cold_1v98, the lowest of these crossings and the signed-off corners (46.48 deg at ff_hot).
 
-The pilot at ff_cold_rc_high counted 12 ones in 12 cycles against the model's 8. y2 stayed above vcm at every strobe, so every bit was 1, but on four of the counted cycles y1 rose by 0.155 V, the step of a 0 bit, instead of falling by 0.094 V: the first integrator's reference did not follow the bit. The drawn integrators without the adaptive tail (commit afcbc58, the same command for that crossing and ff_cold_1v98) did the same on two cycles and counted 11 ones against 8; the schematic run of 2026-12-25 counted 7. The cause is not found; ``signoff/pending`` lists it. At the signed-off corners every 256-cycle count equals the model's.
+The pilot at ff_cold_rc_high counted 12 ones in 12 cycles against the model's 8. y2 stayed above vcm at every counted strobe, so every counted bit was 1, but on four of the counted cycles y1 rose by 0.155 V, the step of a 0 bit, instead of falling by 0.094 V, as if the first integrator's reference had not followed the bit; the control's signals were not saved. The drawn integrators without the adaptive tail (commit afcbc58, the same command for that crossing and ff_cold_1v98) did the same on two cycles and counted 11 ones against 8; the schematic run of 2026-12-25 counted 7. The cause is not found; ``signoff/pending`` lists it. At the signed-off corners every 256-cycle count equals the model's.
 
 DC range
 --------
